@@ -1,0 +1,57 @@
+.control
+* HELD-CODE SEARCH
+* The same six steps as the logic, on the transistors: keep a bit while clk32
+* stays at or below 32 MHz. Each step wakes the macro from power-down. The
+* search state lives in the const plot, so each step's plot can be dropped,
+* and the held code stays on the trim inputs for the runs that follow.
+set num_threads=1
+let code = 0
+let weight = 32
+repeat 6
+  let trial = code + weight
+  let bits = floor(trial / 32)
+  alter et5 gain = bits
+  let bits = floor(trial / 16) - 2 * floor(trial / 32)
+  alter et4 gain = bits
+  let bits = floor(trial / 8) - 2 * floor(trial / 16)
+  alter et3 gain = bits
+  let bits = floor(trial / 4) - 2 * floor(trial / 8)
+  alter et2 gain = bits
+  let bits = floor(trial / 2) - 2 * floor(trial / 4)
+  alter et1 gain = bits
+  let bits = trial - 2 * floor(trial / 2)
+  alter et0 gain = bits
+  tran 0.1n 1u
+  let half = v(vdd)[0] / 2
+  let tclk = -1
+  meas tran tclk trig v(clk32) val=$&half rise=9 targ v(clk32) val=$&half rise=17
+  if tclk > 0
+    let fclk = 8 / tclk
+  else
+    echo "search step at code $&trial: no clk32"
+    let fclk = 0
+  end
+  echo "search step at code $&trial: clk32 $&fclk Hz"
+  if fclk <= 32e6
+    setplot const
+    let code = trial
+  else
+    setplot const
+  end
+  let weight = floor(weight / 2)
+  destroy all
+end
+echo "held_code = $&code"
+let bits = floor(code / 32)
+alter et5 gain = bits
+let bits = floor(code / 16) - 2 * floor(code / 32)
+alter et4 gain = bits
+let bits = floor(code / 8) - 2 * floor(code / 16)
+alter et3 gain = bits
+let bits = floor(code / 4) - 2 * floor(code / 8)
+alter et2 gain = bits
+let bits = floor(code / 2) - 2 * floor(code / 4)
+alter et1 gain = bits
+let bits = code - 2 * floor(code / 2)
+alter et0 gain = bits
+.endc

@@ -1,0 +1,408 @@
+"""Frequency, period, duty and runt measurement of clock waveforms written by ngspice."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+LOW_SHARE = 0.1
+HIGH_SHARE = 0.9
+SKIP_PERIODS = 8
+FIRST_PERIOD_WITHIN = 1e-6
+RUNT_SHARE = 0.97
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORM FILES
+
+def read_wrdata(path):
+    """Read a file from ngspice's wrdata with wr_vecnames and wr_singlescale set."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0] != "time":
+            raise MeasureError(f"{path}: first line is not a vector-name header starting with time")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a sample is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name.lower(): data[:, column] for column, name in enumerate(header)}
+
+
+def vector(waves, name):
+    """A node's waveform, by its name or as v(name)."""
+    for key in (name.lower(), f"v({name.lower()})"):
+        if key in waves:
+            return waves[key]
+    raise MeasureError(f"no vector {name} among {sorted(waves)}")
+
+
+# EDGES
+
+def _crossing(time, volts, index, level):
+    """Time where the segment ending at sample index crosses level."""
+    v0, v1 = volts[index - 1], volts[index]
+    t0, t1 = time[index - 1], time[index]
+    if v1 == v0:
+        return t1
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edges(time, volts, vdd):
+    """Full-swing edges and partial excursions of a logic waveform.
+
+    Returns (rises, falls, partials). An edge is timed at its last crossing of
+    half supply between leaving one rail band (10% or 90% of vdd) and reaching
+    the other. A partial is the time of an excursion that leaves a rail band
+    and returns to it without reaching the other one.
+    """
+    if vdd <= 0:
+        raise MeasureError("supply must be positive")
+    low, mid, high = LOW_SHARE * vdd, 0.5 * vdd, HIGH_SHARE * vdd
+    rises, falls, partials = [], [], []
+    state = None
+    last_mid = None
+    left_band = None
+    for index in range(len(volts)):
+        value = volts[index]
+        if index > 0 and (volts[index - 1] - mid) * (value - mid) <= 0 and volts[index - 1] != value:
+            last_mid = _crossing(time, volts, index, mid)
+        if value <= low:
+            if state == "high":
+                falls.append(last_mid)
+            elif state == "low" and left_band is not None:
+                partials.append(left_band)
+            state = "low"
+            left_band = None
+        elif value >= high:
+            if state == "low":
+                rises.append(last_mid)
+            elif state == "high" and left_band is not None:
+                partials.append(left_band)
+            state = "high"
+            left_band = None
+        elif state is not None and left_band is None:
+            left_band = time[index]
+    return np.array(rises), np.array(falls), np.array(partials)
+
+
+# FIGURES
+
+def periods_after(rises, start, skip=SKIP_PERIODS, within=FIRST_PERIOD_WITHIN):
+    """Periods between rising edges after start, skipping the first skip periods."""
+    after = rises[rises >= start]
+    if len(after) < 2 or after[1] - start > within:
+        raise MeasureError(f"no full-swing period within {within * 1e6:g} us of {start * 1e6:g} us")
+    if len(after) < skip + 3:
+        raise MeasureError(f"only {len(after) - 1} full-swing periods after {start * 1e6:g} us, "
+                           f"need more than {skip + 1}")
+    return np.diff(after[skip:])
+
+
+def frequency(time, volts, vdd, start, stop=None):
+    """Mean frequency over whole periods after the first eight from start."""
+    rises, _, _ = edges(time, volts, vdd)
+    if stop is not None:
+        rises = rises[rises <= stop]
+    periods = periods_after(rises, start)
+    return len(periods) / float(np.sum(periods))
+
+
+def duty(time, volts, vdd, start):
+    """High time over period, from whole periods after the first eight from start."""
+    rises, falls, _ = edges(time, volts, vdd)
+    periods = periods_after(rises, start)
+    first = rises[rises >= start][SKIP_PERIODS]
+    last = first + float(np.sum(periods))
+    high = 0.0
+    for rise in rises[(rises >= first) & (rises < last)]:
+        later = falls[falls > rise]
+        if len(later) == 0:
+            raise MeasureError("a rising edge has no falling edge after it")
+        high += later[0] - rise
+    return high / (last - first)
+
+
+def settled_period(rises, count=SKIP_PERIODS):
+    """Mean of the last count periods of a run."""
+    if len(rises) < count + 1:
+        raise MeasureError(f"fewer than {count} periods to settle on")
+    return float(np.mean(np.diff(rises[-(count + 1):])))
+
+
+def runts(time, volts, vdd, start, half_period, stop=None):
+    """Pulses from start that miss full swing or last less than 97% of half_period.
+
+    Every phase between two full-swing edges counts, high and low, and so does
+    every partial excursion. The phase still open at the end of the record is
+    not judged.
+    """
+    rises, falls, partials = edges(time, volts, vdd)
+    end = time[-1] if stop is None else stop
+    marks = sorted([(t, "rise") for t in rises if start <= t <= end]
+                   + [(t, "fall") for t in falls if start <= t <= end])
+    count = int(np.sum((partials >= start) & (partials <= end)))
+    for (t0, _), (t1, _) in zip(marks, marks[1:]):
+        if t1 - t0 < RUNT_SHARE * half_period:
+            count += 1
+    return count
+
+
+def wake_period_error(rises, en_time, check_from, period, stop=None):
+    """Worst period error in percent from check_from after en, against period.
+
+    The period that spans check_from is judged too. When no rising edge has
+    come by check_from, that period is taken from en itself, so a late start
+    shows as a large error.
+    """
+    if period <= 0:
+        raise MeasureError("settled period must be positive")
+    moment = en_time + check_from
+    if stop is not None:
+        rises = rises[rises <= stop]
+    before = rises[rises <= moment]
+    first = before[-1] if len(before) else en_time
+    marks = np.concatenate(([first], rises[rises > moment]))
+    if len(marks) < 2:
+        raise MeasureError("no rising edge after the wake check time")
+    errors = (np.diff(marks) / period - 1.0) * 100.0
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def steps_percent(frequencies, pairs):
+    """Frequency steps in percent, (f[b] - f[a]) / f[a], for each code pair."""
+    steps = []
+    for low_code, high_code in pairs:
+        if low_code not in frequencies or high_code not in frequencies:
+            raise MeasureError(f"no frequency for code {low_code} or {high_code}")
+        base = frequencies[low_code]
+        steps.append((frequencies[high_code] - base) / base * 100.0)
+    return steps
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, keeping its sign."""
+    if len(values) == 0:
+        raise MeasureError("nothing to pick a worst from")
+    values = np.asarray(values, dtype=float)
+    return float(values[np.argmax(np.abs(values))])
+
+
+# BENCH FIGURES
+
+def _supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def check_log(folder):
+    """A run that needed ngspice's transient operating point fails."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"no simulator log {path}")
+    with open(path, errors="replace") as handle:
+        text = handle.read()
+    if "Transient op started" in text:
+        raise MeasureError("the operating point needed the transient fallback")
+
+
+def emit(name, value):
+    if value is None or not math.isfinite(value):
+        raise MeasureError(f"figure {name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+def load(folder, name, node):
+    waves = read_wrdata(os.path.join(folder, name))
+    return vector(waves, "time"), vector(waves, node)
+
+
+def bench_check(args, vdd, folder):
+    pass
+
+
+def bench_freq(args, vdd, folder):
+    for label, data in args.run:
+        time, volts = load(folder, data, args.node)
+        start = args.start_ns * 1e-9
+        emit(f"{label}_mhz", frequency(time, volts, vdd, start) / 1e6)
+        emit(f"{label}_duty_pct", 100.0 * duty(time, volts, vdd, start))
+
+
+def bench_change(args, vdd, folder):
+    start = args.start_ns * 1e-9
+    time, volts = load(folder, args.nominal, args.node)
+    nominal = frequency(time, volts, vdd, start)
+    emit("nominal_mhz", nominal / 1e6)
+    changes = []
+    for data in args.other:
+        time, volts = load(folder, data, args.node)
+        hertz = frequency(time, volts, vdd, start)
+        label = os.path.splitext(os.path.basename(data))[0]
+        emit(f"{label}_mhz", hertz / 1e6)
+        changes.append((hertz - nominal) / nominal * 100.0)
+    emit(args.name, abs(worst_magnitude(changes)))
+
+
+def _windows(texts):
+    windows = []
+    for text in texts:
+        try:
+            begin, end = (float(part) * 1e-9 for part in text.split(":"))
+        except ValueError:
+            raise MeasureError(f"window {text} is not RISE_NS:STOP_NS") from None
+        windows.append((begin, end))
+    return windows
+
+
+def bench_wake(args, vdd, folder):
+    time, volts = load(folder, args.settled, args.node)
+    rises, _, _ = edges(time, volts, vdd)
+    period = settled_period(rises)
+    emit("settled_period_ns", period * 1e9)
+    total_runts = 0
+    errors = []
+    for data, *texts in args.run:
+        windows = _windows(texts)
+        if not windows:
+            raise MeasureError(f"{data}: no en windows")
+        time, volts = load(folder, data, args.node)
+        rises, _, _ = edges(time, volts, vdd)
+        total_runts += runts(time, volts, vdd, windows[0][0], period / 2)
+        for begin, end in windows:
+            errors.append(wake_period_error(rises, begin, args.check_ns * 1e-9, period, stop=end))
+    emit("runts", total_runts)
+    emit("period_err_pct", abs(worst_magnitude(errors)))
+
+
+def bench_sleep(args, vdd, folder):
+    time, volts = load(folder, args.data, args.node)
+    rises, falls, partials = edges(time, volts, vdd)
+    period = float(np.median(np.diff(rises)[np.diff(rises) < args.max_period_ns * 1e-9]))
+    start = args.start_ns * 1e-9
+    emit("runts", runts(time, volts, vdd, start, period / 2))
+    marks = np.sort(np.concatenate((rises[rises >= start], falls[falls >= start])))
+    shortest = float(np.min(np.diff(marks)))
+    emit("min_pulse_pct", shortest / (period / 2) * 100.0)
+
+
+def bench_trim(args, vdd, folder):
+    time, volts = load(folder, args.data, args.node)
+    rises, _, _ = edges(time, volts, vdd)
+    frequencies = {}
+    for slot, code in enumerate(args.codes):
+        begin = (args.first_ns + slot * args.slot_ns + args.settle_ns) * 1e-9
+        end = (args.first_ns + (slot + 1) * args.slot_ns) * 1e-9
+        inside = rises[(rises >= begin) & (rises <= end)]
+        if len(inside) < 10:
+            raise MeasureError(f"code {code}: only {len(inside)} edges in its window")
+        frequencies[code] = (len(inside) - 1) / (inside[-1] - inside[0])
+        emit(f"freq_code{code}_mhz", frequencies[code] / 1e6)
+    pairs = [(a, b) for a, b in zip(args.codes, args.codes[1:]) if b & (b - 1) == 0]
+    steps = steps_percent(frequencies, pairs)
+    for (a, b), step in zip(pairs, steps):
+        emit(f"step_{a}_{b}_pct", step)
+    emit("step_min_pct", min(steps))
+    emit("step_max_pct", max(steps))
+
+
+def bench_fullcal(args, vdd, folder):
+    waves = read_wrdata(os.path.join(folder, args.data))
+    time = vector(waves, "time")
+    start_rises, _, _ = edges(time, vector(waves, args.start_node), vdd)
+    done_rises, _, _ = edges(time, vector(waves, args.done_node), vdd)
+    if len(start_rises) == 0:
+        raise MeasureError("cal_start never rises")
+    started = start_rises[0]
+    done = done_rises[done_rises > started]
+    if len(done) == 0:
+        raise MeasureError("cal_done never rises after cal_start")
+    emit("done_us", (done[0] - started) * 1e6)
+    hertz = frequency(time, vector(waves, args.node), vdd, done[0])
+    emit("freq_mhz", hertz / 1e6)
+    emit("freq_err_pct", (hertz / args.target_mhz / 1e6 - 1.0) * 100.0)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m guevo.measure")
+    sub = parser.add_subparsers(dest="bench", required=True)
+
+    sub.add_parser("check")
+
+    freq = sub.add_parser("freq")
+    freq.add_argument("--run", nargs=2, action="append", required=True, metavar=("LABEL", "FILE"))
+    freq.add_argument("--node", default="clk32")
+    freq.add_argument("--start-ns", type=float, required=True)
+
+    change = sub.add_parser("change")
+    change.add_argument("--name", required=True)
+    change.add_argument("--nominal", required=True)
+    change.add_argument("--other", nargs="+", required=True)
+    change.add_argument("--node", default="clk32")
+    change.add_argument("--start-ns", type=float, required=True)
+
+    wake = sub.add_parser("wake")
+    wake.add_argument("--settled", required=True)
+    wake.add_argument("--run", nargs="+", action="append", required=True, metavar="FILE RISE_NS:STOP_NS")
+    wake.add_argument("--node", default="clk_out")
+    wake.add_argument("--check-ns", type=float, default=300.0)
+
+    sleep = sub.add_parser("sleep")
+    sleep.add_argument("--data", required=True)
+    sleep.add_argument("--node", default="clk_out")
+    sleep.add_argument("--start-ns", type=float, required=True)
+    sleep.add_argument("--max-period-ns", type=float, default=100.0)
+
+    trim = sub.add_parser("trim")
+    trim.add_argument("--data", required=True)
+    trim.add_argument("--node", default="clk32")
+    trim.add_argument("--codes", required=True, type=lambda text: [int(c) for c in text.split(",")])
+    trim.add_argument("--first-ns", type=float, required=True)
+    trim.add_argument("--slot-ns", type=float, required=True)
+    trim.add_argument("--settle-ns", type=float, required=True)
+
+    fullcal = sub.add_parser("fullcal")
+    fullcal.add_argument("--data", required=True)
+    fullcal.add_argument("--node", default="clk_out")
+    fullcal.add_argument("--start-node", default="cal_start")
+    fullcal.add_argument("--done-node", default="cal_done")
+    fullcal.add_argument("--target-mhz", type=float, default=16.0)
+
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    benches = {"check": bench_check, "freq": bench_freq, "change": bench_change, "wake": bench_wake,
+               "sleep": bench_sleep, "trim": bench_trim, "fullcal": bench_fullcal}
+    try:
+        vdd = _supply()
+        check_log(folder)
+        benches[args.bench](args, vdd, folder)
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,53 @@
+.subckt guevo_mirror vdd vss iref en boost vbp
+
+* POWER-DOWN CONTROL
+XMINVP en_b en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
+XMINVN en_b en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMPARK iref en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries leakage only
+XMPASS iref en nbias vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate charge only, long to cut leakage from the parked pin
+XMGROUND nbias en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMLIFT vbp en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, power-down entry is not timed
+
+* NMOS MIRROR
+* The diode's drain stays on iref and only its gate goes through the pass device, so the pass carries no DC current and needs no headroom at 1.62 V.
+* Both sides are cascoded from one gate line, so the two lower devices see the same drain voltage and the ratio stays put while vbp follows vdd.
+XMREF ref_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Vdsat near 0.1 V at 10 uA, saturated under the cascode
+XMREFCAS iref cascode ref_mid vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low Vdsat, keeps headroom for vbp
+XMOUT1 out_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XMREF
+XMOUT2 out_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XMREF
+XMOUTCAS1 vbp cascode out_mid vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XMREFCAS
+XMOUTCAS2 vbp cascode out_mid vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XMREFCAS
+
+* CASCODE BIAS
+* The cascode line takes its current from vdd. Fed from vbp it would have a second stable state, with the cascodes starved and vbp near vdd.
+* It is held at vdd in power-down and while boost is high, and settles from above after the boost. Released at en instead, it is dragged about 0.2 V below its final value by the falling cascode sources, and nbias overshoots.
+XMBOOSTINVP boost_b boost vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMBOOSTINVN boost_b boost vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMCASPARK cascode en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMCASHOLD cascode boost_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMCASSOURCE cascode en_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA at 1.8 V
+XMCASDIODE cascode cascode cas_tail vss sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ puts the lower drains near 0.15 V
+XMCASRUN cas_tail boost_b cas_enable vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMCASEN cas_enable en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* WAKE BOOST
+XMBOOST1 vbp nbias boost_tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four add about 7 uA at tt, short for little load on nbias
+XMBOOST2 vbp nbias boost_tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMBOOST3 vbp nbias boost_tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMBOOST4 vbp nbias boost_tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMBOOSTON boost_tail boost boost_mid vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few mV at 12 uA
+XMBOOSTEN boost_mid en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the boost off in power-down
+
+* PMOS DIODE
+* 67 fingers of the DAC unit, in three devices as the kit's bins allow. At the same gate voltage a narrow unit carries about twice the current per width of a plain 28 um device, so the diode is built from the unit that it sets.
+XMDIODE1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=13.44 L=5.5 nf=32 ad=3.898 as=3.898 pd=45.44 ps=45.44 $ 67 DAC units in all at 20 uA, 0.3 uA each
+XMDIODE2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=13.44 L=5.5 nf=32 ad=3.898 as=3.898 pd=45.44 ps=45.44
+XMDIODE3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=5.5 nf=3 ad=0.3654 as=0.3654 pd=4.26 ps=4.26
+
+* WIRE LOAD
+CWIREVBP vbp vss 20f $ route to the DAC
+CWIREBIAS nbias vss 5f
+CWIRECASCODE cascode vss 5f
+CWIREIREF iref vss 5f
+
+.ends guevo_mirror

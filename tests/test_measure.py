@@ -1,0 +1,285 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from guevo import measure
+from guevo.measure import MeasureError
+
+VDD = 1.8
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def square(period, high, start=0.0, stop=3e-6, edge=0.1e-9, step=0.02e-9, late=0.0):
+    """A trapezoid clock that is low until start + late, then rises every period."""
+    time = np.arange(0.0, stop, step)
+    volts = np.zeros_like(time)
+    first = start + late
+    phase = np.where(time >= first, (time - first) % period, -1.0)
+    rising = (phase >= 0) & (phase < edge)
+    volts[rising] = VDD * phase[rising] / edge
+    on = (phase >= edge) & (phase < high)
+    volts[on] = VDD
+    falling = (phase >= high) & (phase < high + edge)
+    volts[falling] = VDD * (1 - (phase[falling] - high) / edge)
+    return time, volts
+
+
+def write(tmp_path, name, columns):
+    path = tmp_path / name
+    header = " ".join(columns)
+    data = np.column_stack([columns[key] for key in columns])
+    np.savetxt(path, data, header=header, comments="")
+    return path
+
+
+# FREQUENCY AND DUTY
+
+def test_frequency_of_a_known_clock():
+    time, volts = square(62.5e-9, 31.25e-9)
+    assert measure.frequency(time, volts, VDD, 0.0) == pytest.approx(16e6, rel=1e-4)
+
+
+def test_frequency_sees_a_factor_of_two():
+    time, volts = square(31.25e-9, 15.6e-9)
+    assert measure.frequency(time, volts, VDD, 0.0) == pytest.approx(32e6, rel=1e-4)
+
+
+def test_duty_tells_high_from_low():
+    time, volts = square(62.5e-9, 20e-9)
+    assert measure.duty(time, volts, VDD, 0.0) == pytest.approx(0.32, abs=0.005)
+    time, volts = square(62.5e-9, 42.5e-9)
+    assert measure.duty(time, volts, VDD, 0.0) == pytest.approx(0.68, abs=0.005)
+
+
+def test_edges_are_not_swapped():
+    time, volts = square(100e-9, 30e-9, start=10e-9)
+    rises, falls, partials = measure.edges(time, volts, VDD)
+    assert rises[0] == pytest.approx(10.05e-9, abs=0.03e-9)
+    assert falls[0] == pytest.approx(40.05e-9, abs=0.03e-9)
+    assert len(partials) == 0
+
+
+def test_counting_starts_after_eight_periods():
+    time, volts = square(50e-9, 25e-9)
+    slow = time < 200e-9
+    volts_mixed = volts.copy()
+    # first four periods at half speed do not reach the figure
+    slow_time, slow_volts = square(100e-9, 50e-9, stop=200e-9)
+    volts_mixed[slow] = slow_volts[: int(np.sum(slow))]
+    hertz = measure.frequency(time, volts_mixed, VDD, 0.0)
+    assert hertz == pytest.approx(20e6, rel=1e-3)
+
+
+def test_no_clock_within_one_microsecond_fails():
+    time, volts = square(50e-9, 25e-9, stop=3e-6, late=1.2e-6)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, volts, VDD, 0.0)
+
+
+def test_flat_line_fails():
+    time = np.linspace(0, 2e-6, 1000)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, np.zeros_like(time), VDD, 0.0)
+
+
+# RUNTS
+
+def test_clean_clock_has_no_runts():
+    time, volts = square(62.5e-9, 31.25e-9)
+    assert measure.runts(time, volts, VDD, 0.0, 31.25e-9) == 0
+
+
+def test_short_pulse_is_a_runt():
+    time, volts = square(62.5e-9, 31.25e-9)
+    cut = (time > 500e-9 + 20e-9) & (time < 500e-9 + 31.35e-9)
+    volts[cut] = 0.0
+    assert measure.runts(time, volts, VDD, 0.0, 31.25e-9) == 1
+
+
+def test_partial_swing_is_a_runt():
+    time, volts = square(62.5e-9, 31.25e-9)
+    bump = (time > 530e-9) & (time < 560e-9)
+    volts[bump] = 0.6 * VDD
+    assert measure.runts(time, volts, VDD, 0.0, 31.25e-9) == 1
+
+
+# WAKE
+
+def test_wake_error_of_a_steady_clock_is_small():
+    time, volts = square(62.5e-9, 31.25e-9, start=100e-9)
+    rises, _, _ = measure.edges(time, volts, VDD)
+    error = measure.wake_period_error(rises, 100e-9, 300e-9, 62.5e-9)
+    assert abs(error) < 0.1
+
+
+def test_late_clock_fails_the_wake_check():
+    time, volts = square(62.5e-9, 31.25e-9, start=100e-9, late=800e-9)
+    rises, _, _ = measure.edges(time, volts, VDD)
+    error = measure.wake_period_error(rises, 100e-9, 300e-9, 62.5e-9)
+    assert error > 100
+
+
+def test_wake_error_keeps_its_sign():
+    time, volts = square(62.5e-9, 31.25e-9, start=0.0)
+    rises, _, _ = measure.edges(time, volts, VDD)
+    assert measure.wake_period_error(rises, 0.0, 300e-9, 66e-9) < 0
+    assert measure.wake_period_error(rises, 0.0, 300e-9, 60e-9) > 0
+
+
+# WORST AND STEPS
+
+@pytest.mark.parametrize("values, worst", [([1.0, -2.0], -2.0), ([-2.0, 1.0], -2.0),
+                                           ([2.0, -1.0], 2.0), ([-1.0, 2.0], 2.0)])
+def test_worst_magnitude_in_both_orders(values, worst):
+    assert measure.worst_magnitude(values) == worst
+
+
+def test_steps_keep_their_sign():
+    steps = measure.steps_percent({0: 100.0, 1: 101.0, 2: 100.5}, [(0, 1), (1, 2)])
+    assert steps[0] == pytest.approx(1.0)
+    assert steps[1] == pytest.approx(-0.495, abs=1e-3)
+
+
+def test_steps_missing_code_fails():
+    with pytest.raises(MeasureError):
+        measure.steps_percent({0: 100.0}, [(0, 1)])
+
+
+# FILES
+
+def test_reads_a_written_file(tmp_path):
+    time, volts = square(62.5e-9, 31.25e-9)
+    path = write(tmp_path, "clk.dat", {"time": time, "v(clk_out)": volts})
+    waves = measure.read_wrdata(str(path))
+    assert measure.frequency(waves["time"], measure.vector(waves, "v(clk_out)"), VDD, 0.0) \
+        == pytest.approx(16e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat", "no_header.dat", "missing.dat"])
+def test_bad_files_fail(name):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(os.path.join(CASES, name))
+
+
+def test_missing_vector_fails(tmp_path):
+    time, volts = square(62.5e-9, 31.25e-9)
+    path = write(tmp_path, "clk.dat", {"time": time, "clk32": volts})
+    with pytest.raises(MeasureError):
+        measure.vector(measure.read_wrdata(str(path)), "clk_out")
+
+
+# COMMAND LINE
+
+def run_cli(tmp_path, args, log="done\n", vdd="1.8"):
+    (tmp_path / "run.log").write_text(log)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=vdd, PYTHONPATH=ROOT)
+    return subprocess.run([sys.executable, "-m", "guevo.measure"] + args, env=env,
+                          capture_output=True, text=True)
+
+
+def test_cli_prints_wake_figures(tmp_path):
+    time, volts = square(62.5e-9, 31.25e-9, start=100e-9)
+    write(tmp_path, "wake.dat", {"time": time, "clk_out": volts})
+    result = run_cli(tmp_path, ["wake", "--settled", "wake.dat", "--run", "wake.dat", "100:3000"])
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["runts"]) == 0
+    assert float(figures["period_err_pct"]) < 0.1
+
+
+def test_cli_fails_on_transient_operating_point(tmp_path):
+    time, volts = square(62.5e-9, 31.25e-9)
+    write(tmp_path, "wake.dat", {"time": time, "clk_out": volts})
+    result = run_cli(tmp_path, ["wake", "--settled", "wake.dat", "--run", "wake.dat", "0:3000"],
+                     log="Transient op started\n")
+    assert result.returncode != 0
+
+
+def test_cli_fails_without_log(tmp_path):
+    time, volts = square(62.5e-9, 31.25e-9)
+    write(tmp_path, "wake.dat", {"time": time, "clk_out": volts})
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", PYTHONPATH=ROOT)
+    result = subprocess.run([sys.executable, "-m", "guevo.measure", "wake", "--settled", "wake.dat",
+                             "--run", "wake.dat", "0:3000"], env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_cli_trim_steps(tmp_path):
+    codes = [0, 1, 2, 3, 4]
+    pieces_t, pieces_v = [], []
+    for slot, code in enumerate(codes):
+        period = 1 / (32e6 * (1 + 0.0125 * code))
+        t, v = square(period, period / 2, stop=1.2e-6)
+        pieces_t.append(t + slot * 1.2e-6)
+        pieces_v.append(v)
+    write(tmp_path, "trim.dat", {"time": np.concatenate(pieces_t), "clk32": np.concatenate(pieces_v)})
+    result = run_cli(tmp_path, ["trim", "--data", "trim.dat", "--codes", "0,1,2,3,4",
+                                "--first-ns", "0", "--slot-ns", "1200", "--settle-ns", "300"])
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["step_0_1_pct"]) == pytest.approx(1.25, abs=0.05)
+    assert float(figures["step_3_4_pct"]) == pytest.approx(1.25 / 1.0375, abs=0.05)
+    assert float(figures["step_min_pct"]) < float(figures["step_max_pct"])
+
+
+def figures_of(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+@pytest.mark.parametrize("low, high", [(15.0, 16.5), (16.5, 15.0)])
+def test_cli_change_picks_the_larger_move_in_both_orders(tmp_path, low, high):
+    for name, mhz in (("nom.dat", 16.0), ("a.dat", low), ("b.dat", high)):
+        time, volts = square(1e-6 / mhz, 0.5e-6 / mhz)
+        write(tmp_path, name, {"time": time, "v(clk32)": volts})
+    figures = figures_of(run_cli(tmp_path, ["change", "--name", "change_pct", "--nominal", "nom.dat",
+                                            "--other", "a.dat", "b.dat", "--start-ns", "0"]))
+    assert figures["change_pct"] == pytest.approx(6.25, abs=0.02)
+
+
+def test_cli_wake_catches_a_late_clock(tmp_path):
+    time, volts = square(62.5e-9, 31.25e-9, start=20e-9, late=880e-9)
+    write(tmp_path, "wake.dat", {"time": time, "v(clk_out)": volts})
+    figures = figures_of(run_cli(tmp_path, ["wake", "--settled", "wake.dat", "--run", "wake.dat", "20:3000"]))
+    assert figures["runts"] == 0
+    assert figures["period_err_pct"] > 100
+
+
+def test_cli_wake_garbled_window_fails(tmp_path):
+    time, volts = square(62.5e-9, 31.25e-9)
+    write(tmp_path, "wake.dat", {"time": time, "v(clk_out)": volts})
+    result = run_cli(tmp_path, ["wake", "--settled", "wake.dat", "--run", "wake.dat", "20-3000"])
+    assert result.returncode != 0
+
+
+def test_cli_sleep_counts_a_cut_pulse(tmp_path):
+    time, volts = square(62.5e-9, 31.25e-9)
+    cut = (time > 1000e-9 + 10e-9) & (time < 1000e-9 + 31.35e-9)
+    volts[cut] = 0.0
+    write(tmp_path, "sleep.dat", {"time": time, "v(clk_out)": volts})
+    figures = figures_of(run_cli(tmp_path, ["sleep", "--data", "sleep.dat", "--start-ns", "0"]))
+    assert figures["runts"] == 1
+    assert figures["min_pulse_pct"] < 40
+
+
+def test_cli_fullcal_times_done_from_start(tmp_path):
+    time, clock = square(1 / 16.32e6, 0.5 / 16.32e6, stop=4e-6)
+    start = np.where(time > 0.5e-6, VDD, 0.0)
+    done = np.where(time > 2.5e-6, VDD, 0.0)
+    write(tmp_path, "fullcal.dat", {"time": time, "v(clk_out)": clock, "v(cal_start)": start,
+                                    "v(cal_done)": done})
+    figures = figures_of(run_cli(tmp_path, ["fullcal", "--data", "fullcal.dat"]))
+    assert figures["done_us"] == pytest.approx(2.0, abs=0.01)
+    assert figures["freq_err_pct"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_cli_fullcal_without_done_fails(tmp_path):
+    time, clock = square(1 / 16e6, 0.5 / 16e6, stop=4e-6)
+    start = np.where(time > 0.5e-6, VDD, 0.0)
+    write(tmp_path, "fullcal.dat", {"time": time, "v(clk_out)": clock, "v(cal_start)": start,
+                                    "v(cal_done)": np.zeros_like(time)})
+    assert run_cli(tmp_path, ["fullcal", "--data", "fullcal.dat"]).returncode != 0
