@@ -23,4 +23,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata current.dat v(clk_out)
 .endc
+.include bench/cpu.inc
 .end

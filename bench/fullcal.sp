@@ -46,4 +46,5 @@ let code = code + 8 * (v(t3)[last] gt half) + 16 * (v(t4)[last] gt half) + 32 * 
 echo "code = $&code"
 wrdata fullcal.dat v(clk_out) v(cal_start) v(cal_done)
 .endc
+.include bench/cpu.inc
 .end

@@ -20,4 +20,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata powerdown.dat v(clk_out)
 .endc
+.include bench/cpu.inc
 .end

@@ -21,4 +21,5 @@ alter et5 gain = 1
 tran 0.1n 1.5u
 wrdata range_code63.dat v(clk32)
 .endc
+.include bench/cpu.inc
 .end

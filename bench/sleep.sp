@@ -25,4 +25,5 @@ alter et5 gain = 1
 tran 0.1n 12.1u
 wrdata sleep.dat v(clk_out)
 .endc
+.include bench/cpu.inc
 .end

@@ -22,4 +22,5 @@ alter vbench dc = 1.98
 tran 0.1n 1.2u
 wrdata supply_high.dat v(clk32)
 .endc
+.include bench/cpu.inc
 .end

@@ -21,4 +21,5 @@ option temp=85
 tran 0.1n 1.2u
 wrdata tempco_hot.dat v(clk32)
 .endc
+.include bench/cpu.inc
 .end

@@ -27,4 +27,5 @@ save v(clk32)
 tran 0.1n 11.4u
 wrdata trim.dat v(clk32)
 .endc
+.include bench/cpu.inc
 .end

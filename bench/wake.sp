@@ -18,4 +18,5 @@ save v(clk_out)
 tran 0.1n 6.4u
 wrdata wake.dat v(clk_out)
 .endc
+.include bench/cpu.inc
 .end

@@ -25,10 +25,12 @@ RAIL_LIMIT = 1.0
 UNIT_CURRENT = 0.3e-6
 CODE_UNITS = {0: 80, 28: 108, 63: 143}
 
-# Seven stages: fewer give edges too slow for the level shifter's input pair,
-# more push L below 0.25 um, where the pfet_01v8 threshold falls steeply with length.
+# Seven stages. Nine or more would push L below 0.25 um, where the pfet_01v8
+# threshold still moves fast with length (0.69 V at 0.15 um, 0.93 V at 0.3 um).
 STAGES = 7
 
+# BALANCE
+GATE_CAPACITANCE = 8.3e-15  # F per um^2
 BALANCE_PASSES = 6
 SETTLE = 600e-9
 WINDOW = 600e-9
@@ -100,6 +102,8 @@ def law_deck(runs, stretch):
         for index in range(stages):
             lines.append(f"X{stages}_{index} r{stages}_{(index - 1) % stages} r{stages}_{index} supply 0 law_inverter")
         lines.append(f"XH{stages} r{stages}_0 release 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58")
+        # held pattern as a starting guess, so the operating point needs no gmin stepping
+        lines.append(".nodeset " + " ".join(f"v(r{stages}_{index})={LAW_SUPPLY * (index % 2)}" for index in range(stages)))
 
     # Measure three periods from the third rise on, after the start from the held node.
     lines += [".control", "set num_threads=1"]
@@ -120,6 +124,8 @@ def law_deck(runs, stretch):
 
 def sweep_law():
     runs, last = law_runs(), None
+
+    # A sweep whose slowest ring missed its sixth rise runs again, three times longer.
     for stretch in (1, 3):
         try:
             return records(run_ngspice("law", law_deck(runs, stretch)), "law")
@@ -170,6 +176,7 @@ def trial_ring():
         raise Failure(f"guevo_ring has {len(stages) // 2} stages, the law picked {STAGES}")
 
     def parametrize(line):
+        line = re.sub(r"\s+\$\s.*", "", line)
         width = "wn" if line[6].lower() == "n" else f"{BETA}*wn"
         line = re.sub(r"(?i)\bW=\S+", f"W={{{width}}}", line)
         line = re.sub(r"(?i)\bL=\S+", "L={lch}", line)
@@ -238,7 +245,7 @@ def code_deck():
     for code, units in CODE_UNITS.items():
         current = UNIT_CURRENT * units
         lines += [f"alterparam rail_current={current}", "reset", f"let rail_current_now = {current}",
-                  *measure_lines(f"code {code}")]
+                  *measure_lines("code")]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -260,7 +267,7 @@ def main():
     # Start from the law, scaled from 1.0 V down to the target rail.
     length = math.sqrt(1 / (k * STAGES * FREQUENCY / 1e9)) * math.exp((RAIL_TARGET - LAW_SUPPLY) / (2 * slope))
     capacitance = UNIT_CURRENT * CODE_UNITS[28] / (RAIL_TARGET * FREQUENCY)
-    width = capacitance / (STAGES * (1 + BETA) * length * 8.3e-15 * 1.2)
+    width = capacitance / (STAGES * (1 + BETA) * length * GATE_CAPACITANCE * 1.2)  # a fifth more for junctions
     print(f"ring_law_l_um = {length:.4g}")
 
     print("note: the rail is fed by an ideal current source on the bench side, not by guevo_dac")
@@ -288,7 +295,7 @@ def main():
     rows = records(run_ngspice("codes", code_deck()), "code")
     if len(rows) != len(CODE_UNITS):
         raise Failure("the code sweep lost a code")
-    for (code, units), row in zip(CODE_UNITS.items(), rows):
+    for code, row in zip(CODE_UNITS, rows):
         print(f"rail_code{code}_v = {row['rail']:.4g}")
         print(f"freq_code{code}_mhz = {row['f'] / 1e6:.5g}")
         print(f"current_code{code}_ua = {row['i'] * 1e6:.4g}")
@@ -300,6 +307,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (Failure, KeyError, ValueError, StopIteration) as error:
+    except (Failure, KeyError, ValueError, StopIteration, ZeroDivisionError) as error:
         print(f"ring_law failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,3 @@
+.control
+shell sh $ROOT/scripts/ngspice_cpu.sh
+.endc

@@ -1,0 +1,166 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+requirements and the plan. Each finding below was worked as a concrete case and
+then fixed in the plan. The table keeps the failing case, its severity, the fix
+taken and the run that covers it. A run named as pending is not built yet and
+stands in the pending list of the sign-off configuration.
+
+Bench names refer to the benches of the models configuration. Every figure is
+from the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix taken
+     - Run that covers it
+   * - DR1
+     - high
+     - The ring law sets N and L only. A minimum-width ring takes far less
+       than the DAC's current at 32 MHz, so the rail runs to the DAC's
+       compliance, the ring to about 100 MHz and the search to code 0.
+     - The ring-law script adds a current balance. The width is chosen so
+       that the ring takes I(code 28) at the target rail, loads included, and
+       the script prints rail, frequency and current at codes 0, 28 and 63.
+     - ring_law (typical), range, fullcal.
+   * - DR2
+     - high
+     - Trim bits driving the PMOS leg switches directly invert the code, and
+       the mirror's power-down pull-down needs en_b.
+     - The DAC has its own NAND2 gates on vdd, so a leg is on when en and its
+       bit are both 1. en_b is made inside each block that needs it.
+     - trim (every step positive), range (code 63 faster than code 0),
+       current.
+   * - DR3
+     - medium
+     - The trim bench as planned took 23 runs of 11 separate settles, about
+       90% of CI's transistor time. The last-step run had no way to start the
+       logic at its sixth step.
+     - One continuous transient per run steps the 11 codes. The cosim wrapper,
+       a bench file, presets the logic at its sixth step with the model's five
+       bits, and the product RTL has no mode for it.
+     - trim, CPU times in the CI log; sixth-step preset shown in the logic's
+       d_cosim smoke deck. The cal bench that uses it is pending.
+   * - DR4
+     - medium
+     - At ss, -20 C, 1.62 V the top codes put the DAC in triode with a 0.55 V
+       compliance.
+     - Narrow long DAC units and switches sized to the leg current (about
+       10 mV drop on the 32-unit leg).
+     - headroom at ss (every leg's Vsd - Vdsat at code 63, rail 1.17 V).
+       The supply bench at ss with code 63 forced is pending as a crossing.
+   * - DR5
+     - medium
+     - A unit sigma of 2.8% gives a 14% chance that one of 20 seeds fails the
+       trim-step row at the 15 to 16 or 7 to 8 carry.
+     - Unit W 0.42 um, L 5.5 um, every carry budgeted.
+     - trim with 20 mismatch samples at typical.
+   * - DR6
+     - high (disputed)
+     - The rail follows the ring's thresholds, so code 63 at ss, -20 C,
+       1.62 V might fall below code 0 at ff, 85 C, 1.98 V.
+     - Wide ring devices, gate capacitance dominant, no MIM on ring nodes, a
+       typical rail near 1 V. The first circuit measures the spread.
+     - range (code 0 at ff, code 63 at ss), then cal at every corner
+       (pending).
+   * - DR7
+     - high
+     - An opened iref path cannot stop a sourced 10 uA, and the pin's charge
+       dumps into the NMOS diode at wake.
+     - The bench's iref is a kit PMOS source from vdd and the macro parks the
+       pin at vdd through a PMOS in power-down.
+     - powerdown at ff (prints v(iref)), wake with 0.2 pF on the pin. The
+       pin charge lifts nbias above its operating Vgs rather than below it,
+       which only speeds the slew (design notes).
+   * - DR8
+     - high
+     - vbp at ss, -20 C, 1.62 V leaves the NMOS mirror almost no Vds, and the
+       vbp slew at 20 uA is about 175 ns.
+     - Cascoded NMOS mirror with vbp above the cascode's Vdsat, minimum-width
+       DAC units, and a wake boost of extra mirror legs.
+     - headroom at ss, wake at every corner. Wake at ss, -20 C, 1.98 V is
+       pending as a crossing.
+   * - DR9
+     - medium
+     - en as the divider's reset cuts clk_out in mid high phase, and en
+       rising arms the divider while the level shifter is below its swing.
+     - Start gate of kit flip-flops (four clk32 rising edges and one falling
+       edge before the divider leaves reset) and stop gate (the internal
+       enable stays high until the divider's output is low).
+     - sleep (own row, every corner), wake, powerdown (current after a stop
+       from running).
+   * - DR10
+     - medium
+     - The logic's failure and abort paths relied on clocks that may be
+       stopped.
+     - Counter cleared before each window and read through Gray code, clk32
+       activity flag, failed-search rule, cal_start latched as a request, en
+       low clearing the search flag without ref_clk.
+     - logic_cases (own row). The logic's self-checking bench around the
+       real-number model is pending.
+   * - DR11
+     - medium
+     - A bench that starts with en high sits at the ring's metastable point,
+       and a failed operating point silently becomes a transient one.
+     - Every transistor bench starts from power-down and raises en through a
+       real edge, the ring has a start device, and the measurement fails a
+       run whose log shows the transient operating point. Frequencies count
+       after eight full-swing periods.
+     - Every bench's post step. The comparison at reltol 1e-3 and 1e-4 is
+       pending.
+
+Second review
+-------------
+
+A second reading of the plan found four more cases. Each is kept here with what
+was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix taken
+     - Run that covers it
+   * - R2.1
+     - high
+     - The wake check counted only after eight clk32 periods, and the budget
+       left out the start gate, so a clock that first appears at 0.9 us
+       passed both wake rows.
+     - The wake measurement judges every clk_out pulse from en and every
+       period from 0.3 us, including the period that spans 0.3 us. If no
+       edge has come by then, that period is taken from en, so a late clock
+       shows as a large error.
+     - wake (every corner), measurement tests.
+   * - R2.2
+     - medium
+     - trim_hold had two readings: cal_start under trim_hold served later, and
+       trim_hold during a search freezing the trial code.
+     - cal_start edges under trim_hold are discarded. trim_hold rising during
+       a search aborts it and restores the held code and its cal_done.
+     - logic_cases.
+   * - R2.3
+     - medium
+     - A short low pulse on en fires the wake boost into a bias that is
+       already up, so clk32 runs fast and clk_out gets short pulses.
+     - The boost runs from the internal enable, which stays high until the
+       divider's output is low, and ends at the first clk32 edge. A bias that
+       is still up starts the ring at once, so the boost lasts less than one
+       ring period.
+     - wake (en-low pulses of 10, 25, 50, 100 and 300 ns).
+   * - R2.4
+     - medium
+     - en falling within the setup window of the storing ref_clk edge could
+       leave a mix of old and new held-code bits.
+     - The asynchronously cleared search flag only selects the trim output.
+       Writes of the held code and cal_done are gated by en synchronised to
+       ref_clk through one registered commit bit.
+     - logic_cases (en falling at 189 offsets around the storing edge). The
+       zero-delay simulation checks the ordering only, not metastability.
