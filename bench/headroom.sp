@@ -98,4 +98,5 @@ echo "mirror_margin_v = $&mirror_margin_v"
 echo "mirror_lower_margin_v = $&mirror_lower_margin_v"
 echo "leg32_margin_v = $&leg32_margin_v"
 .endc
+.include bench/cpu.inc
 .end

@@ -9,12 +9,117 @@ schematic.
 Range of the ring and DAC
 -------------------------
 
-RANGE_SECTION
+We measured clk32 at codes 0 and 63 with the range bench at each corner,
+1.5 us of the whole circuit per code with the frequency counted after eight
+full-swing periods (``signoff sim signoff/guevo.toml range --corner C``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 (MHz)
+     - Code 63 (MHz)
+     - Ratio
+   * - ss, -20 C, 1.62 V
+     - 21.69
+     - 36.77
+     - 1.70
+   * - tt, 27 C, 1.8 V
+     - 24.29
+     - 40.79
+     - 1.68
+   * - ff, 85 C, 1.98 V
+     - 28.08
+     - 46.16
+     - 1.64
+
+The range covers the corners. Code 0 at ff is 28.08 MHz against at most
+31.6 MHz, and code 63 at ss is 36.77 MHz against at least 32.4 MHz, so both
+own rows of the configuration are met with 11% and 13% to spare. The corner
+spread of code 0 (ff over ss) is 1.29, at the low end of the 1.3 to 1.8 that
+the kit's tables suggested, because the seven stages are wide (Wn 18.6 um,
+Wp 42.8 um at L 0.27 um) and gate capacitance sets the load. The search at
+typical settles on code 28 (clk32 at 31.76 MHz in the supply and wake benches),
+close to the middle of the range as the current balance intended. The ring
+needs no change for range.
 
 DC headroom at ss, -20 C, 1.62 V
 --------------------------------
 
-HEADROOM_SECTION
+The headroom bench holds the rail at 1.17 V, the highest rail that the
+plan allows at this corner, and reads the mirror and DAC at their DC
+operating point (``signoff sim signoff/guevo.toml headroom --corner ss``). The
+saturation margins are Vds - Vdsat of replicas at the same terminal voltages,
+since signoff renumbers the devices inside the blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 1.62 V, code 63
+     - Value
+   * - vbp
+     - 0.328 V
+   * - NMOS output cascode, Vds - Vdsat
+     - 0.128 V
+   * - NMOS lower mirror device, Vds - Vdsat
+     - 0.052 V
+   * - 32-unit DAC leg, Vsd - Vdsat
+     - 0.154 V
+   * - DAC current at code 63, 1.62 V and 1.98 V
+     - 41.73 and 42.39 uA
+
+Every device stays in saturation at the worst corner, and the cascode keeps
+the 0.1 V above its Vdsat that the plan asked for. The lower mirror device has
+only 52 mV, which is normal under a cascode, because its drain is set by the
+cascode's gate line and not by vbp. Over 1.62 to 1.98 V the DAC current moves
+at most 1.59% (codes 0, 31, 32 and 63), against the 2.5% share of the
+specification's 5% supply limit that the plan gave the mirror and DAC.
+
+Temperature drift at the held code
+----------------------------------
+
+The stretch row on temperature drift is not met. The tempco bench finds the
+held code at the corner, then runs it at 27 C, -20 C and 85 C
+(``signoff sim signoff/guevo.toml tempco --corner C``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Held code
+     - -20 C (MHz)
+     - 27 C (MHz)
+     - 85 C (MHz)
+     - Drift
+   * - ss
+     - 42
+     - 31.84
+     - 34.15
+     - 37.27
+     - 9.13%
+   * - tt
+     - 28
+     - 29.52
+     - 31.76
+     - 34.82
+     - 9.63%
+   * - ff
+     - 13
+     - 26.69
+     - 28.85
+     - 31.94
+     - 10.74%
+
+The DAC current follows iref and hardly moves with temperature, so the drift
+is the ring's own. At a fixed current the frequency is I / (C V_rail), and the
+rail follows the thresholds of the ring devices, which fall as the
+temperature rises. The 9.6% rise from 27 C to 85 C at typical corresponds to
+a rail falling by about 1.5 mV/K from its 0.93 V (inferred from the
+frequency, the rail was not probed in this bench). Meeting 5%
+needs a DAC current that falls by about 0.16%/K, for example a
+share of the reference derived from a threshold, or a rail clamp. The row is
+a stretch row and gates nothing, and it stays on the pending list with its
+figure.
 
 Failures and fixes
 ------------------
@@ -104,7 +209,55 @@ Verilator in the cosim wrapper
    so the build renames the object it makes from the .sv files, and a missing
    object stops the build.
 
-RING_NOTES
+Ring start released at en
+   With the start device released when en rose, the ring's nodes rose
+   together with the rail to the ring's metastable point (about 0.58 V) while
+   the rail overshot to 1.3 V. The ring then started from a 5 mV asymmetry,
+   1 ns apart between reltol 1e-3 and 1e-4, and the level shifter gave a false
+   clk32 edge. The rail is now clamped to ground in power-down, and a
+   rail-sense inverter on vdd holds node0 low until the rail passes about
+   0.6 V (0.62 V at tt, 0.64 V at ss, 0.58 V at ff). The start is then the
+   same at both tolerances.
+
+Level shifter too weak at ff
+   With latch PMOS of 0.42/1 um and 1 um inputs, the shifter switched at
+   0.75 V at ff against a 0.77 V input swing, and on a 150 ns rail ramp the
+   latch stalled half flipped and gave six runts at code 0. The latch PMOS
+   are now 0.42/2 um and the inputs 4 um wide, which puts the switching point
+   at 0.57 V at ff and 0.69 V at ss, and the output inverter (1/1 um) has a
+   low switching point.
+
+Ring law and the pfet threshold
+   The pfet_01v8 threshold is about 0.93 to 1.0 V for L of 0.3 um and more,
+   so at a 0.93 V rail the ring PMOS run near threshold. The plain law
+   f = 1/(k N L^2) fits 90 points on 1.0 V with k = 28.48 ns/um^2 but misses by
+   up to 31% (fast at L 0.25 um, slow at L 0.5 um), because the threshold
+   rises with length. Beta from 1 to 3 moves the frequency by -3% to +8%. The
+   script's current balance picked N = 7 and L 0.2665 um (0.27 um in the
+   cell) with Wn 18.88 um, and the cell uses Wn 18.6 um and Wp 42.8 um.
+
+ngspice options after reset
+   An option reltol set in a .control section is discarded by reset, so
+   decks that compare tolerances set it after reset or as a .option line.
+
+Ring-law operating point
+   The law deck's operating point needed true gmin stepping. A .nodeset of
+   the held start pattern fixed it.
+
+Divider reset racing a clk32 edge
+   The stop gate first held the internal enable as en or the divider output,
+   and stopped the divider through its reset. In the wake bench at ss, en
+   fell at 4900 ns while clk_out was low, about 1.3 ns before the clk32 edge
+   that would have raised it. The internal enable fell at once, and the reset
+   reached the divider just after that edge had set it, so clk_out gave a
+   0.3 ns pulse (wake.runts = 1). en is now sampled by a kit flip-flop on the
+   falling edge of clk32, half a clk32 period before the divider acts, and the
+   divider stops through its D input (D = go and Q_N). The internal enable is
+   en or go or the divider output, so the analog stays on until the divider
+   has stopped, and its reset only ever clears a divider that is already low.
+   en is asynchronous to clk32, so the sampling flip-flop can go metastable.
+   It has half a clk32 period (about 15 ns) to settle before the divider reads
+   it.
 
 CI time
 -------

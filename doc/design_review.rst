@@ -90,8 +90,9 @@ from the schematic unless a row says otherwise.
      - en as the divider's reset cuts clk_out in mid high phase, and en
        rising arms the divider while the level shifter is below its swing.
      - Start gate of kit flip-flops (four clk32 rising edges and one falling
-       edge before the divider leaves reset) and stop gate (the internal
-       enable stays high until the divider's output is low).
+       edge before the divider leaves reset) and stop gate (en sampled on
+       the clk32 falling edge stops the divider through its D input, and the
+       internal enable stays high until the divider's output is low).
      - sleep (own row, every corner), wake, powerdown (current after a stop
        from running).
    * - DR10

@@ -11,6 +11,7 @@ LOW_SHARE = 0.1
 HIGH_SHARE = 0.9
 SKIP_PERIODS = 8
 FIRST_PERIOD_WITHIN = 1e-6
+TRIM_EDGES = 6                  # five whole periods in a trim window
 RUNT_SHARE = 0.97
 
 
@@ -257,13 +258,28 @@ def bench_change(args, vdd, folder):
     nominal = frequency(time, volts, vdd, start)
     emit("nominal_mhz", nominal / 1e6)
     changes = []
-    for data in args.other:
+    for text in args.other:
+        data, supply = run_supply(text, vdd)
         time, volts = load(folder, data, args.node)
-        hertz = frequency(time, volts, vdd, start)
+        hertz = frequency(time, volts, supply, start)
         label = os.path.splitext(os.path.basename(data))[0]
         emit(f"{label}_mhz", hertz / 1e6)
         changes.append((hertz - nominal) / nominal * 100.0)
     emit(args.name, abs(worst_magnitude(changes)))
+
+
+def run_supply(text, vdd):
+    """Split FILE:VOLTS into the file and the supply of its run; a bare FILE ran at vdd."""
+    data, colon, volts = text.rpartition(":")
+    if not colon:
+        return text, vdd
+    try:
+        supply = float(volts)
+    except ValueError:
+        raise MeasureError(f"{text}: supply {volts} is not a number") from None
+    if not data or supply <= 0:
+        raise MeasureError(f"{text} is not FILE:VOLTS")
+    return data, supply
 
 
 def _windows(texts):
@@ -316,7 +332,7 @@ def bench_trim(args, vdd, folder):
         begin = (args.first_ns + slot * args.slot_ns + args.settle_ns) * 1e-9
         end = (args.first_ns + (slot + 1) * args.slot_ns) * 1e-9
         inside = rises[(rises >= begin) & (rises <= end)]
-        if len(inside) < 10:
+        if len(inside) < TRIM_EDGES:
             raise MeasureError(f"code {code}: only {len(inside)} edges in its window")
         frequencies[code] = (len(inside) - 1) / (inside[-1] - inside[0])
         emit(f"freq_code{code}_mhz", frequencies[code] / 1e6)
@@ -359,7 +375,7 @@ def main(argv=None):
     change = sub.add_parser("change")
     change.add_argument("--name", required=True)
     change.add_argument("--nominal", required=True)
-    change.add_argument("--other", nargs="+", required=True)
+    change.add_argument("--other", nargs="+", required=True, metavar="FILE[:VOLTS]")
     change.add_argument("--node", default="clk32")
     change.add_argument("--start-ns", type=float, required=True)
 

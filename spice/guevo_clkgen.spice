@@ -9,9 +9,12 @@ Xring vdd vss rail en_int tap tap_b guevo_ring
 Xls vdd vss en_int tap tap_b clk32 guevo_ls
 
 * INTERNAL ENABLE
-* en_int stays high after en falls until the divider output is low again,
-* so the last clk_out high phase is never cut short.
-Xhold en div_q vss vss vdd vdd en_int sky130_fd_sc_hd__or2_1
+* en is sampled on the clk32 falling edge (go), half a clk32 period before the
+* divider acts, and the divider stops by its D input, never by its reset. en_int
+* stays high until go and the divider output are both low, so the last clk_out
+* high phase is never cut short and no clk32 edge can race the reset.
+Xgo clk32 en start_rb vss vss vdd vdd go sky130_fd_sc_hd__dfrtn_1
+Xhold en go div_q vss vss vdd vdd en_int sky130_fd_sc_hd__or3_1
 Xclear en_int rst_n vss vss vdd vdd start_rb sky130_fd_sc_hd__and2_1
 
 * START GATE
@@ -29,7 +32,8 @@ Xstart5 clk32 start4 start_rb vss vss vdd vdd run sky130_fd_sc_hd__dfrtn_1
 Xboost start1 en_int vss vss vdd vdd boost sky130_fd_sc_hd__and2b_1
 
 * DIVIDER AND DRIVER
-Xdiv clk32 div_qb run vss vss vdd vdd div_q div_qb sky130_fd_sc_hd__dfrbp_1
+Xgate go div_qb vss vss vdd vdd div_d sky130_fd_sc_hd__and2_1
+Xdiv clk32 div_d run vss vss vdd vdd div_q div_qb sky130_fd_sc_hd__dfrbp_1
 Xdrive div_q vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_4
 
 * WIRE LOADS (estimated)
@@ -40,4 +44,5 @@ Cw_div div_q vss 4f
 Cw_en en_int vss 10f
 Cw_boost boost vss 3f
 Cw_run run vss 3f
+Cw_go go vss 4f
 .ends guevo_clkgen

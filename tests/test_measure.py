@@ -226,6 +226,19 @@ def test_cli_trim_steps(tmp_path):
     assert float(figures["step_min_pct"]) < float(figures["step_max_pct"])
 
 
+def test_cli_trim_slot_without_enough_edges_fails(tmp_path):
+    pieces_t, pieces_v = [], []
+    for slot, period in enumerate((31.25e-9, 200e-9)):
+        t, v = square(period, period / 2, stop=1.2e-6)
+        pieces_t.append(t + slot * 1.2e-6)
+        pieces_v.append(v)
+    write(tmp_path, "trim.dat", {"time": np.concatenate(pieces_t), "clk32": np.concatenate(pieces_v)})
+    result = run_cli(tmp_path, ["trim", "--data", "trim.dat", "--codes", "0,1",
+                                "--first-ns", "0", "--slot-ns", "1200", "--settle-ns", "300"])
+    assert result.returncode != 0
+    assert "code 1" in result.stderr
+
+
 def figures_of(result):
     assert result.returncode == 0, result.stderr
     return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
@@ -239,6 +252,17 @@ def test_cli_change_picks_the_larger_move_in_both_orders(tmp_path, low, high):
     figures = figures_of(run_cli(tmp_path, ["change", "--name", "change_pct", "--nominal", "nom.dat",
                                             "--other", "a.dat", "b.dat", "--start-ns", "0"]))
     assert figures["change_pct"] == pytest.approx(6.25, abs=0.02)
+
+
+def test_cli_change_judges_each_run_at_its_own_supply(tmp_path):
+    for name, mhz, swing in (("nom.dat", 16.0, 1.98), ("low.dat", 15.5, 1.62), ("high.dat", 16.2, 1.98)):
+        time, volts = square(1e-6 / mhz, 0.5e-6 / mhz)
+        write(tmp_path, name, {"time": time, "v(clk32)": volts * swing / VDD})
+    base = ["change", "--name", "change_pct", "--nominal", "nom.dat", "--start-ns", "0", "--other"]
+    figures = figures_of(run_cli(tmp_path, base + ["low.dat:1.62", "high.dat:1.98"], vdd="1.98"))
+    assert figures["change_pct"] == pytest.approx(3.125, abs=0.02)
+    assert run_cli(tmp_path, base + ["low.dat", "high.dat"], vdd="1.98").returncode != 0
+    assert run_cli(tmp_path, base + ["low.dat:low", "high.dat"], vdd="1.98").returncode != 0
 
 
 def test_cli_wake_catches_a_late_clock(tmp_path):
