@@ -34,10 +34,7 @@ Xb4 logic_t4 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_1
 Xb5 logic_t5 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_1
 
 .control
-* Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit,
-* which doubles the CPU time. xtrtol keeps the step control of the other benches.
 set num_threads=1
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk_out) v(cal_start) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)

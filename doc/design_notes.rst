@@ -236,6 +236,15 @@ Ring law and the pfet threshold
    script's current balance picked N = 7 and L 0.2665 um (0.27 um in the
    cell) with Wn 18.88 um, and the cell uses Wn 18.6 um and Wp 42.8 um.
 
+Time of the whole search on transistors
+   ngspice cuts trtol from 7 to 1 for the whole circuit once an XSPICE device
+   is present. The fullcal bench at typical took 2111 s of CPU time for 58 us
+   with trtol 1 (earlier stop gate, machine shared with other runs) and
+   2015 s with trtol kept at 7 by set xtrtol (present stop gate, machine
+   nearly idle). Both settled on code 29 at 16.01 MHz in 54.70 us. The saving
+   is within what the machine's load explains, so the bench keeps ngspice's
+   tighter default.
+
 ngspice options after reset
    An option reltol set in a .control section is discarded by reset, so
    decks that compare tolerances set it after reset or as a .option line.
