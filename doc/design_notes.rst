@@ -268,7 +268,28 @@ Divider reset racing a clk32 edge
    It has half a clk32 period (about 15 ns) to settle before the divider reads
    it.
 
+Duty on the last edge of a record
+   The range bench at ss stopped with "a rising edge has no falling edge
+   after it". The duty took its window as the first counted rise plus the
+   sum of the periods, which came out one rounding step past the last rise,
+   so the last rise of the record was counted and found no fall. The window
+   now runs between the first and last counted rises themselves, and a test
+   holds edge times that round this way.
+
 CI time
 -------
 
-CI_TIME
+A whole CI run on a clean clone (``bash .ci/run`` with an empty HOME) took
+2355 s of wall time on 8 cores, 39 minutes against the 30 that CI aims at.
+Installing and pytest take about a minute, and the sign-off run 2228 s. Its
+ngspice runs used 11474 s of CPU time in all (the CI log prints each bench's
+share). fullcal alone is over: its one run of 58 us of the whole circuit took
+2220 s of CPU time and sets the length of the sign-off run, so CI is over by
+about 9 minutes for as long as the whole search runs on transistors. trim
+with its 20 mismatch samples is the largest share (4880 s in 23 runs). Its
+code slots were cut from 1 us to 550 ns after the settle study below, which
+halved its CPU time.
+
+The trim slots rest on one typical run with 1 us slots. After a code change,
+the frequency measured from 100 ns on was within 0.005% of that from 350 ns
+on, for every code, so the bench waits 200 ns and counts over the next 350 ns.

@@ -27,7 +27,7 @@ from the schematic unless a row says otherwise.
      - The ring-law script adds a current balance. The width is chosen so
        that the ring takes I(code 28) at the target rail, loads included, and
        the script prints rail, frequency and current at codes 0, 28 and 63.
-     - ring_law (typical), range, fullcal.
+     - ring_law (typical, own row on the rail at code 28), range, fullcal.
    * - DR2
      - high
      - Trim bits driving the PMOS leg switches directly invert the code, and
@@ -52,7 +52,8 @@ from the schematic unless a row says otherwise.
        compliance.
      - Narrow long DAC units and switches sized to the leg current (about
        10 mV drop on the 32-unit leg).
-     - headroom at ss (every leg's Vsd - Vdsat at code 63, rail 1.17 V).
+     - headroom at ss (own row on the 32-unit leg's Vsd - Vdsat at code 63,
+       rail 1.17 V).
        The supply bench at ss with code 63 forced is pending as a crossing.
    * - DR5
      - medium
@@ -83,8 +84,9 @@ from the schematic unless a row says otherwise.
        vbp slew at 20 uA is about 175 ns.
      - Cascoded NMOS mirror with vbp above the cascode's Vdsat, minimum-width
        DAC units, and a wake boost of extra mirror legs.
-     - headroom at ss, wake at every corner. Wake at ss, -20 C, 1.98 V is
-       pending as a crossing.
+     - headroom at ss (own rows on the cascode and 32-unit leg margins and
+       the DAC's supply change), wake at every corner. Wake at ss, -20 C,
+       1.98 V is pending as a crossing.
    * - DR9
      - medium
      - en as the divider's reset cuts clk_out in mid high phase, and en

@@ -132,16 +132,21 @@ def frequency(time, volts, vdd, start, stop=None):
 def duty(time, volts, vdd, start):
     """High time over period, from whole periods after the first eight from start."""
     rises, falls, _ = edges(time, volts, vdd)
-    periods = periods_after(rises, start)
-    first = rises[rises >= start][SKIP_PERIODS]
-    last = first + float(np.sum(periods))
+    return duty_of_edges(rises, falls, start)
+
+
+def duty_of_edges(rises, falls, start):
+    """High time over period between the first and last counted rising edges."""
+    periods_after(rises, start)
+    counted = rises[rises >= start][SKIP_PERIODS:]
     high = 0.0
-    for rise in rises[(rises >= first) & (rises < last)]:
-        later = falls[falls > rise]
-        if len(later) == 0:
-            raise MeasureError("a rising edge has no falling edge after it")
+    for rise, following in zip(counted[:-1], counted[1:]):
+        later = falls[(falls > rise) & (falls < following)]
+        if len(later) != 1:
+            raise MeasureError(f"{len(later)} falling edges between the rises at {rise * 1e9:.3f} ns "
+                               f"and {following * 1e9:.3f} ns")
         high += later[0] - rise
-    return high / (last - first)
+    return high / (counted[-1] - counted[0])
 
 
 def settled_period(rises, count=SKIP_PERIODS):

@@ -55,6 +55,15 @@ def test_duty_tells_high_from_low():
     assert measure.duty(time, volts, VDD, 0.0) == pytest.approx(0.68, abs=0.005)
 
 
+def test_duty_ignores_the_last_rise_of_a_record():
+    # These edge times make the sum of the counted periods land one rounding
+    # step past the last rise, which once sent that rise looking for a fall.
+    period = 27.1903e-9
+    rises = 111.5e-9 + period * np.arange(52)
+    falls = rises[:-1] + 0.6 * period
+    assert measure.duty_of_edges(rises, falls, 0.0) == pytest.approx(0.6, abs=1e-9)
+
+
 def test_edges_are_not_swapped():
     time, volts = square(100e-9, 30e-9, start=10e-9)
     rises, falls, partials = measure.edges(time, volts, VDD)
@@ -208,17 +217,21 @@ def test_cli_fails_without_log(tmp_path):
     assert result.returncode != 0
 
 
-def test_cli_trim_steps(tmp_path):
-    codes = [0, 1, 2, 3, 4]
+def run_trim(tmp_path, periods):
+    """A clock in 1.2 us slots, one period a slot, through the trim command."""
     pieces_t, pieces_v = [], []
-    for slot, code in enumerate(codes):
-        period = 1 / (32e6 * (1 + 0.0125 * code))
+    for slot, period in enumerate(periods):
         t, v = square(period, period / 2, stop=1.2e-6)
         pieces_t.append(t + slot * 1.2e-6)
         pieces_v.append(v)
     write(tmp_path, "trim.dat", {"time": np.concatenate(pieces_t), "clk32": np.concatenate(pieces_v)})
-    result = run_cli(tmp_path, ["trim", "--data", "trim.dat", "--codes", "0,1,2,3,4",
-                                "--first-ns", "0", "--slot-ns", "1200", "--settle-ns", "300"])
+    codes = ",".join(str(code) for code in range(len(periods)))
+    return run_cli(tmp_path, ["trim", "--data", "trim.dat", "--codes", codes,
+                              "--first-ns", "0", "--slot-ns", "1200", "--settle-ns", "300"])
+
+
+def test_cli_trim_steps(tmp_path):
+    result = run_trim(tmp_path, [1 / (32e6 * (1 + 0.0125 * code)) for code in range(5)])
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["step_0_1_pct"]) == pytest.approx(1.25, abs=0.05)
@@ -227,14 +240,7 @@ def test_cli_trim_steps(tmp_path):
 
 
 def test_cli_trim_slot_without_enough_edges_fails(tmp_path):
-    pieces_t, pieces_v = [], []
-    for slot, period in enumerate((31.25e-9, 200e-9)):
-        t, v = square(period, period / 2, stop=1.2e-6)
-        pieces_t.append(t + slot * 1.2e-6)
-        pieces_v.append(v)
-    write(tmp_path, "trim.dat", {"time": np.concatenate(pieces_t), "clk32": np.concatenate(pieces_v)})
-    result = run_cli(tmp_path, ["trim", "--data", "trim.dat", "--codes", "0,1",
-                                "--first-ns", "0", "--slot-ns", "1200", "--settle-ns", "300"])
+    result = run_trim(tmp_path, [31.25e-9, 200e-9])
     assert result.returncode != 0
     assert "code 1" in result.stderr
 

@@ -16,6 +16,49 @@ later wake is on frequency within 0.3 us.
               ref_clk, cal_start, trim_hold, en, rst_n       └─► cal_done, trim[5:0]
 ```
 
+## Results
+
+Figures from the whole sign-off run of signoff/guevo.toml (`make test`,
+sign-off command 1.6c) unless the run column names a single bench run
+(`signoff sim signoff/guevo.toml BENCH --corner C`). Every transistor figure is
+from the schematic, with junction areas and estimated wire loads. Nothing is
+from an extracted layout or from the model yet, so the rows that need them are
+open and listed in signoff/pending. Corners are ss (-20 C, 1.62 V),
+tt (27 C, 1.8 V) and ff (85 C, 1.98 V).
+
+| Row | Limit | ss | tt | ff | Run | Status |
+|---|---|---|---|---|---|---|
+| Calibrated clk_out error, whole search on transistors | within ±3% | | +0.063% (code 29) | | fullcal | met |
+| cal_start to cal_done, whole search on transistors | at most 60 us | | 54.70 us | | fullcal | met |
+| Wake runts | 0 | 0 | 0 | 0 | wake | met |
+| Wake period error from 0.3 us | at most 3% | 0.079% | 0.036% | 0.045% | wake | met |
+| Supply change at held code | at most 5% | 1.17% | 0.57% | 1.01% | supply | met (schematic, the row asks for the extracted core) |
+| Smallest trim step | at least 0.01% | 0.91% | 0.80% | 0.71% | trim | met |
+| Largest trim step | at most 1.5% | 1.13% | 1.12% | 1.10% | trim | met |
+| Smallest trim step, 20 mismatch seeds | at least 0.01% | | 0.53% | | trim | met |
+| Largest trim step, 20 mismatch seeds | at most 1.5% | | 1.21% | | trim | met |
+| Enabled current at code 63 | at most 120 uA | | 83.1 uA | | current | met |
+| Power-down current | at most 1 uA | | | 0.057 uA | powerdown | met |
+| Held-code drift over -20 to 85 C (stretch) | within ±5% | 9.13% | 9.63% | 10.74% | tempco | not met |
+| Calibrated frequency at every corner, model and last step | within ±3% | | | | cal | not built |
+| Calibration time at every corner (model) | at most 60 us | | | | cal | not built |
+| Model against transistors | at most 0.7% | | | | cal | not built |
+| clk_out swing in the last-step run | at least 90% | | | | cal | not built |
+| Logic bench, reset test, setup, hold and routing | 0, 0, 0 ns, 0 ns, 0 | | | | logic, flow | not built |
+
+The project's own rows, from the same run unless noted:
+
+| Row | Limit | ss | tt | ff | Run |
+|---|---|---|---|---|---|
+| clk32 at code 0 | at most 31.6 MHz at ff | 21.69 MHz | 24.29 MHz | 28.08 MHz | range (ss and tt from single runs) |
+| clk32 at code 63 | at least 32.4 MHz at ss | 36.77 MHz | 40.79 MHz | 46.16 MHz | range (tt and ff from single runs) |
+| Sleep entry at 16 phases, short clk_out pulses | 0 | 0 | 0 | 0 | sleep |
+| Logic cases against a behavioural ring | 0 failures | | 0 | | logic_cases |
+| Ring rail at code 28 in the ring-law balance | at most 1.0 V | | 0.929 V | | ring_law |
+| NMOS output cascode, Vds - Vdsat, code 63 | at least 0.1 V | 0.128 V | | | headroom |
+| 32-unit DAC leg, Vsd - Vdsat, code 63 | at least 0 V | 0.154 V | | | headroom |
+| DAC current over 1.62 to 1.98 V | at most 2.5% | 1.59% | | | headroom |
+
 ## Ports
 
 | Port | Dir | Description |
@@ -30,10 +73,6 @@ later wake is on frequency within 0.3 us.
 | clk_out | out | 16 MHz full-swing clock into a sky130_fd_sc_hd clock buffer |
 | cal_done | out | 1 while the code is the result of a completed search |
 | trim[5:0] | out | the code in use |
-
-## Results
-
-RESULTS_TABLE
 
 ## Set-up and use
 
