@@ -153,11 +153,15 @@ was done about it.
      - medium
      - A short low pulse on en fires the wake boost into a bias that is
        already up, so clk32 runs fast and clk_out gets short pulses.
-     - The boost runs from the internal enable, which stays high until the
-       divider's output is low, and ends at the first clk32 edge. A bias that
+     - The boost runs from the internal enable, which stays high until en
+       has been sampled low on clk32 and the divider's output is low, and
+       ends at the first clk32 edge. A bias that
        is still up starts the ring at once, so the boost lasts less than one
        ring period.
-     - wake (en-low pulses of 10, 25, 50, 100 and 300 ns).
+     - wake (en-low pulses of 10, 25, 50, 100 and 300 ns, every corner).
+       At ss the 300 ns pulse first showed a 0.3 ns clk_out pulse from the
+       divider's reset racing a clk32 edge, fixed in the stop gate (design
+       notes).
    * - R2.4
      - medium
      - en falling within the setup window of the storing ref_clk edge could
