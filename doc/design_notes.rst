@@ -280,15 +280,17 @@ CI time
 -------
 
 A whole CI run on a clean clone (``bash .ci/run`` with an empty HOME) took
-2355 s of wall time on 8 cores, 39 minutes against the 30 that CI aims at.
-Installing and pytest take about a minute, and the sign-off run 2228 s. Its
-ngspice runs used 11474 s of CPU time in all (the CI log prints each bench's
-share). fullcal alone is over: its one run of 58 us of the whole circuit took
-2220 s of CPU time and sets the length of the sign-off run, so CI is over by
-about 9 minutes for as long as the whole search runs on transistors. trim
-with its 20 mismatch samples is the largest share (4880 s in 23 runs). Its
-code slots were cut from 1 us to 550 ns after the settle study below, which
-halved its CPU time.
+2564 s of wall time on 8 cores, 43 minutes against the 30 that CI aims at.
+Installing and pytest take about a minute, the sign-off run's rows 2424 s and
+the planted fault 110 s. The ngspice runs used 12423 s of CPU time in all (the
+CI log prints each bench's share). fullcal alone is over: its one run of
+58 us of the whole circuit took 2417 s of CPU time and sets the length of the
+sign-off run, so CI is over by about 13 minutes for as long as the whole
+search runs on transistors. An earlier CI run, before the ring-law and
+headroom rows (about a minute of CPU time), took 2355 s, with 2220 s for
+fullcal, so the figure moves by about 10% with the machine's load. trim with its 20 mismatch samples is the largest share of
+CPU time (4792 s in 23 runs). Its code slots were cut from 1 us to 550 ns
+after the settle study below, which halved its CPU time.
 
 The trim slots rest on one typical run with 1 us slots. After a code change,
 the frequency measured from 100 ns on was within 0.005% of that from 350 ns

@@ -50,8 +50,8 @@ The project's own rows, from the same run unless noted:
 
 | Row | Limit | ss | tt | ff | Run |
 |---|---|---|---|---|---|
-| clk32 at code 0 | at most 31.6 MHz at ff | 21.69 MHz | 24.29 MHz | 28.08 MHz | range (ss and tt from single runs) |
-| clk32 at code 63 | at least 32.4 MHz at ss | 36.77 MHz | 40.79 MHz | 46.16 MHz | range (tt and ff from single runs) |
+| clk32 at code 0 | at most 31.6 MHz at ff | 21.69 MHz | 24.29 MHz | 28.08 MHz | range (tt from a single run) |
+| clk32 at code 63 | at least 32.4 MHz at ss | 36.77 MHz | 40.79 MHz | 46.16 MHz | range (tt from a single run) |
 | Sleep entry at 16 phases, short clk_out pulses | 0 | 0 | 0 | 0 | sleep |
 | Logic cases against a behavioural ring | 0 failures | | 0 | | logic_cases |
 | Ring rail at code 28 in the ring-law balance | at most 1.0 V | | 0.929 V | | ring_law |
