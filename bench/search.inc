@@ -1,9 +1,12 @@
 .control
 * HELD-CODE SEARCH
-* The same six steps as the logic, on the transistors: keep a bit while clk32
-* stays at or below 32 MHz. Each step wakes the macro from power-down. The
-* search state lives in the const plot, so each step's plot can be dropped,
-* and the held code stays on the trim inputs for the runs that follow.
+* The same six steps as the logic, on the transistors. Each step wakes the
+* macro from power-down. The search state lives in the const plot, so each
+* step's plot can be dropped, and the held code stays on the trim inputs for
+* the runs that follow.
+* A bit is kept on the logic's rule, a count of at most 256 clk32 cycles in
+* 8 us. The count is the one the logic reads most often at that frequency,
+* f x 8 us rounded, because its window opens at any phase of clk32.
 set num_threads=1
 let code = 0
 let weight = 32
@@ -31,8 +34,9 @@ repeat 6
     echo "search step at code $&trial: no clk32"
     let fclk = 0
   end
-  echo "search step at code $&trial: clk32 $&fclk Hz"
-  if fclk <= 32e6
+  let count = floor(fclk * 8e-6 + 0.5)
+  echo "search step at code $&trial: clk32 $&fclk Hz, count $&count"
+  if count <= 256
     setplot const
     let code = trial
   else

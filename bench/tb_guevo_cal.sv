@@ -205,15 +205,23 @@ module tb_guevo_cal;
     $display("normal: code %0d, cal_done %0b, %0.2f us, counts %0d to %0d",
              trim, cal_done, (done_rise - started) / 1000.0, count_min, count_max);
 
-    // CODE 0 JUST ABOVE TARGET
+    // CODE 0 ABOVE TARGET
 
-    // The sixth step measures code 1, so its count decides the failure.
-    ring_center = center_for(32.25, 1);   // count 258 at code 1
+    // The sixth step counts code 1, so a seventh counts code 0 before it is
+    // judged. Code 0 at +1% passes, at +5% it is stored with cal_done low.
+    ring_center = center_for(32.32, 0);   // count 258 or 259 at code 0
     search();
-    check(ended && last_decided == 6'd0 && last_count > 256 && last_count <= 261,
-          $sformatf("search ends at code 0 with a count of 257 to 261 (got %0d)", last_count));
-    check(trim == 6'd0 && cal_done == 1'b1, "code 0 within one count is kept");
-    $display("32.25 MHz at code 1: code %0d, cal_done %0b, last count %0d", trim, cal_done, last_count);
+    check(ended && last_decided == 6'd0 && last_count >= 258 && last_count <= 259,
+          $sformatf("code 0 at +1%% ends at code 0 counting 258 to 259 (got %0d)", last_count));
+    check(trim == 6'd0 && cal_done == 1'b1, "code 0 at +1% passes");
+    check(done_rise - started <= SearchTime + 9000.0, "code 0 search ends after its seventh step");
+    $display("code 0 at +1%%: code %0d, cal_done %0b, last count %0d", trim, cal_done, last_count);
+    ring_center = center_for(33.6, 0);    // count 268 or 269 at code 0
+    search();
+    check(ended && last_decided == 6'd0 && last_count >= 268 && last_count <= 269,
+          $sformatf("code 0 at +5%% ends at code 0 counting 268 to 269 (got %0d)", last_count));
+    check(trim == 6'd0 && cal_done == 1'b0, "code 0 at +5% is stored with cal_done low");
+    $display("code 0 at +5%%: code %0d, cal_done %0b, last count %0d", trim, cal_done, last_count);
 
     // CLK32 STOPPED
 
@@ -247,7 +255,7 @@ module tb_guevo_cal;
     ring_mode  = Fixed;
     ring_fixed = 4.0;
     search();
-    check(ended && trim == 6'd63 && cal_done == 1'b1, "4 MHz ring ends at code 63 with cal_done");
+    check(ended && trim == 6'd63 && cal_done == 1'b0, "4 MHz ring ends at code 63 with cal_done low");
     check(count_min >= 30 && count_max <= 33, $sformatf("4 MHz ring reads 30 to 33 (got %0d to %0d)", count_min, count_max));
     $display("clk32 at 4 MHz: code %0d, cal_done %0b, counts %0d to %0d", trim, cal_done, count_min, count_max);
 
@@ -262,20 +270,29 @@ module tb_guevo_cal;
     check(ended && last_decided == 6'd0 && count_min >= 260 && count_max <= 261,
           $sformatf("32.6 MHz reads 260 to 261 (got %0d to %0d)", count_min, count_max));
     check(trim == 6'd0 && cal_done == 1'b1, "a last count of 261 at code 0 passes");
-    ring_fixed = 32.8;   // 262 or 263
+    ring_fixed = 33.2;   // 265 or 266
     search();
-    check(ended && last_decided == 6'd0 && count_min >= 262 && count_max <= 263,
-          $sformatf("32.8 MHz reads 262 to 263 (got %0d to %0d)", count_min, count_max));
-    check(trim == 6'd0 && cal_done == 1'b0, "a last count of 262 at code 0 fails");
-    $display("thresholds: 32.0 MHz keeps every bit, 32.6 MHz passes at code 0, 32.8 MHz fails");
+    check(ended && last_decided == 6'd0 && count_min >= 265 && count_max <= 266,
+          $sformatf("33.2 MHz reads 265 to 266 (got %0d to %0d)", count_min, count_max));
+    check(trim == 6'd0 && cal_done == 1'b0, "a last count of 265 at code 0 is stored with cal_done low");
+    ring_fixed = 31.3;   // 250 or 251, the lowest count that still passes
+    search();
+    check(ended && last_decided == 6'd63 && count_min >= 250 && count_max <= 251,
+          $sformatf("31.3 MHz reads 250 to 251 (got %0d to %0d)", count_min, count_max));
+    check(trim == 6'd63 && cal_done == 1'b1, "a count of 250 at code 63 passes");
+    ring_fixed = 30.9;   // 247 or 248
+    search();
+    check(ended && last_decided == 6'd63 && count_max <= 248,
+          $sformatf("30.9 MHz reads at most 248 (got %0d to %0d)", count_min, count_max));
+    check(trim == 6'd63 && cal_done == 1'b0, "a count of 248 at code 63 is stored with cal_done low");
+    $display("thresholds: 32.0 MHz keeps every bit, 32.6 MHz passes at code 0, 33.2 MHz fails, 31.3 MHz passes at code 63, 30.9 MHz fails");
 
     // COUNTER SATURATION
 
     ring_fixed  = 200.0;
-    held_before = trim;
     search();
     check(ended && last_count == 1023 && last_decided == 6'd0, "200 MHz ring saturates at 1023");
-    check(trim == held_before && cal_done == 1'b0, "saturated search fails and keeps the held code");
+    check(trim == 6'd0 && cal_done == 1'b0, "saturated search stores code 0 with cal_done low");
     $display("clk32 at 200 MHz: code %0d, cal_done %0b, last count %0d", trim, cal_done, last_count);
 
     // FAILED SEARCH, F(0) = 33 MHZ
@@ -286,9 +303,9 @@ module tb_guevo_cal;
     ring_center = center_for(33.0, 0);
     wake();
     search();
-    check(ended && last_decided == 6'd0 && last_count > 261,
-          $sformatf("33 MHz ring ends at code 0 above 261 (got %0d)", last_count));
-    check(trim == 6'd32 && cal_done == 1'b0, "failed search keeps code 32 with cal_done low");
+    check(ended && last_decided == 6'd0 && last_count > 262,
+          $sformatf("33 MHz ring ends at code 0 above 262 (got %0d)", last_count));
+    check(trim == 6'd0 && cal_done == 1'b0, "33 MHz at code 0 is stored with cal_done low");
     $display("f(0) = 33 MHz: last count %0d, code %0d, cal_done %0b", last_count, trim, cal_done);
 
     // EN AND CAL_START TOGETHER

@@ -17,7 +17,12 @@ module guevo_cal (
   localparam logic [5:0] WindowClose = 6'd34;   // 32 ref periods after opening
   localparam logic [5:0] StepLength  = 6'd36;
   localparam logic [9:0] CountTarget = 10'd256;  // 32 MHz over 8 us
-  localparam logic [9:0] CountFail   = 10'd261;
+
+  // A count N over the 8 us window puts clk32 strictly between (N - 1) and
+  // (N + 1) cycles per window, so only counts of 250 to 262 prove the code
+  // within 3% of 32 MHz (31.125 to 32.875 MHz).
+  localparam logic [9:0] CountLow    = 10'd250;
+  localparam logic [9:0] CountHigh   = 10'd262;
 
   function automatic logic [9:0] binary_to_gray(input logic [9:0] value);
     return value ^ (value >> 1);
@@ -47,6 +52,7 @@ module guevo_cal (
   logic       window;
   logic       count_clear;
   logic       dead;
+  logic [9:0] best_count;
   logic [5:0] held;
   logic       done;
 
@@ -112,17 +118,23 @@ module guevo_cal (
 
   // SEARCH CONTROL
 
-  logic       rise, serve, abort, decide, finish, keep, failed;
+  logic       rise, serve, abort, decide, bottom, finish, keep, dead_ring, in_range;
   logic [5:0] decided;
+  logic [9:0] code_count;
 
-  assign rise    = start_sync & ~start_last;
-  assign serve   = (request | rise) & commit & ~hold_sync & ~searching;
-  assign abort   = searching & (~commit | hold_sync);
-  assign decide  = searching & ~abort & (tick == StepLength);
-  assign finish  = decide & probe[0];
-  assign keep    = count <= CountTarget;
-  assign decided = keep ? trial : trial & ~probe;
-  assign failed  = dead | ~active_sync | (decided == '0 && count > CountFail);
+  // A search that rejects every bit ends with a seventh step on code 0
+  // (probe all zero), because the sixth step counted code 1, not code 0.
+  assign rise       = start_sync & ~start_last;
+  assign serve      = (request | rise) & commit & ~hold_sync & ~searching;
+  assign abort      = searching & (~commit | hold_sync);
+  assign decide     = searching & ~abort & (tick == StepLength);
+  assign bottom     = probe == '0;
+  assign keep       = count <= CountTarget;
+  assign decided    = keep ? trial : trial & ~probe;
+  assign finish     = decide & (bottom | (probe[0] & decided != '0));
+  assign code_count = (keep | bottom) ? count : best_count;
+  assign dead_ring  = dead | ~active_sync;
+  assign in_range   = code_count >= CountLow && code_count <= CountHigh;
 
   // Requests wait for en, but trim_hold discards them.
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -138,6 +150,7 @@ module guevo_cal (
       window      <= 1'b0;
       count_clear <= 1'b1;
       dead        <= 1'b0;
+      best_count  <= '0;
     end else if (abort) begin
       searching   <= 1'b0;
       window      <= 1'b0;
@@ -150,10 +163,12 @@ module guevo_cal (
       window      <= 1'b0;
       count_clear <= 1'b1;
       dead        <= 1'b0;
+      best_count  <= '0;
     end else if (decide) begin
       tick        <= 6'd1;
       count_clear <= 1'b1;
-      dead        <= dead | ~active_sync;
+      dead        <= dead_ring;
+      if (keep) best_count <= count;
       if (finish) begin
         searching <= 1'b0;
         trial     <= decided;
@@ -176,13 +191,16 @@ module guevo_cal (
 
   // HELD CODE
 
+  // A ring out of range at either end still stores its end code, the best it
+  // can do, with cal_done low. Only a ring that never toggled keeps the old
+  // code.
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       held <= ResetCode;
       done <= 1'b0;
     end else if (finish) begin
-      if (!failed) held <= decided;
-      done <= ~failed;
+      if (!dead_ring) held <= decided;
+      done <= ~dead_ring & in_range;
     end
 
   // searching is redundant in the select, but it lets rst_n alone define
