@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/guevo.toml
 
-.PHONY: all cosim layout fullcal test pytest signoff logic-cases clean
+.PHONY: all cosim layout layout-png fullcal crossings reltol test pytest signoff logic-cases clean
 
 all: cosim layout
 
@@ -33,12 +34,59 @@ build/layout/%.gds: layout/%.tcl
 fullcal: cosim
 	$(SIGNOFF) sim $(CONFIG) fullcal --corner tt
 
+# CROSSINGS AND TOLERANCE COMPARISON
+# Runs outside CI, each with its own sign-off folder (make -j4 crossings).
+# A failed run keeps its log, marked FAILED, so the results are kept either way.
+CROSSINGS = wake.ss_hv sleep.ss_hv trim.ss_hv wake.ff_lv sleep.ff_lv trim.ff_lv \
+            supply63.ss range.sf range.fs wake.sf wake.fs
+RELTOL = wake.tt fullcal_start.tt
+
+crossings: cosim layout $(CROSSINGS:%=build/crossings/%.log)
+
+reltol: cosim layout $(RELTOL:%=build/reltol/default.%.log) $(RELTOL:%=build/reltol/tight.%.log)
+
+build/crossings/%.log: FORCE
+	mkdir -p $(@D)
+	$(SIGNOFF) sim bench/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+	  -D run=$(subst .,_,$*) > $@.part 2>&1 || echo FAILED >> $@.part
+	mv $@.part $@
+
+build/reltol/default.%.log: FORCE
+	mkdir -p $(@D)
+	$(SIGNOFF) sim bench/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+	  -D run=default_$(subst .,_,$*) > $@.part 2>&1 || echo FAILED >> $@.part
+	mv $@.part $@
+
+build/reltol/tight.%.log: FORCE
+	mkdir -p $(@D)
+	$(SIGNOFF) sim bench/reltol.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+	  -D run=tight_$(subst .,_,$*) > $@.part 2>&1 || echo FAILED >> $@.part
+	mv $@.part $@
+
+FORCE:
+
 # TESTS
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The four configurations run side by side, because the whole search on
+# transistors sets the length of the run and leaves the other cores free.
+CONFIGS = guevo guevo_ring guevo_dac guevo_ls
+
 signoff: cosim layout
-	$(SIGNOFF) run $(CONFIG)
+	rm -rf build/logs && mkdir -p build/logs
+	for name in $(CONFIGS); do \
+	  ( $(SIGNOFF) run signoff/$$name.toml > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	status=0; for name in $(CONFIGS); do \
+	  echo "== signoff run signoff/$$name.toml"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
+
+layout-png: layout
+	for name in $(BLOCKS); do \
+	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$name.gds doc/$${name}_layout.png || exit 1; \
+	done
 
 test: pytest signoff
 

@@ -159,18 +159,21 @@ def supply_slope(points):
     return float(np.median(slopes))
 
 
-def cell_text(name):
-    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    found = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", text)
+# The drawn cell in the netlist is extracted and flat, so the sizes come from its schematic.
+def schematic_text(name):
+    path = Path("spice") / f"{name}.spice"
+    if not path.is_file():
+        raise Failure(f"no schematic {path}")
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", path.read_text())
     if not found:
-        raise Failure(f"{name} is not in the netlist")
+        raise Failure(f"{name} is not in {path}")
     return found[0]
 
 
-# The trial ring is the cell itself with its stage devices' W and L turned into parameters,
-# so that every load of the cell (tap_b inverter, dummies, wire loads) stays in the balance.
+# The trial ring is the cell's schematic with its stage devices' W and L turned into
+# parameters, so that the cell's own loads (tap_b inverter, dummies) stay in the balance.
 def trial_ring():
-    text = cell_text("guevo_ring")
+    text = schematic_text("guevo_ring")
     stages = [line for line in text.split("\n") if re.match(r"(?i)xstage[np]\d+\s", line)]
     if len(stages) != 2 * STAGES:
         raise Failure(f"guevo_ring has {len(stages) // 2} stages, the law picked {STAGES}")
@@ -189,7 +192,7 @@ def trial_ring():
 
 def cell_sizes():
     found = {}
-    for line in cell_text("guevo_ring").split("\n"):
+    for line in schematic_text("guevo_ring").split("\n"):
         match = re.match(r"(?i)xstage([np])0\s.*\bW=(\S+).*\bL=(\S+)", line)
         if match:
             found[match[1].lower()] = (float(match[2]), float(match[3]))

@@ -21,9 +21,4 @@ XPARKN outb en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XOUTN clk32 out vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down sets the low threshold
 XOUTP clk32 out vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.3 ns rise into 30 fF
 
-* WIRE LOADS
-CWOUT out vss 1f
-CWOUTB outb vss 1f
-CWENB en_b vss 1f
-CWCLK clk32 vss 3f
 .ends
