@@ -13,20 +13,20 @@ XSENSEN hold rail vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1
 XSTART node0 hold vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outruns stage 0 while the rail is below 0.6 V
 
 * RING
-XSTAGEN0 node0 node6 vss vss sky130_fd_pr__nfet_01v8 W=18.6 L=0.27 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ switched capacitance for 32 MHz at 32.4 uA
-XSTAGEP0 node0 node6 rail rail sky130_fd_pr__pfet_01v8 W=42.8 L=0.27 ad=12.41 as=12.41 pd=86.18 ps=86.18 $ beta 2.3, L from the ring law
-XSTAGEN1 node1 node0 vss vss sky130_fd_pr__nfet_01v8 W=18.6 L=0.27 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ current balance
-XSTAGEP1 node1 node0 rail rail sky130_fd_pr__pfet_01v8 W=42.8 L=0.27 ad=12.41 as=12.41 pd=86.18 ps=86.18 $ beta 2.3
-XSTAGEN2 node2 node1 vss vss sky130_fd_pr__nfet_01v8 W=18.6 L=0.27 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ current balance
-XSTAGEP2 node2 node1 rail rail sky130_fd_pr__pfet_01v8 W=42.8 L=0.27 ad=12.41 as=12.41 pd=86.18 ps=86.18 $ beta 2.3
-XSTAGEN3 tap node2 vss vss sky130_fd_pr__nfet_01v8 W=18.6 L=0.27 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ current balance
-XSTAGEP3 tap node2 rail rail sky130_fd_pr__pfet_01v8 W=42.8 L=0.27 ad=12.41 as=12.41 pd=86.18 ps=86.18 $ beta 2.3
-XSTAGEN4 node4 tap vss vss sky130_fd_pr__nfet_01v8 W=18.6 L=0.27 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ current balance
-XSTAGEP4 node4 tap rail rail sky130_fd_pr__pfet_01v8 W=42.8 L=0.27 ad=12.41 as=12.41 pd=86.18 ps=86.18 $ beta 2.3
-XSTAGEN5 node5 node4 vss vss sky130_fd_pr__nfet_01v8 W=18.6 L=0.27 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ current balance
-XSTAGEP5 node5 node4 rail rail sky130_fd_pr__pfet_01v8 W=42.8 L=0.27 ad=12.41 as=12.41 pd=86.18 ps=86.18 $ beta 2.3
-XSTAGEN6 node6 node5 vss vss sky130_fd_pr__nfet_01v8 W=18.6 L=0.27 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ current balance
-XSTAGEP6 node6 node5 rail rail sky130_fd_pr__pfet_01v8 W=42.8 L=0.27 ad=12.41 as=12.41 pd=86.18 ps=86.18 $ beta 2.3
+XSTAGEN0 node0 node6 vss vss sky130_fd_pr__nfet_01v8 W=16.36 L=0.27 ad=4.744 as=4.744 pd=33.3 ps=33.3 $ current balance for 32 MHz near code 28 with the extracted wiring
+XSTAGEP0 node0 node6 rail rail sky130_fd_pr__pfet_01v8 W=37.6 L=0.27 ad=10.9 as=10.9 pd=75.78 ps=75.78 $ beta 2.3, L from the ring law
+XSTAGEN1 node1 node0 vss vss sky130_fd_pr__nfet_01v8 W=16.36 L=0.27 ad=4.744 as=4.744 pd=33.3 ps=33.3 $ current balance
+XSTAGEP1 node1 node0 rail rail sky130_fd_pr__pfet_01v8 W=37.6 L=0.27 ad=10.9 as=10.9 pd=75.78 ps=75.78 $ beta 2.3
+XSTAGEN2 node2 node1 vss vss sky130_fd_pr__nfet_01v8 W=16.36 L=0.27 ad=4.744 as=4.744 pd=33.3 ps=33.3 $ current balance
+XSTAGEP2 node2 node1 rail rail sky130_fd_pr__pfet_01v8 W=37.6 L=0.27 ad=10.9 as=10.9 pd=75.78 ps=75.78 $ beta 2.3
+XSTAGEN3 tap node2 vss vss sky130_fd_pr__nfet_01v8 W=16.36 L=0.27 ad=4.744 as=4.744 pd=33.3 ps=33.3 $ current balance
+XSTAGEP3 tap node2 rail rail sky130_fd_pr__pfet_01v8 W=37.6 L=0.27 ad=10.9 as=10.9 pd=75.78 ps=75.78 $ beta 2.3
+XSTAGEN4 node4 tap vss vss sky130_fd_pr__nfet_01v8 W=16.36 L=0.27 ad=4.744 as=4.744 pd=33.3 ps=33.3 $ current balance
+XSTAGEP4 node4 tap rail rail sky130_fd_pr__pfet_01v8 W=37.6 L=0.27 ad=10.9 as=10.9 pd=75.78 ps=75.78 $ beta 2.3
+XSTAGEN5 node5 node4 vss vss sky130_fd_pr__nfet_01v8 W=16.36 L=0.27 ad=4.744 as=4.744 pd=33.3 ps=33.3 $ current balance
+XSTAGEP5 node5 node4 rail rail sky130_fd_pr__pfet_01v8 W=37.6 L=0.27 ad=10.9 as=10.9 pd=75.78 ps=75.78 $ beta 2.3
+XSTAGEN6 node6 node5 vss vss sky130_fd_pr__nfet_01v8 W=16.36 L=0.27 ad=4.744 as=4.744 pd=33.3 ps=33.3 $ current balance
+XSTAGEP6 node6 node5 rail rail sky130_fd_pr__pfet_01v8 W=37.6 L=0.27 ad=10.9 as=10.9 pd=75.78 ps=75.78 $ beta 2.3
 
 * TAP
 XTAPN tap_b tap vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, loads tap with about 1 fF
@@ -59,22 +59,4 @@ XDUMMYP6 dummy6 node6 rail rail sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.
 XDUMMYA6 vss node6 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XINA of the level shifter on tap
 XDUMMYB6 vss dummy6 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XINB of the level shifter on tap_b
 
-* WIRE LOADS
-CWRAIL rail vss 6f
-CWHOLD hold vss 1f
-CWENB en_b vss 1f
-CW0 node0 vss 4f
-CW1 node1 vss 4f
-CW2 node2 vss 4f
-CW3 tap vss 4f $ includes the route to the level shifter
-CW4 node4 vss 4f
-CW5 node5 vss 4f
-CW6 node6 vss 4f
-CWTAPB tap_b vss 4f $ route to the level shifter
-CWDUMMY0 dummy0 vss 4f
-CWDUMMY1 dummy1 vss 4f
-CWDUMMY2 dummy2 vss 4f
-CWDUMMY4 dummy4 vss 4f
-CWDUMMY5 dummy5 vss 4f
-CWDUMMY6 dummy6 vss 4f
 .ends
