@@ -51,20 +51,4 @@ XNANDP5B gate5 t5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1
 XNANDN5A gate5 t5 stack5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNANDN5B stack5 en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* WIRE LOAD
-CWIRERAIL rail vss 20f
-CWIREVBP vbp vss 20f $ gate line over the array
-CWIRELEG0 leg0 vss 1f
-CWIRELEG1 leg1 vss 1f
-CWIRELEG2 leg2 vss 2f
-CWIRELEG3 leg3 vss 3f
-CWIRELEG4 leg4 vss 5f
-CWIRELEG5 leg5 vss 8f
-CWIREGATE0 gate0 vss 2f
-CWIREGATE1 gate1 vss 2f
-CWIREGATE2 gate2 vss 2f
-CWIREGATE3 gate3 vss 2f
-CWIREGATE4 gate4 vss 3f
-CWIREGATE5 gate5 vss 4f
-
 .ends guevo_dac
