@@ -3,9 +3,9 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/guevo.toml
 
-.PHONY: all cosim layout layout-png fullcal crossings reltol test pytest signoff logic-cases clean
+.PHONY: all cosim layout layout-png merged fullcal crossings reltol test pytest signoff logic-cases clean
 
-all: cosim layout
+all: cosim merged
 
 # COSIM OBJECT
 cosim: build/cosim/guevo_cal_cosim.so
@@ -30,8 +30,20 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	test -s $@ || { cat build/layout/$*.log; exit 1; }
 
+# MERGED NETLISTS
+# The whole-circuit benches simulate each drawn block's extraction with its
+# parallel units and fingers merged into nf devices and its shorted dummies
+# dropped; every wiring capacitor is kept. Magic's netlist has one device a
+# unit, which doubles the CPU time of the whole circuit.
+merged: $(BLOCKS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds scripts/merge_units.py
+	$(SIGNOFF) extract signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 || { cat build/layout/$*.extract.log; exit 1; }
+	mkdir -p build/merged
+	$(PYTHON) scripts/merge_units.py build/extracted/$*.spice $@
+
 # MAIN JOB
-fullcal: cosim
+fullcal: cosim merged
 	$(SIGNOFF) sim $(CONFIG) fullcal --corner tt
 
 # CROSSINGS AND TOLERANCE COMPARISON
@@ -41,9 +53,9 @@ CROSSINGS = wake.ss_hv sleep.ss_hv trim.ss_hv wake.ff_lv sleep.ff_lv trim.ff_lv 
             supply63.ss range.sf range.fs wake.sf wake.fs
 RELTOL = wake.tt fullcal_start.tt
 
-crossings: cosim layout $(CROSSINGS:%=build/crossings/%.log)
+crossings: cosim merged $(CROSSINGS:%=build/crossings/%.log)
 
-reltol: cosim layout $(RELTOL:%=build/reltol/default.%.log) $(RELTOL:%=build/reltol/tight.%.log)
+reltol: cosim merged $(RELTOL:%=build/reltol/default.%.log) $(RELTOL:%=build/reltol/tight.%.log)
 
 build/crossings/%.log: FORCE
 	mkdir -p $(@D)
@@ -73,7 +85,7 @@ pytest:
 # transistors sets the length of the run and leaves the other cores free.
 CONFIGS = guevo guevo_ring guevo_dac guevo_ls
 
-signoff: cosim layout
+signoff: cosim merged
 	rm -rf build/logs && mkdir -p build/logs
 	for name in $(CONFIGS); do \
 	  ( $(SIGNOFF) run signoff/$$name.toml > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \

@@ -171,3 +171,51 @@ was done about it.
        ref_clk through one registered commit bit.
      - logic_cases (en falling at 189 offsets around the storing edge). The
        zero-delay simulation checks the ordering only, not metastability.
+
+Review of the first circuit
+---------------------------
+
+The first circuit, a whole search on transistors at typical on the schematic,
+was read as at a design review: netlists, the whole-search waveform step by
+step, the logic and the benches' own search. Three findings came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix taken
+     - Run that covers it
+   * - R3.1
+     - high
+     - The failed-search rule judged code 0 on the count taken at code 1 and
+       said nothing of the top. A ring too slow at code 63 ended at 63 with
+       cal_done high, and a code 0 only 1% fast was declared failed, so the
+       macro kept code 32, about 35% fast.
+     - cal_done rises only when the final code's own count lies between 250
+       and 262, which proves clk32 within 3% of 32 MHz. A search that rejects
+       every bit counts code 0 in a seventh step. Out of range at either end,
+       the end code is stored with cal_done low, and only a ring with no
+       clk32 activity keeps the old code.
+     - logic_cases: a 4 MHz ring ends at 63 with cal_done low, code 0 at +1%
+       passes, code 0 at +5% stores 0 with cal_done low, and counts of 250
+       and 248 at code 63 pass and fail. fullcal at typical.
+   * - R3.2
+     - medium
+     - The benches' own held-code search kept a bit at 32 MHz or below, the
+       logic while its 8 us count is at most 256. At typical the benches
+       held code 28 and the logic 29.
+     - The deck's search keeps a bit while f x 8 us, rounded, is at most 256,
+       the count that the logic reads most often. It measures over clk32
+       rises 9 to 17 after each wake, where the wake bench shows every period
+       within 0.1% of the settled one.
+     - wake, supply and tempco print the held code at each corner (design
+       notes, held codes).
+   * - R3.3
+     - low
+     - The headroom bench named its leg replica after a device that no
+       longer exists.
+     - The comment names one 0.42 um finger of XLEG5, the 32-unit leg.
+     - Read.
