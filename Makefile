@@ -59,13 +59,13 @@ reltol: cosim merged $(RELTOL:%=build/reltol/default.%.log) $(RELTOL:%=build/rel
 
 build/crossings/%.log: FORCE
 	mkdir -p $(@D)
-	$(SIGNOFF) sim bench/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+	$(SIGNOFF) sim bench/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
 	  -D run=$(subst .,_,$*) > $@.part 2>&1 || echo FAILED >> $@.part
 	mv $@.part $@
 
 build/reltol/default.%.log: FORCE
 	mkdir -p $(@D)
-	$(SIGNOFF) sim bench/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+	$(SIGNOFF) sim bench/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
 	  -D run=default_$(subst .,_,$*) > $@.part 2>&1 || echo FAILED >> $@.part
 	mv $@.part $@
 

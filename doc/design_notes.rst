@@ -2,16 +2,20 @@ Design notes
 ============
 
 These notes keep each design failure met so far, with its cause and the fix
-taken, and the figures that the design review asked for in the first circuit.
-Every figure names the bench and corner that made it. All figures are from the
-schematic.
+taken, and the figures that the design review asked for. Every figure names
+the bench and corner that made it. Figures called extracted come from the
+whole circuit with the ring, the DAC and the level shifter extracted from
+their layouts (capacitance only, parallel units merged), while the mirror
+and the kit cells stay schematics. The sign-off run quoted below is
+``make signoff`` on commit 1a27258, run once before the clean-clone CI run.
 
 Range of the ring and DAC
 -------------------------
 
-We measured clk32 at codes 0 and 63 with the range bench at each corner,
-1.5 us of the whole circuit per code with the frequency counted after eight
-full-swing periods (``signoff sim signoff/guevo.toml range --corner C``).
+We measured clk32 at codes 0 and 63 with the range bench, 1.5 us of the
+whole circuit per code, with the frequency counted after eight full-swing
+periods (``signoff sim signoff/guevo.toml range --corner C``, and the skewed
+corners through ``make crossings``). All on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -21,27 +25,67 @@ full-swing periods (``signoff sim signoff/guevo.toml range --corner C``).
      - Code 63 (MHz)
      - Ratio
    * - ss, -20 C, 1.62 V
-     - 21.69
-     - 36.77
+     - 21.71
+     - 36.87
      - 1.70
-   * - tt, 27 C, 1.8 V
-     - 24.29
-     - 40.79
+   * - sf, 27 C, 1.8 V
+     - 23.10
+     - 38.87
+     - 1.68
+   * - fs, 27 C, 1.8 V
+     - 25.56
+     - 42.91
      - 1.68
    * - ff, 85 C, 1.98 V
-     - 28.08
-     - 46.16
+     - 28.04
+     - 46.12
      - 1.64
 
-The range covers the corners. Code 0 at ff is 28.08 MHz against at most
-31.6 MHz, and code 63 at ss is 36.77 MHz against at least 32.4 MHz, so both
-own rows of the configuration are met with 11% and 13% to spare. The corner
-spread of code 0 (ff over ss) is 1.29, at the low end of the 1.3 to 1.8 that
-the kit's tables suggested, because the seven stages are wide (Wn 18.6 um,
-Wp 42.8 um at L 0.27 um) and gate capacitance sets the load. The search at
-typical settles on code 28 (clk32 at 31.76 MHz in the supply and wake benches),
-close to the middle of the range as the current balance intended. The ring
-needs no change for range.
+Code 0 at ff is 28.04 MHz against at most 31.6 MHz, and code 63 at ss is
+36.87 MHz against at least 32.4 MHz, so both own rows are met with 11% and
+14% to spare. The extracted ring first ran 8% slower than its schematic,
+because its nodes carry about 23 fF of wiring each, and its stages were
+narrowed to Wn 16.36 um and Wp 37.6 um to put the search back near code 28
+(failures below). The figures above are within 0.3% of the schematic's
+before the layout. The ring needs no change for range.
+
+Held codes
+----------
+
+The wake, supply and tempco benches find their held code with their own
+six-step search on the logic's count rule (design review, R3.2). The logic
+itself settles on code 29 at typical in the fullcal bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Held code
+     - Bench
+   * - tt, 27 C, 1.8 V
+     - 29
+     - wake, supply, tempco (fullcal: 29)
+   * - ss, -20 C, 1.62 V
+     - 42
+     - wake, supply, tempco
+   * - ff, 85 C, 1.98 V
+     - 13
+     - wake, supply, tempco
+   * - ss, -20 C, 1.98 V
+     - 41
+     - wake (crossing)
+   * - ff, 85 C, 1.62 V
+     - 14
+     - wake (crossing)
+   * - sf, 27 C, 1.8 V
+     - 35
+     - wake (crossing)
+   * - fs, 27 C, 1.8 V
+     - 22
+     - wake (crossing)
+
+Before the change the decks held code 28 at typical, one code below the
+logic.
 
 DC headroom at ss, -20 C, 1.62 V
 --------------------------------
@@ -50,7 +94,8 @@ The headroom bench holds the rail at 1.17 V, the highest rail that the
 plan allows at this corner, and reads the mirror and DAC at their DC
 operating point (``signoff sim signoff/guevo.toml headroom --corner ss``). The
 saturation margins are Vds - Vdsat of replicas at the same terminal voltages,
-since signoff renumbers the devices inside the blocks.
+since signoff renumbers the devices inside the blocks. The figures are from
+the extracted DAC and did not move from the schematic's.
 
 .. list-table::
    :header-rows: 1
@@ -65,22 +110,23 @@ since signoff renumbers the devices inside the blocks.
      - 0.052 V
    * - 32-unit DAC leg, Vsd - Vdsat
      - 0.154 V
-   * - DAC current at code 63, 1.62 V and 1.98 V
-     - 41.73 and 42.39 uA
+   * - DAC current change over 1.62 to 1.98 V, codes 0, 31, 32 and 63
+     - 1.59%
 
 Every device stays in saturation at the worst corner, and the cascode keeps
 the 0.1 V above its Vdsat that the plan asked for. The lower mirror device has
 only 52 mV, which is normal under a cascode, because its drain is set by the
-cascode's gate line and not by vbp. Over 1.62 to 1.98 V the DAC current moves
-at most 1.59% (codes 0, 31, 32 and 63), against the 2.5% share of the
-specification's 5% supply limit that the plan gave the mirror and DAC.
+cascode's gate line and not by vbp. The DAC current moves at most 1.59% over
+the supply range, against the 2.5% share of the specification's 5% supply
+limit that the plan gave the mirror and DAC. The supply bench at ss with
+code 63 forced, a crossing, moves clk32 by 1.13% over the same range.
 
 Temperature drift at the held code
 ----------------------------------
 
 The stretch row on temperature drift is not met. The tempco bench finds the
 held code at the corner, then runs it at 27 C, -20 C and 85 C
-(``signoff sim signoff/guevo.toml tempco --corner C``).
+(sign-off run, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -93,33 +139,236 @@ held code at the corner, then runs it at 27 C, -20 C and 85 C
      - Drift
    * - ss
      - 42
-     - 31.84
-     - 34.15
-     - 37.27
-     - 9.13%
+     - 31.92
+     - 34.36
+     - 37.70
+     - 9.70%
    * - tt
-     - 28
-     - 29.52
-     - 31.76
-     - 34.82
-     - 9.63%
+     - 29
+     - 29.67
+     - 32.04
+     - 35.31
+     - 10.20%
    * - ff
      - 13
-     - 26.69
-     - 28.85
-     - 31.94
-     - 10.74%
+     - 26.40
+     - 28.66
+     - 31.92
+     - 11.37%
 
 The DAC current follows iref and hardly moves with temperature, so the drift
 is the ring's own. At a fixed current the frequency is I / (C V_rail), and the
 rail follows the thresholds of the ring devices, which fall as the
-temperature rises. The 9.6% rise from 27 C to 85 C at typical corresponds to
-a rail falling by about 1.5 mV/K from its 0.93 V (inferred from the
-frequency, the rail was not probed in this bench). Meeting 5%
-needs a DAC current that falls by about 0.16%/K, for example a
-share of the reference derived from a threshold, or a rail clamp. The row is
-a stretch row and gates nothing, and it stays on the pending list with its
-figure.
+temperature rises. On the schematic the rise from 27 C to 85 C at typical
+was 9.6%, which corresponds to a rail falling by about 1.5 mV/K from its
+0.93 V (inferred from the frequency, the rail was not probed in this bench).
+Meeting 5% needs a DAC current that falls by about 0.16%/K, for example a
+share of the reference derived from a threshold, or a rail clamp. No attempt
+was made on the drawn core yet. The row is a stretch row and gates nothing,
+and it stays on the pending list with its figure.
+
+Drawn core
+----------
+
+The ring, the DAC and the level shifter are drawn by Magic scripts in
+layout/ from the kit's device generators, with straight metal between them.
+``make layout`` builds the GDS files and ``make layout-png`` the pictures in
+doc/. Each block has its own analog configuration with one locked row, judged
+on Magic's extraction with capacitance only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Devices drawn
+     - Own row, extracted
+   * - guevo_ring
+     - 1912 um2 (83.1 x 23.0 um)
+     - 116 (stage fingers of 4.09 and 4.70 um)
+     - ring.rail_v 0.931 V at 32 MHz, tt (at most 1.0 V)
+   * - guevo_dac
+     - 8325 um2 (98.2 x 84.8 um)
+     - 226 (143 units, 53 dummies, 6 switches, 24 gate devices)
+     - dac.step_min_pct 0.874, 0.879 and 0.880% at tt, ss and ff (at least 0.01%)
+   * - guevo_ls
+     - 249 um2 (18.9 x 13.2 um)
+     - 10
+     - ls.swing_pct 100.3, 100.7 and 100.2% at tt, ss and ff (at least 90%)
+
+Figures are from ``signoff run`` on each block's configuration (ring after
+the stage resize below). Every block has zero DRC errors in KLayout's and
+Magic's decks and an LVS match.
+
+Matching, as drawn:
+
+- Ring: the seven stages stand in the folded order 0 6 1 5 2 4 3, so every
+  stage output, the closing wire from node6 included, crosses two column
+  pitches on a node track of 21.2 um. Every node carries the same straps and
+  dummy loads, and the tap inverter takes the dummy's place on tap. The start
+  devices sit beside stage 0.
+- DAC: a 14 x 14 array of one unit cell. The outer ring is dummies, the next
+  two rings hold the 80 base units, and the 8 x 8 centre holds the binary
+  legs as one quadrant pattern mirrored about both centre lines. Legs 2 to 5
+  have their centroid at the array centre, leg 1 takes two opposite central
+  cells, and leg 0 and one dummy the other two. Every leg is spread over the
+  centre, so the switches and their NAND2 gates sit in bit columns below the
+  array's right side, beside the leg straps.
+- Level shifter: the input pair and the latch pair are each mirrored about
+  the cell's centre line, with their drains towards the axis and equal
+  metal to out and outb.
+
+Extracted wiring against the estimates
+--------------------------------------
+
+The schematics carried estimated wire loads, which the drawn blocks have lost.
+Magic's extraction (``signoff extract``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Estimate
+   * - Ring nodes node0 to node6 and tap
+     - 22.1 to 23.1 fF each
+     - 4 fF
+   * - Ring rail (mostly the PMOS n-wells)
+     - 116 fF
+     - 6 fF
+   * - Ring tap_b, hold, en_b
+     - 2.7, 3.8, 2.9 fF
+     - 4, 1, 1 fF
+   * - DAC rail
+     - 297 fF
+     - 20 fF
+   * - DAC vbp
+     - 425 fF
+     - 20 fF
+   * - DAC leg0 to leg5
+     - 42, 54, 46, 83, 142, 206 fF
+     - 1, 1, 2, 3, 5, 8 fF
+   * - DAC gate0 to gate5
+     - 3.4 to 4.1 fF
+     - 2 to 4 fF
+   * - Level shifter out, outb, en_b, clk32
+     - 7.7, 6.6, 3.6, 2.1 fF
+     - 1, 1, 1, 3 fF
+
+The ring nodes carry five to six times the estimate, because each node's
+wiring includes the drain straps of a four-finger and an eight-finger device
+and runs beside the neighbouring node tracks (about 9 fF to rail, 8 fF to vss
+and 6 fF to the neighbours). The DAC's rail and vbp are 15 to 20 times the
+estimate, because full-width second-metal tracks cross every row of the
+array. vbp already holds about 2.7 pF of gates, so it gains about 15%.
+
+Crossings
+---------
+
+Each block's shortest bench ran once, outside CI, at the crossings that the
+specification's ranges allow (``make -j4 crossings``, extracted core, one
+nominal run each with no mismatch samples). Every figure met its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Figures
+   * - wake
+     - ss, -20 C, 1.98 V
+     - held code 41, runts 0, period error 0.036%
+   * - wake
+     - ff, 85 C, 1.62 V
+     - held code 14, runts 0, period error 0.044%
+   * - wake
+     - sf, 27 C, 1.8 V
+     - held code 35, runts 0, period error 0.028%
+   * - wake
+     - fs, 27 C, 1.8 V
+     - held code 22, runts 0, period error 0.075%
+   * - sleep
+     - ss, -20 C, 1.98 V
+     - runts 0, shortest clk_out pulse 99.92% of the settled half period
+   * - sleep
+     - ff, 85 C, 1.62 V
+     - runts 0, shortest pulse 99.85%
+   * - trim
+     - ss, -20 C, 1.98 V
+     - steps 0.88 to 1.13%
+   * - trim
+     - ff, 85 C, 1.62 V
+     - steps 0.67 to 1.11%
+   * - range
+     - sf and fs, 27 C, 1.8 V
+     - code 0 at 23.10 and 25.56 MHz, code 63 at 38.87 and 42.91 MHz
+   * - supply, code 63 forced
+     - ss, -20 C, 1.62 V
+     - 36.87 MHz at 1.62 V, 37.28 MHz at 1.98 V, a change of 1.13%
+
+The crossings of passives against transistors do not apply, because the
+macro has no kit resistor or capacitor. Its only passives are the extracted
+wiring capacitors, which the corners' cap setting does not scale.
+
+Solver tolerance
+----------------
+
+Wake and the first 10 us of the whole search (the fullcal_start deck, which
+runs the same circuit and logic as fullcal) ran at ngspice's default
+reltol of 1e-3 and at 1e-4 (``make reltol``, typical, extracted core). The
+tighter run sets reltol through the start-up file, because no deck of the
+comparison resets its circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - reltol 1e-3
+     - reltol 1e-4
+   * - wake: held code
+     - 29
+     - 29
+   * - wake: clk32 in the search step at code 29
+     - 32.0461 MHz
+     - 32.0444 MHz
+   * - wake: settled clk_out period
+     - 62.417 ns
+     - 62.420 ns
+   * - wake: worst period error from 0.3 us
+     - 0.0362%
+     - 0.0364%
+   * - wake: runts
+     - 0
+     - 0
+   * - fullcal_start: first clk_out rise after en
+     - 238.48 ns
+     - 238.48 ns
+   * - fullcal_start: clk_out at code 32, 128 periods
+     - 16.408 MHz
+     - 16.404 MHz
+   * - fullcal_start: code at 10 us
+     - 32
+     - 32
+   * - CPU time, wake and fullcal_start
+     - 410 and 408 s
+     - 478 and 598 s
+
+Every held code and count decision is the same, and the frequencies differ
+by at most 0.024%, a sixteenth of one count of the logic's window. The ring
+starts from the same edge at both tolerances, so the benches stay at
+ngspice's default.
+
+Matrix solver
+-------------
+
+KLU (``.options klu``) was tried on the first 10 us of the whole search as a
+way to cut CI time. On the schematic it took 269 s of CPU time against 338 s
+with the default solver, on the extracted core with unmerged units 625 s
+against 667 s, and with merged units 366 s against 377 s, with every figure
+the same to 0.001%. The saving on the merged netlist is 3%, within what the
+machine's load moves, and KLU breaks .noise, so the benches keep the default
+solver. Merging the extracted units (failures below) is what holds the
+whole-circuit time.
 
 Failures and fixes
 ------------------
@@ -234,7 +483,12 @@ Ring law and the pfet threshold
    up to 31% (fast at L 0.25 um, slow at L 0.5 um), because the threshold
    rises with length. Beta from 1 to 3 moves the frequency by -3% to +8%. The
    script's current balance picked N = 7 and L 0.2665 um (0.27 um in the
-   cell) with Wn 18.88 um, and the cell uses Wn 18.6 um and Wp 42.8 um.
+   cell) with Wn 18.88 um. The schematic first used Wn 18.6 um and Wp 42.8 um,
+   and the drawn cell uses 16.36 and 37.6 um to carry its extracted wiring
+   (ring slower once drawn, below). The balance runs on the schematic, which
+   has no wire loads now, so it picks Wn 19.79 um. The same script runs the
+   extracted cell at 32.13 MHz at code 28 with its rail at 0.930 V
+   (sign-off run).
 
 Time of the whole search on transistors
    ngspice cuts trtol from 7 to 1 for the whole circuit once an XSPICE device
@@ -276,21 +530,116 @@ Duty on the last edge of a record
    now runs between the first and last counted rises themselves, and a test
    holds edge times that round this way.
 
+Ring slower once drawn
+   With the stages at Wn 18.6 um and Wp 42.8 um, the extracted ring ran at
+   29.34 MHz at code 28 at typical and reached 32 MHz only near code 41
+   (ring bench), because each node carries 22 to 25 fF of wiring against the
+   4 fF estimate. Both stage devices were narrowed by 0.88 (Wn 16.36 um as
+   4 x 4.09 um, Wp 37.6 um as 8 x 4.70 um), which puts 32 MHz at code 28.3
+   with the rail at 0.931 V. A first try at 0.87 gave code 27.5.
+
+Magic units and the kit's generators
+   Setting ``units microns`` before calling the kit's generators broke the
+   device geometry, because the generators expect Magic's internal units. The
+   scripts give every size with a ``um`` suffix instead.
+
+Stale device cells
+   On a rerun, ``load`` read device cells saved by the run before, and the
+   generator drew over them. The scripts keep their cells in memory and save
+   none, so only the GDS is written.
+
+Guard rings of the ring's hanging row
+   The row of small NMOS under the stages first shared the stage NMOS guard
+   bar line. The rings overlapped with contact rows at different pitches
+   (ct.1_b, ct.2, licon.2, mcon.2 in both decks). That row's bars now sit
+   0.6 um lower under one wider vss rail.
+
+Via overlap across the cell boundary
+   via1 painted in the ring's top cell over guard bars of the device cells
+   broke Magic's overlap rule (via.5a), which does not count first metal of a
+   subcell. The top cell paints its own first metal with 0.03 um more.
+
+Guard-ring metal on two sides
+   In the level shifter, first metal and contacts on two sides of a guard
+   ring (the left side and the rail side) gave 20 contact-spacing errors at
+   the corners and first-metal width and spacing errors where the ring's
+   L-shaped metal met the rail. Only the rail side carries metal now, and each
+   source strip runs straight into the rail.
+
+DAC dummy gate tie
+   The tie of each dummy's gate left a 0.08 um notch above the source via
+   pad (m1.2: 53 errors in KLayout's deck and 265 in Magic's). The tie now
+   runs down to the pad.
+
+Wire loads in a drawn schematic
+   LVS refused each drawn block while its schematic still held the estimated
+   wire-load capacitors. The drawn blocks' schematics have none now, and the
+   extraction carries the wiring.
+
+DAC current averaged over fixed windows
+   The DAC bench first averaged the rail current over fixed 200 ns windows,
+   which moved the steps by up to 1%, because the DAC's own capacitance
+   hands charge to the ring on every edge and a window that is not a whole
+   number of ring periods catches part of it. Each window now runs between
+   two rising crossings of tap over tap_b.
+
+One device a unit in the whole circuit
+   Magic writes every DAC unit and ring finger as its own device, and the 53
+   shorted dummies stay in its netlist. On that netlist the first 10 us of the
+   whole search took 667 s of CPU time, against 338 s on the schematic
+   (fullcal_start at typical). scripts/merge_units.py merges parallel units
+   and fingers into nf devices of at most 32 units, as the schematics write
+   them, drops devices with all four terminals on one net, and keeps every
+   capacitor. The models configuration simulates those netlists through its
+   ``extracted`` key, and the sign-off command checks that they match the
+   schematics. The same run then took 377 s, and its figures moved by less
+   than 0.01% (clk_out at code 32 16.408 MHz in both, its 128-period span
+   7.8011 and 7.8010 us, first clk_out rise 238.34 and 238.48 ns). Mismatch
+   of a merged leg scales with its area as in the schematic, so each leg
+   draws one sample rather than one per unit.
+
+Failed-search rule
+   The first rule ended a ring that was too slow at code 63 with cal_done
+   high, and judged code 0 on the count taken at code 1, so a code 0 only 1%
+   fast kept code 32. cal_done now rises only when the final code's own count
+   is 250 to 262, which proves clk32 within 3% of 32 MHz whatever the
+   window's phase. A search that rejects every bit counts code 0 in a seventh
+   step, which takes that search to 63.75 us, above the 60 us of the
+   calibration-time row. No corner's search ends at code 0 (the held codes
+   are 13 to 42), so the row is not touched, and the time is the price of
+   judging code 0 on its own count.
+
+Benches' search one code off
+   The held-code search of the wake, supply and tempco decks kept a bit
+   while clk32 was at or below 32 MHz, while the logic keeps it while its
+   count over 8 us is at most 256. At typical clk32 runs at 32.02 MHz at
+   code 29, a count of 256, so the decks held 28 and the logic 29. The decks
+   now round f x 8 us to the count that the logic reads most often and keep
+   the bit while that is at most 256.
+   The cosim wrapper's sixth-step preset does not carry the count of the
+   fifth step's code yet, which the rule needs when the sixth step rejects
+   its bit. The fullcal bench runs the whole search and does not use the
+   preset.
+
 CI time
 -------
 
-A whole CI run on a clean clone (``bash .ci/run`` with an empty HOME) took
-2564 s of wall time on 8 cores, 43 minutes against the 30 that CI aims at.
-Installing and pytest take about a minute, the sign-off run's rows 2424 s and
-the planted fault 110 s. The ngspice runs used 12423 s of CPU time in all (the
-CI log prints each bench's share). fullcal alone is over: its one run of
-58 us of the whole circuit took 2417 s of CPU time and sets the length of the
-sign-off run, so CI is over by about 13 minutes for as long as the whole
-search runs on transistors. An earlier CI run, before the ring-law and
-headroom rows (about a minute of CPU time), took 2355 s, with 2220 s for
-fullcal, so the figure moves by about 10% with the machine's load. trim with its 20 mismatch samples is the largest share of
-CPU time (4792 s in 23 runs). Its code slots were cut from 1 us to 550 ns
-after the settle study below, which halved its CPU time.
+The sign-off run on commit 1a27258 (``make signoff``, the four configurations
+side by side on 8 cores) took about 43 minutes of wall time. The models
+configuration's rows took 2445 s and its planted fault 100 s, and the three
+block configurations finished within its first ten minutes (their rows 122 s,
+247 s and 133 s, the DAC's planted fault 4 s). The ngspice runs of the models
+configuration used 12119 s of CPU time (the CI log prints each bench's share),
+and the block benches 684 s more. fullcal alone took 2313 s of CPU time for
+58 us of the whole circuit on the extracted core, against 2417 s on the
+schematic in the CI run before the layout, so merging the extracted units
+holds the length of the run where it was. CI stays over the 30 minutes that
+it aims at for as long as the whole search runs on transistors. trim with its
+20 mismatch samples is the largest share of CPU time (5050 s in 23 runs). Its
+code slots were cut from 1 us to 550 ns after the settle study below, which
+halved its CPU time.
+
+CI_PLACEHOLDER
 
 The trim slots rest on one typical run with 1 us slots. After a code change,
 the frequency measured from 100 ns on was within 0.005% of that from 350 ns

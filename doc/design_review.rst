@@ -7,8 +7,9 @@ then fixed in the plan. The table keeps the failing case, its severity, the fix
 taken and the run that covers it. A run named as pending is not built yet and
 stands in the pending list of the sign-off configuration.
 
-Bench names refer to the benches of the models configuration. Every figure is
-from the schematic unless a row says otherwise.
+Bench names refer to the benches of the models configuration. The ring, the
+DAC and the level shifter are simulated from their extracted layouts, and the
+mirror and kit cells from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -53,8 +54,8 @@ from the schematic unless a row says otherwise.
      - Narrow long DAC units and switches sized to the leg current (about
        10 mV drop on the 32-unit leg).
      - headroom at ss (own row on the 32-unit leg's Vsd - Vdsat at code 63,
-       rail 1.17 V).
-       The supply bench at ss with code 63 forced is pending as a crossing.
+       rail 1.17 V). The supply bench at ss with code 63 forced, run once as
+       a crossing, moves clk32 by 1.13% over the supply range.
    * - DR5
      - medium
      - A unit sigma of 2.8% gives a 14% chance that one of 20 seeds fails the
@@ -86,7 +87,8 @@ from the schematic unless a row says otherwise.
        DAC units, and a wake boost of extra mirror legs.
      - headroom at ss (own rows on the cascode and 32-unit leg margins and
        the DAC's supply change), wake at every corner. Wake at ss, -20 C,
-       1.98 V is pending as a crossing.
+       1.98 V, run once as a crossing, has no runt and a 0.036% period
+       error.
    * - DR9
      - medium
      - en as the divider's reset cuts clk_out in mid high phase, and en
@@ -114,8 +116,9 @@ from the schematic unless a row says otherwise.
        real edge, the ring has a start device, and the measurement fails a
        run whose log shows the transient operating point. Frequencies count
        after eight full-swing periods.
-     - Every bench's post step. The comparison at reltol 1e-3 and 1e-4 is
-       pending.
+     - Every bench's post step. wake and the first 10 us of the whole search
+       at reltol 1e-3 and 1e-4 (make reltol) give the same held code and
+       decisions and frequencies within 0.024% (design notes).
 
 Second review
 -------------
