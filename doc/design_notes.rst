@@ -163,9 +163,43 @@ temperature rises. On the schematic the rise from 27 C to 85 C at typical
 was 9.6%, which corresponds to a rail falling by about 1.5 mV/K from its
 0.93 V (inferred from the frequency, the rail was not probed in this bench).
 Meeting 5% needs a DAC current that falls by about 0.16%/K, for example a
-share of the reference derived from a threshold, or a rail clamp. No attempt
-was made on the drawn core yet. The row is a stretch row and gates nothing,
-and it stays on the pending list with its figure.
+share of the reference derived from a threshold, or a rail clamp.
+
+Attempt 1 was a study, not a change to the design. A device from the iref
+node to ground with its gate on nbias takes a share of the reference that
+grows with temperature, so the mirror's copy, and the DAC current, falls. We
+swept temperature at DC over the mirror's schematic and the merged extracted
+DAC at code 29, with an ideal 10 uA iref and the rail held at 0.93 V, at each
+corner's process and supply (a scratch deck outside the project, not
+committed). The figures are the DAC current at -20 C and 85 C against 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share device
+     - ss
+     - tt
+     - ff
+   * - nfet_g5v0d10v5, W 15 um, L 0.5 um
+     - +1.9%, -5.6%
+     - +3.4%, -8.6%
+     - +5.9%, -12.4%
+   * - nfet_g5v0d10v5, W 20 um, L 0.5 um
+     - +2.6%, -7.4%
+     - +4.6%, -11.0%
+     - +7.9%, -15.7%
+   * - nfet_01v8 pair in series (W 100 um, L 0.5 um), lower one as a diode
+     - +0.0%, -0.7%
+     - +0.1%, -0.9%
+     - +0.2%, -0.9%
+
+Against the drift of the held-code frequency (-7.1% and +9.7% at ss, -7.4%
+and +10.2% at tt, -7.9% and +11.4% at ff), a thick-oxide share near 18 um
+would bring every corner within 5% if the frequency follows the current one
+for one. That estimate was not simulated on the whole circuit. It is not
+taken, because the specification builds the analog blocks on nfet_01v8 and
+pfet_01v8 alone, and the thin-oxide share is too weak. The row is a stretch
+row and gates nothing, and it stays on the pending list with its figure.
 
 Drawn core
 ----------
