@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/guevo.toml
 
-.PHONY: all cosim layout layout-png merged fullcal crossings reltol test pytest signoff logic-cases clean
+.PHONY: all cosim layout layout-png merged fullcal crossings reltol test pytest signoff clean
 
 all: cosim merged
 
@@ -57,23 +57,21 @@ crossings: cosim merged $(CROSSINGS:%=build/crossings/%.log)
 
 reltol: cosim merged $(RELTOL:%=build/reltol/default.%.log) $(RELTOL:%=build/reltol/tight.%.log)
 
+# $(call sim,CONFIG,PREFIX) runs the bench and corner named by the log's stem.
+sim = $(SIGNOFF) sim $(1) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
+  -D run=$(2)$(subst .,_,$*) > $@.part 2>&1 || echo FAILED >> $@.part; mv $@.part $@
+
 build/crossings/%.log: FORCE
 	mkdir -p $(@D)
-	$(SIGNOFF) sim bench/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
-	  -D run=$(subst .,_,$*) > $@.part 2>&1 || echo FAILED >> $@.part
-	mv $@.part $@
+	$(call sim,bench/crossings.toml,)
 
 build/reltol/default.%.log: FORCE
 	mkdir -p $(@D)
-	$(SIGNOFF) sim bench/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
-	  -D run=default_$(subst .,_,$*) > $@.part 2>&1 || echo FAILED >> $@.part
-	mv $@.part $@
+	$(call sim,bench/crossings.toml,default_)
 
 build/reltol/tight.%.log: FORCE
 	mkdir -p $(@D)
-	$(SIGNOFF) sim bench/reltol.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
-	  -D run=tight_$(subst .,_,$*) > $@.part 2>&1 || echo FAILED >> $@.part
-	mv $@.part $@
+	$(call sim,bench/reltol.toml,tight_)
 
 FORCE:
 

@@ -3,15 +3,7 @@
 .include spice/guevo_dac.spice
 .include spice/guevo_ls.spice
 
-* SUPPLIES
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-
-* IREF SOURCE
-Iset iref_gate 0 10u
-XPset iref_gate iref_gate vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPsrc iref iref_gate vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cpin iref 0 0.2p
+.include bench/supplies.inc
 
 * ENABLE
 Ven en_unit 0 PWL(0 0 20n 0 20.2n 1)
