@@ -673,13 +673,15 @@ it aims at for as long as the whole search runs on transistors. trim with its
 code slots were cut from 1 us to 550 ns after the settle study below, which
 halved its CPU time.
 
-A whole CI run on a clean clone of commit fb8b4b1 (``bash .ci/run`` with
-CI=true and an empty HOME, 8 cores) took 2410 s of wall time, 40 minutes
+A whole CI run on a clean clone of commit 7e0b385 (``bash .ci/run`` with
+CI=true and an empty HOME, 8 cores) took 2584 s of wall time, 43 minutes
 against the 30 that CI aims at and well inside its 120-minute stop. It ended
 SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the three
 block configurations, with exit code 0. The models configuration's rows took
-2264 s and its fault 107 s, and its ngspice runs 11477 s of CPU time, of which
-fullcal took 2190 s. Every figure of that run equals the one quoted above.
+2417 s and its fault 112 s, and its ngspice runs 12087 s of CPU time, of which
+fullcal took 2305 s. Every figure of that run equals the one quoted above to
+the digits quoted. An earlier clean-clone run of commit fb8b4b1, before the
+benches' supplies moved into one include, took 2410 s with the same figures.
 
 The trim slots rest on one typical run with 1 us slots. After a code change,
 the frequency measured from 100 ns on was within 0.005% of that from 350 ns

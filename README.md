@@ -20,7 +20,7 @@ later wake is on frequency within 0.3 us.
 
 Figures from the whole sign-off run of the four configurations in signoff/
 (`make signoff` on commit 1a27258, sign-off command 1.6c, and the same in the
-clean-clone CI run of commit fb8b4b1) unless the run column
+clean-clone CI run of commit 7e0b385) unless the run column
 names a single bench run (`signoff sim signoff/guevo.toml BENCH --corner C`).
 Every transistor figure of the whole circuit is from the extracted core: the
 ring, the DAC and the level shifter are simulated from their layouts, extracted
