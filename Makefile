@@ -3,9 +3,20 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/guevo.toml
 
-.PHONY: all cosim layout layout-png merged fullcal crossings reltol test pytest signoff clean
+.PHONY: all deps model flow datasheet cosim layout layout-png merged fullcal crossings reltol test pytest signoff clean
 
 all: cosim merged
+
+# PACKAGES
+# The main job and the tests install what they import, so a fresh machine
+# needs no other step. The kit and the EDA tools come with the machine.
+APT_PACKAGES = make patch g++ time
+PIP_PACKAGES = numpy pytest matplotlib
+
+deps:
+	dpkg -s $(APT_PACKAGES) >/dev/null 2>&1 || { \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PACKAGES) >/dev/null; }
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet $(PIP_PACKAGES)
 
 # COSIM OBJECT
 cosim: build/cosim/guevo_cal_cosim.so
@@ -43,8 +54,22 @@ build/merged/%.spice: build/layout/%.gds scripts/merge_units.py
 	$(PYTHON) scripts/merge_units.py build/extracted/$*.spice $@
 
 # MAIN JOB
-fullcal: cosim merged
+fullcal: deps
+	$(MAKE) cosim merged
 	$(SIGNOFF) sim $(CONFIG) fullcal --corner tt
+
+# MODEL TABLE
+# The cal bench's sweeps at the three corners, fitted into the committed table.
+MODEL_CORNERS = tt ss ff
+
+model: cosim merged
+	rm -rf build/model && mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) cal --corner $$corner --samples 0 --out build/model/$$corner \
+	    > build/model/$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) scripts/fit_model.py --table model/guevo_osc_params.svh \
+	  $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/cal/$(corner))
 
 # CROSSINGS AND TOLERANCE COMPARISON
 # Runs outside CI, each with its own sign-off folder (make -j4 crossings).
@@ -75,6 +100,17 @@ build/reltol/tight.%.log: FORCE
 
 FORCE:
 
+# LOGIC FLOW
+# The kit's stock OpenROAD flow on the calibration logic, in build/flow.
+flow:
+	sh flow/run.sh
+
+# DATASHEET
+# RUN names the sign-off run that wrote build/signoff/guevo, for every caption.
+datasheet:
+	test -n "$(RUN)" || { echo 'set RUN, e.g. make datasheet RUN="sign-off run on commit abc1234"'; exit 1; }
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)"
+
 # TESTS
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -98,7 +134,8 @@ layout-png: layout
 	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$name.gds doc/$${name}_layout.png || exit 1; \
 	done
 
-test: pytest signoff
+test: deps
+	$(MAKE) pytest signoff
 
 clean:
 	rm -rf build

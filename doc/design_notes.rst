@@ -198,8 +198,61 @@ and +10.2% at tt, -7.9% and +11.4% at ff), a thick-oxide share near 18 um
 would bring every corner within 5% if the frequency follows the current one
 for one. That estimate was not simulated on the whole circuit. It is not
 taken, because the specification builds the analog blocks on nfet_01v8 and
-pfet_01v8 alone, and the thin-oxide share is too weak. The row is a stretch
-row and gates nothing, and it stays on the pending list with its figure.
+pfet_01v8 alone, and the thin-oxide share is too weak. 
+Attempts 2 and 3 put a thin-oxide PMOS from the iref node to ground, gate on
+en_b and body on its own source, so that it is off in power-down. Its source
+sits at the NMOS diode's 0.63 to 0.68 V, below the PMOS threshold, and the
+share of iref that it takes grows with temperature as that threshold falls.
+A DC study like attempt 1 sized it, and each version then ran through the
+tempco bench at the three corners on a copy of the project with the mirror
+changed (`signoff sim` of the tempco, range, wake, supply and powerdown
+benches, extracted core). The range bench also ran at fs and 85 C, a crossing
+outside the specification's corners where the PMOS is fast and the ring is
+hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Share device
+     - Drift ss / tt / ff
+     - Held code ss / tt / ff
+     - Code 63 at fs, 85 C
+   * - As built
+     - none
+     - 9.70% / 10.20% / 11.37%
+     - 42 / 29 / 13
+     - 46.66 MHz
+   * - 2
+     - W 0.64 um, L 0.15 um
+     - 5.82% / 4.39% / 5.27%
+     - 43 / 34 / 45
+     - 29.63 MHz
+   * - 3
+     - W 20 um, L 0.25 um
+     - 6.03% / 5.97% / 5.68%
+     - 42 / 31 / 28
+     - 33.98 MHz
+
+Attempt 2 met every row that we ran at ss and ff (wake, range, supply,
+powerdown, and wake at ff, 85 C, 1.62 V), but the share is a subthreshold
+current of a 0.1 um2 device. Its threshold mismatch (about 19 mV) moves the
+share by a factor of about 1.7 at one sigma, and at fs and 85 C code 63 falls to
+29.63 MHz, below the 32.4 MHz that the range needs. Attempt 3 uses a long,
+wide device, whose share moves less with process and mismatch (about 3 mV),
+but it is more convex in temperature. It gives little back on the cold side,
+so the drift stays near 6% at every corner. At fs and 85 C it still slows
+code 63 by 27%, to only 5% above 32.4 MHz.
+
+A subthreshold share grows exponentially with temperature, so its cold-side
+change is about a third of its hot-side change, while the ring needs the two
+nearly equal (-7.4% and +10.2% at typical). Its spread over process is the
+PMOS threshold's. Neither attempt reaches 5%, and both give up range margin at
+a fast-PMOS, hot corner, so neither is kept. The drift needs a share that is
+linear in temperature and follows the ring's own thresholds, such as a
+PTAT bias from the Vgs difference of two subthreshold devices, which is a new
+block. The row is a stretch row and gates nothing. It stays on the pending
+list with the figure of the design as built.
 
 Drawn core
 ----------
@@ -403,6 +456,176 @@ the same to 0.001%. The saving on the merged netlist is 3%, within what the
 machine's load moves, and KLU breaks .noise, so the benches keep the default
 solver. Merging the extracted units (failures below) is what holds the
 whole-circuit time.
+
+Ring model and cal bench
+------------------------
+
+The real-number model gives clk32 as
+f0 ((80 + code)/(80 + c0))^alpha (1 + s_v (vdd - v0)) (1 + s_t (temp - t0)),
+with one row of parameters for each corner. We fit the rows from the cal
+bench's own sweeps of the whole circuit with the extracted core. One transient
+steps the trim code through 28, 0, 13, 15, 16, 31, 32, 42 and 63 (1 us for the
+wake at code 28, then 0.7 us for each code), and four more wakes at code 28
+cover the other supplies and temperatures. alpha and f0 are a least-squares
+line in log-log over the codes, and s_v and s_t are lines through the corner's
+own point at code 28. ``make model`` runs the bench at the three corners and
+writes the committed table from those sweeps with ``scripts/fit_model.py``.
+
++--------+-----------+--------+---------+-----------+-------------+---------------+
+| Corner | f0 (MHz)  | alpha  | s_v     | s_t       | worst code  | worst at any  |
+|        | at code 28|        | (1/V)   | (1/K)     | deviation   | point         |
++========+===========+========+=========+===========+=============+===============+
+| tt     | 31.770    | 0.8941 | 0.02507 | 0.001690  | 0.054%      | 0.587% (-20 C)|
++--------+-----------+--------+---------+-----------+-------------+---------------+
+| ss     | 28.550    | 0.9120 | 0.03272 | 0.001762  | 0.044%      | 0.344% (27 C) |
++--------+-----------+--------+---------+-----------+-------------+---------------+
+| ff     | 36.262    | 0.8563 | 0.02350 | 0.001603  | 0.057%      | 0.455% (27 C) |
++--------+-----------+--------+---------+-----------+-------------+---------------+
+
+The cal bench then checks the committed table against the transistors at
+each corner. The product logic searches on the model in Icarus at the
+corner's supply and temperature, which gives cal.done_us. The model's five
+upper bits and the count kept at the fifth step's code go to the cosim
+wrapper, which holds the logic at the start of its sixth step until 1.1 us.
+The sixth step then runs on the whole circuit with the logic in d_cosim, 12 us
+of transient in all. clk_out after the decision gives cal.freq_err_pct and
+cal.swing_pct, and clk32 at the settled code against the committed model gives
+cal.model_gap_pct. The figures below are from ``signoff sim`` of the cal bench
+at each corner with the committed table (extracted core, mirror schematic).
+
++--------+--------------+---------+-------------------------+---------+----------+--------+--------+--------+
+| Corner | Model search | done    | Sixth step              | Settled | freq_err | gap    | swing  | CPU    |
+|        | code         | (us)    | (trial, count, bit 0)   | code    |          |        |        | (s)    |
++========+==============+=========+=========================+=========+==========+========+========+========+
+| tt     | 29           | 54.625  | 29, 256, kept           | 29      | +0.126%  | 0.025% | 99.99% | 765    |
++--------+--------------+---------+-------------------------+---------+----------+--------+--------+--------+
+| ss     | 42           | 54.625  | 43, 258, dropped        | 42      | -0.264%  | 0.027% | 99.99% | 774    |
++--------+--------------+---------+-------------------------+---------+----------+--------+--------+--------+
+| ff     | 13           | 54.625  | 13, 256, kept           | 13      | -0.269%  | 0.029% | 99.99% | 824    |
++--------+--------------+---------+-------------------------+---------+----------+--------+--------+--------+
+
+The power law in (80 + code) fits every code within 0.06%, far inside the
+0.7% gap budget, so we kept it. The linear temperature term is the weak part
+of the model. The frequency rises with temperature along a curve, and at
+typical the line through 27 C misses by 0.59% at -20 C. The gap row is taken
+at the corner's own temperature and does not see this. A model user at
+another temperature should allow for it.
+
+The wrapper forces best_count as well as the trial code. Without that, a
+sixth step that drops bit 0 judges cal_done on a best_count of 0 and leaves it
+low with the code in range, as it would have at ss. The new inputs
+(best_count) and outputs (the logic's count) sit at the bottom of the wrapper's
+vectors, because vlnggen maps the netlist's first pin to the top bit, so an
+instance that lists only the first twelve inputs still works. fullcal_start
+gives the same figures as before the change (code 32 at 10 us, first clk_out
+rise at 238.48 ns, 16.408 MHz at code 32).
+
+Our first swing measure took the peak-to-peak value and read 103% to 106%,
+because clk_out overshoots both rails by up to 70 mV at its edges. The
+measure now takes each level over the middle half of its phase.
+
+Icarus 13 cannot pass a string parameter on through a parameter override,
+so the model search gets its corner as a macro. The d_cosim smoke deck that
+first tried the preset expected the search rule from before the count window
+of 250 to 262, and it is removed, because the cal bench now runs the preset
+at every corner.
+
+The planted model fault types the stage NMOS finger width of the ring as
+3.09 um instead of 4.09 um, in the layout script and the schematic alike, so
+LVS and DRC stay clean. The ring then runs about 8% faster than the committed
+table says. In a patched copy the cal bench gave gaps of 7.47% at tt, 7.66% at
+ss and 7.05% at ff against the 0.7% limit, and the calibrated frequency missed
+as well (+7.3%, +8.0% and +6.3%).
+
+Logic bench and reset test
+--------------------------
+
+The logic bench runs the RTL in Icarus with ref_clk at 4 MHz and clk32 from
+the real-number model. Every case works out its own answer from the model. A
+window of 8 us holds floor(f T) or ceil(f T) ring cycles, so the bench follows
+each count a window can give through the search and gets the set of code and
+cal_done pairs that the logic may end on. cal_done is expected high when the
+count of the final code lies in 250 to 262. A search must end 3 + 36 x 6 ref
+cycles after cal_start, or 3 + 36 x 7 when every bit is rejected.
+
+The cases are:
+
+- the model at tt, ss and ff, at the corner's own supply and temperature and at
+  the four ends of 1.62 to 1.98 V and -20 to 85 C;
+- code 0 too fast and code 63 too slow (the typical model scaled by 1.5 and
+  0.6), both stored with cal_done low, the first after its seventh step;
+- a window of exactly 256 cycles, which must keep its bit;
+- a dead ring and a ring that dies in the third step;
+- cal_start under en low or under trim_hold, and trim_hold during a search;
+- en and trim_hold at a sweep of offsets around the storing edge;
+- ref_clk stopped for 20 us outside a window and inside one, and en pulsed
+  low while ref_clk is stopped.
+
+ref_clk is the time base of the window. While it is stopped the search holds,
+trim keeps its trial code, and the search resumes at the same tick. A stop
+inside a window lengthens that window, and the reference counts the longer
+window. A search that en interrupts stores nothing, except when ref_clk stops
+one edge before the storing edge. commit then still holds en from before the
+stop, and the first edge after it stores the finished result. We accept this,
+because that result is what the completed search found, with every count
+taken while en was high.
+
+The reset test holds four copies of the logic, with en low or high and their
+clocks running or stopped. rst_n is asserted between ref_clk edges at
+power-on, during a search and after a completed search, and both outputs are
+sampled every 50 ns for 2 us. Every sample must read code 32 with cal_done
+low, and an unknown output counts against the reset row.
+
+Logic flow
+----------
+
+``make flow`` takes the calibration logic through the kit's stock OpenROAD
+flow for sky130hd in build/flow. Timing uses two Liberty corners, ss at
+100 C and 1.60 V and ff at -40 C and 1.95 V. These are the kit's libraries
+nearest the macro's 1.62 V and 1.98 V ends. A 5% derate, early and late,
+applies to cells and nets. Both corners read the same extraction, made with
+the platform's nominal rules. ref_clk is constrained at 250 ns and clk32 at
+20 ns, which is above code 63 at ff (46.12 MHz). The tree is built without
+timing repair, and a post-tree step sources the constraints again, repairs
+with a 0.2 ns hold margin and legalises. conb_1 is padded by one site before
+every legalisation.
+
+The crossings are constrained as follows:
+
+- The Gray count and activity flag back into ref_clk get a maximum delay of
+  one clk32 period, ignoring clock latency, with no hold check.
+- The window into its two-flop synchroniser gets the same bound.
+- count_clear, the asynchronous clear of the counter, gets the same bound.
+  It is released while the counter holds zero, so a late release changes
+  nothing.
+- rst_n at the window synchroniser is a false path, because that
+  synchroniser's input stays low from reset until the first search.
+- The control inputs and the outputs are budgeted at 20% of the ref_clk
+  period, which the chip's reset and enable logic must honour.
+
+The flow bench prints the lower of the flow's own final report and a
+per-corner OpenROAD session, which differ by a few picoseconds on hold.
+
+Period jitter estimate
+----------------------
+
+ngspice's devices make no noise in a transient run, so we estimate period
+jitter from .noise. The jitter bench finds the held code, runs the whole
+circuit on the extracted core and takes the ring rail, the clk32 period and
+the mid-rail slew of a ring node. It then holds a copy of one ring stage at
+that rail, with its output at mid-rail and its input at the rail that turns
+on the switching device, and reads that device's white noise current at
+320 MHz. We take the node to integrate this current over its transit (rail
+over slew). Each crossing then moves by the resulting charge over C times the
+slew, with C the node's small-signal capacitance at mid-rail. Seven rising
+and seven falling crossings per clk32 period add in power, and a clk_out
+period holds twice as many. The figure covers the ring only, leaving out
+flicker and the noise of the DAC, the level shifter and the divider. For the
+ring it is pessimistic, because the input is held at the rail and the
+extracted wiring is left out of C. At the trip point on a 0.93 V rail the
+stage is in subthreshold and gives about a fifteenth of that noise, which
+would understate the jitter, so the bench does not bias it there. The own row
+holds the estimate to a tenth of the 3% period window of the wake rows.
 
 Failures and fixes
 ------------------
@@ -643,6 +866,11 @@ Failed-search rule
    are 13 to 42), so the row is not touched, and the time is the price of
    judging code 0 on its own count.
 
+Icarus and a concatenation
+   $isunknown({trim, cal_done}) returned 1 in Icarus 13 with both outputs
+   known, which failed every check of the logic bench and counted false
+   unknowns. Each check now tests one output at a time.
+
 Benches' search one code off
    The held-code search of the wake, supply and tempco decks kept a bit
    while clk32 was at or below 32 MHz, while the logic keeps it while its
@@ -650,10 +878,6 @@ Benches' search one code off
    code 29, a count of 256, so the decks held 28 and the logic 29. The decks
    now round f x 8 us to the count that the logic reads most often and keep
    the bit while that is at most 256.
-   The cosim wrapper's sixth-step preset does not carry the count of the
-   fifth step's code yet, which the rule needs when the sixth step rejects
-   its bit. The fullcal bench runs the whole search and does not use the
-   preset.
 
 CI time
 -------

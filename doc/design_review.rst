@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan. Each finding below was worked as a concrete case and
 then fixed in the plan. The table keeps the failing case, its severity, the fix
-taken and the run that covers it. A run named as pending is not built yet and
-stands in the pending list of the sign-off configuration.
+taken and the run that covers it.
 
 Bench names refer to the benches of the models configuration. The ring, the
 DAC and the level shifter are simulated from their extracted layouts, and the
@@ -45,8 +44,9 @@ mirror and kit cells from their schematics.
      - One continuous transient per run steps the 11 codes. The cosim wrapper,
        a bench file, presets the logic at its sixth step with the model's five
        bits, and the product RTL has no mode for it.
-     - trim, CPU times in the CI log; sixth-step preset shown in the logic's
-       d_cosim smoke deck. The cal bench that uses it is pending.
+     - trim, CPU times in the CI log. The cal bench's log at every corner
+       shows the sixth step starting from the model search's five bits and
+       the fifth step's count.
    * - DR4
      - medium
      - At ss, -20 C, 1.62 V the top codes put the DAC in triode with a 0.55 V
@@ -61,15 +61,16 @@ mirror and kit cells from their schematics.
      - A unit sigma of 2.8% gives a 14% chance that one of 20 seeds fails the
        trim-step row at the 15 to 16 or 7 to 8 carry.
      - Unit W 0.42 um, L 5.5 um, every carry budgeted.
-     - trim with 20 mismatch samples at typical.
+     - trim with 20 mismatch samples at typical. alpha from the cal bench's
+       fit at each corner.
    * - DR6
      - high (disputed)
      - The rail follows the ring's thresholds, so code 63 at ss, -20 C,
        1.62 V might fall below code 0 at ff, 85 C, 1.98 V.
      - Wide ring devices, gate capacitance dominant, no MIM on ring nodes, a
        typical rail near 1 V. The first circuit measures the spread.
-     - range (code 0 at ff, code 63 at ss), then cal at every corner
-       (pending).
+     - range (code 0 at ff, code 63 at ss), then cal (calibrated frequency
+       at every corner).
    * - DR7
      - high
      - An opened iref path cannot stop a sourced 10 uA, and the pin's charge
@@ -106,8 +107,10 @@ mirror and kit cells from their schematics.
      - Counter cleared before each window and read through Gray code, clk32
        activity flag, failed-search rule, cal_start latched as a request, en
        low clearing the search flag without ref_clk.
-     - logic_cases (own row). The logic's self-checking bench around the
-       real-number model is pending.
+     - logic_cases (own row: clk32 stopped after a search, clk32 at 4 MHz,
+       f(0) of 33 MHz, en and cal_start together, en low with ref_clk
+       stopped) and logic (the self-checking bench around the real-number
+       model, with the reset test).
    * - DR11
      - medium
      - A bench that starts with en high sits at the ring's metastable point,
@@ -204,7 +207,8 @@ step, the logic and the benches' own search. Three findings came out of it.
        clk32 activity keeps the old code.
      - logic_cases: a 4 MHz ring ends at 63 with cal_done low, code 0 at +1%
        passes, code 0 at +5% stores 0 with cal_done low, and counts of 250
-       and 248 at code 63 pass and fail. fullcal at typical.
+       and 248 at code 63 pass and fail. logic: both range ends and the
+       seventh step on the model. fullcal at typical, cal at every corner.
    * - R3.2
      - medium
      - The benches' own held-code search kept a bit at 32 MHz or below, the

@@ -156,6 +156,40 @@ def settled_period(rises, count=SKIP_PERIODS):
     return float(np.mean(np.diff(rises[-(count + 1):])))
 
 
+def swing(time, volts, vdd, start, stop=None):
+    """Least swing over the whole periods from start, as a share of vdd.
+
+    Each period runs from one full-swing rising edge to the next. Its high
+    level is the lowest value over the middle half of the high phase and its
+    low level the highest over the middle half of the low phase, so droop
+    counts against the swing and edge overshoot does not add to it.
+    """
+    if vdd <= 0:
+        raise MeasureError("supply must be positive")
+    rises, falls, _ = edges(time, volts, vdd)
+    end = time[-1] if stop is None else stop
+    marks = rises[(rises >= start) & (rises <= end)]
+    if len(marks) < 2:
+        raise MeasureError(f"no whole period between {start * 1e6:g} us and {end * 1e6:g} us")
+
+    def level(begin, finish, pick):
+        inside = volts[(time > begin) & (time < finish)]
+        ends = np.interp([begin, finish], time, volts)
+        return pick(np.concatenate((inside, ends)))
+
+    least = None
+    for rise, following in zip(marks[:-1], marks[1:]):
+        fall = falls[(falls > rise) & (falls < following)]
+        if len(fall) != 1:
+            raise MeasureError(f"{len(fall)} falling edges between the rises at {rise * 1e9:.3f} ns "
+                               f"and {following * 1e9:.3f} ns")
+        high_quarter, low_quarter = (fall[0] - rise) / 4, (following - fall[0]) / 4
+        high = level(rise + high_quarter, fall[0] - high_quarter, np.min)
+        low = level(fall[0] + low_quarter, following - low_quarter, np.max)
+        least = high - low if least is None else min(least, high - low)
+    return float(least) / vdd
+
+
 def runts(time, volts, vdd, start, half_period, stop=None):
     """Pulses from start that miss full swing or last less than 97% of half_period.
 

@@ -1,5 +1,7 @@
 // Successive-approximation trim search for the Guevo ring oscillator.
 
+`default_nettype none
+
 module guevo_cal (
   input  logic       ref_clk,
   input  logic       clk32,
@@ -31,7 +33,9 @@ module guevo_cal (
   function automatic logic [9:0] gray_to_binary(input logic [9:0] gray);
     logic [9:0] value;
     value[9] = gray[9];
-    for (int i = 8; i >= 0; i--) value[i] = value[i + 1] ^ gray[i];
+    for (int i = 8; i >= 0; i--) begin
+      value[i] = value[i + 1] ^ gray[i];
+    end
     return value;
   endfunction
 
@@ -43,25 +47,25 @@ module guevo_cal (
   logic [9:0] gray_meta, gray_sync;
   logic       active_meta, active_sync;
 
-  logic       request;
-  logic       searching;
-  logic       busy;
-  logic [5:0] tick;
-  logic [5:0] probe;
-  logic [5:0] trial;
-  logic       window;
-  logic       count_clear;
-  logic       dead;
-  logic [9:0] best_count;
-  logic [5:0] held;
-  logic       done;
+  logic       request,     request_next;
+  logic       searching,   searching_next;
+  logic       busy,        busy_next;
+  logic [5:0] tick,        tick_next;
+  logic [5:0] probe,       probe_next;
+  logic [5:0] trial,       trial_next;
+  logic       window,      window_next;
+  logic       count_clear, count_clear_next;
+  logic       dead,        dead_next;
+  logic [9:0] best_count,  best_count_next;
+  logic [5:0] held,        held_next;
+  logic       done,        done_next;
 
   // CLK32 DOMAIN REGISTERS
 
   logic       window_meta, window_sync;
-  logic [9:0] count32;
-  logic [9:0] gray32;
-  logic       active32;
+  logic [9:0] count32,  count32_next;
+  logic [9:0] gray32,   gray32_next;
+  logic       active32, active32_next;
 
   // INPUT SYNCHRONISERS
 
@@ -70,18 +74,20 @@ module guevo_cal (
 
   // en low clears this pair at once, so a short en pulse is seen even
   // while ref_clk is stopped.
-  always_ff @(posedge ref_clk or negedge en_clear_n)
+  always_ff @(posedge ref_clk or negedge en_clear_n) begin
     if (!en_clear_n) {en_sync, en_meta} <= 2'b00;
     else             {en_sync, en_meta} <= {en_meta, 1'b1};
+  end
 
-  // The only register that samples en_sync as it falls. Every write of the
-  // held code and cal_done waits for it, so en falling at a storing edge can
-  // cancel a write but never split one.
-  always_ff @(posedge ref_clk or negedge rst_n)
+  // commit is the only register that samples en_sync as it falls. Every
+  // write of the held code and cal_done waits for it, so en falling at a
+  // storing edge can cancel a write but never split one.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) commit <= 1'b0;
     else        commit <= en_sync;
+  end
 
-  always_ff @(posedge ref_clk or negedge rst_n)
+  always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       {start_last, start_sync, start_meta} <= 3'b000;
       {hold_sync, hold_meta}               <= 2'b00;
@@ -89,13 +95,14 @@ module guevo_cal (
       {start_last, start_sync, start_meta} <= {start_sync, start_meta, cal_start};
       {hold_sync, hold_meta}               <= {hold_meta, trim_hold};
     end
+  end
 
   // COUNT READBACK
 
   // The first stage samples on the falling edge, half a period after the
-  // window closes. The counter has stopped by then for any ring above 16 MHz,
-  // and the decision still fits in the step's 36th cycle.
-  always_ff @(negedge ref_clk or negedge rst_n)
+  // window closes. The counter has stopped by then for any ring above
+  // 16 MHz, and the decision still fits in the 36th cycle of the step.
+  always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       gray_meta   <= '0;
       active_meta <= 1'b0;
@@ -103,8 +110,9 @@ module guevo_cal (
       gray_meta   <= gray32;
       active_meta <= active32;
     end
+  end
 
-  always_ff @(posedge ref_clk or negedge rst_n)
+  always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       gray_sync   <= '0;
       active_sync <= 1'b0;
@@ -112,11 +120,12 @@ module guevo_cal (
       gray_sync   <= gray_meta;
       active_sync <= active_meta;
     end
+  end
 
   logic [9:0] count;
   assign count = gray_to_binary(gray_sync);
 
-  // SEARCH CONTROL
+  // SEARCH DECISIONS
 
   logic       rise, serve, abort, decide, bottom, finish, keep, dead_ring, in_range;
   logic [5:0] decided;
@@ -136,12 +145,62 @@ module guevo_cal (
   assign dead_ring  = dead | ~active_sync;
   assign in_range   = code_count >= CountLow && code_count <= CountHigh;
 
-  // Requests wait for en, but trim_hold discards them.
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) request <= 1'b0;
-    else        request <= (request | rise) & ~hold_sync & ~searching & ~serve;
+  // START REQUEST
 
-  always_ff @(posedge ref_clk or negedge rst_n)
+  // Requests wait for en, but trim_hold discards them.
+  assign request_next = (request | rise) & ~hold_sync & ~searching & ~serve;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) request <= 1'b0;
+    else        request <= request_next;
+  end
+
+  // SEARCH STATE
+
+  always_comb begin
+    searching_next   = searching;
+    tick_next        = tick;
+    probe_next       = probe;
+    trial_next       = trial;
+    window_next      = window;
+    count_clear_next = count_clear;
+    dead_next        = dead;
+    best_count_next  = best_count;
+
+    if (abort) begin
+      searching_next   = 1'b0;
+      window_next      = 1'b0;
+      count_clear_next = 1'b1;
+    end else if (serve) begin
+      searching_next   = 1'b1;
+      tick_next        = 6'd1;
+      probe_next       = FirstProbe;
+      trial_next       = FirstProbe;
+      window_next      = 1'b0;
+      count_clear_next = 1'b1;
+      dead_next        = 1'b0;
+      best_count_next  = '0;
+    end else if (decide) begin
+      tick_next        = 6'd1;
+      count_clear_next = 1'b1;
+      dead_next        = dead_ring;
+      if (keep) best_count_next = count;
+      if (finish) begin
+        searching_next = 1'b0;
+        trial_next     = decided;
+      end else begin
+        probe_next = probe >> 1;
+        trial_next = decided | (probe >> 1);
+      end
+    end else if (searching) begin
+      tick_next = tick + 6'd1;
+      if (tick == 6'd1)        count_clear_next = 1'b0;
+      if (tick == WindowOpen)  window_next      = 1'b1;
+      if (tick == WindowClose) window_next      = 1'b0;
+    end
+  end
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       searching   <= 1'b0;
       tick        <= '0;
@@ -151,57 +210,54 @@ module guevo_cal (
       count_clear <= 1'b1;
       dead        <= 1'b0;
       best_count  <= '0;
-    end else if (abort) begin
-      searching   <= 1'b0;
-      window      <= 1'b0;
-      count_clear <= 1'b1;
-    end else if (serve) begin
-      searching   <= 1'b1;
-      tick        <= 6'd1;
-      probe       <= FirstProbe;
-      trial       <= FirstProbe;
-      window      <= 1'b0;
-      count_clear <= 1'b1;
-      dead        <= 1'b0;
-      best_count  <= '0;
-    end else if (decide) begin
-      tick        <= 6'd1;
-      count_clear <= 1'b1;
-      dead        <= dead_ring;
-      if (keep) best_count <= count;
-      if (finish) begin
-        searching <= 1'b0;
-        trial     <= decided;
-      end else begin
-        probe <= probe >> 1;
-        trial <= decided | (probe >> 1);
-      end
-    end else if (searching) begin
-      tick <= tick + 6'd1;
-      if (tick == 6'd1)        count_clear <= 1'b0;
-      if (tick == WindowOpen)  window      <= 1'b1;
-      if (tick == WindowClose) window      <= 1'b0;
+    end else begin
+      searching   <= searching_next;
+      tick        <= tick_next;
+      probe       <= probe_next;
+      trial       <= trial_next;
+      window      <= window_next;
+      count_clear <= count_clear_next;
+      dead        <= dead_next;
+      best_count  <= best_count_next;
     end
+  end
 
-  // Search flag for the trim output. en low clears it without ref_clk, and
-  // it is set again only by a new search.
-  always_ff @(posedge ref_clk or negedge en_clear_n)
+  // SEARCH FLAG
+
+  // en low clears the flag for the trim output without ref_clk, and only a
+  // new search sets it again.
+  assign busy_next = serve | (busy & searching & ~abort & ~finish);
+
+  always_ff @(posedge ref_clk or negedge en_clear_n) begin
     if (!en_clear_n) busy <= 1'b0;
-    else             busy <= serve | (busy & searching & ~abort & ~finish);
+    else             busy <= busy_next;
+  end
 
   // HELD CODE
 
   // A ring out of range at either end still stores its end code, the best it
   // can do, with cal_done low. Only a ring that never toggled keeps the old
   // code.
-  always_ff @(posedge ref_clk or negedge rst_n)
+  always_comb begin
+    held_next = held;
+    done_next = done;
+    if (finish) begin
+      if (!dead_ring) held_next = decided;
+      done_next = ~dead_ring & in_range;
+    end
+  end
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       held <= ResetCode;
       done <= 1'b0;
-    end else if (finish) begin
-      if (!dead_ring) held <= decided;
-      done <= ~dead_ring & in_range;
+    end else begin
+      held <= held_next;
+      done <= done_next;
     end
+  end
+
+  // OUTPUTS
 
   // searching is redundant in the select, but it lets rst_n alone define
   // trim in simulation, where en_clear_n sees no edge if en starts low.
@@ -213,24 +269,39 @@ module guevo_cal (
 
   // RING CYCLE COUNTER
 
-  always_ff @(posedge clk32 or negedge rst_n)
+  always_ff @(posedge clk32 or negedge rst_n) begin
     if (!rst_n) {window_sync, window_meta} <= 2'b00;
     else        {window_sync, window_meta} <= {window_meta, window};
+  end
+
+  always_comb begin
+    count32_next  = count32;
+    gray32_next   = gray32;
+    active32_next = active32;
+    if (window_sync) begin
+      active32_next = 1'b1;
+      if (count32 != '1) begin
+        count32_next = count32 + 10'd1;
+        gray32_next  = binary_to_gray(count32 + 10'd1);
+      end
+    end
+  end
 
   // count_clear is an asynchronous clear from the ref_clk domain, so a
   // stopped ring reads 0 rather than a stale count. It is released one ref
   // period before the window opens, while the counter is idle.
-  always_ff @(posedge clk32 or posedge count_clear)
+  always_ff @(posedge clk32 or posedge count_clear) begin
     if (count_clear) begin
       count32  <= '0;
       gray32   <= '0;
       active32 <= 1'b0;
-    end else if (window_sync) begin
-      active32 <= 1'b1;
-      if (count32 != '1) begin
-        count32 <= count32 + 10'd1;
-        gray32  <= binary_to_gray(count32 + 10'd1);
-      end
+    end else begin
+      count32  <= count32_next;
+      gray32   <= gray32_next;
+      active32 <= active32_next;
     end
+  end
 
 endmodule
+
+`default_nettype wire

@@ -1,4 +1,4 @@
-"""Print the CPU time of every ngspice run of a sign-off run, from the cpu_s line of its log."""
+"""Print the CPU time of every simulation run of a sign-off run, from the cpu_s line of its log (run.log of a deck, command.log of a command bench)."""
 
 import pathlib
 import re
@@ -9,7 +9,7 @@ PATTERN = re.compile(r"^cpu_s = ([0-9.]+)", re.M)
 
 def main(folder):
     root = pathlib.Path(folder) / "spec"
-    logs = sorted(root.glob("**/run.log"))
+    logs = sorted(root.glob("**/run.log")) + sorted(root.glob("**/command.log"))
     if not logs:
         print(f"no run logs under {root}", file=sys.stderr)
         return 1

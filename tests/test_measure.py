@@ -116,6 +116,35 @@ def test_partial_swing_is_a_runt():
     assert measure.runts(time, volts, VDD, 0.0, 31.25e-9) == 1
 
 
+# SWING
+
+def test_swing_of_a_known_clock():
+    time, volts = square(62.5e-9, 31.25e-9)
+    volts = 0.1 + volts * (1.6 / VDD)
+    assert measure.swing(time, volts, VDD, 0.0) == pytest.approx(1.6 / VDD, abs=1e-6)
+
+
+@pytest.mark.parametrize("weak_at", [300e-9, 1500e-9])
+def test_swing_picks_the_weakest_period_in_both_orders(weak_at):
+    time, volts = square(62.5e-9, 31.25e-9)
+    top = (time > weak_at) & (time < weak_at + 62.5e-9)
+    volts[top] = np.minimum(volts[top], 1.65)
+    assert measure.swing(time, volts, VDD, 0.0) == pytest.approx(1.65 / VDD, abs=1e-6)
+
+
+def test_swing_ignores_edge_overshoot():
+    time, volts = square(62.5e-9, 31.25e-9)
+    after_rise = np.diff(np.concatenate(([0.0], volts))) > 0
+    volts[np.flatnonzero(after_rise) + 1] = 1.9
+    assert measure.swing(time, volts, VDD, 0.0) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_swing_without_a_whole_period_fails():
+    time = np.arange(0.0, 1e-6, 1e-9)
+    with pytest.raises(MeasureError):
+        measure.swing(time, np.full_like(time, 0.5 * VDD), VDD, 0.0)
+
+
 # WAKE
 
 def test_wake_error_of_a_steady_clock_is_small():

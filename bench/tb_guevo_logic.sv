@@ -1,0 +1,717 @@
+`timescale 1ns / 1ps
+`default_nettype none
+
+module tb_guevo_logic;
+
+  // TIMING
+
+  localparam realtime RefHalf      = 125.0;
+  localparam realtime RefPeriod    = 2.0 * RefHalf;
+  localparam int      WindowCycles = 32;
+  localparam int      StepCycles   = 36;
+  localparam int      StartCycles  = 3;     // two flops on cal_start, then the serving edge
+  localparam int      EnableCycles = 4;     // two flops on en, commit, then the serving edge
+  localparam int      Watchdog     = 400;   // ref cycles
+  localparam realtime DoneLimit    = 60000.0;
+
+  // TARGET
+
+  localparam real RingTarget = 32.0e6;      // Hz
+  localparam real Tolerance  = 0.03;
+  localparam int  CountMax   = 1023;
+
+  int count_target, count_low, count_high;
+
+  // PORTS
+
+  logic       ref_clk   = 1'b0;
+  logic       clk32;
+  logic       rst_n;
+  logic       en        = 1'b0;
+  logic       cal_start = 1'b0;
+  logic       trim_hold = 1'b0;
+  logic [5:0] trim;
+  logic       cal_done;
+
+  guevo_cal dut (
+    .ref_clk  (ref_clk),
+    .clk32    (clk32),
+    .rst_n    (rst_n),
+    .en       (en),
+    .cal_start(cal_start),
+    .trim_hold(trim_hold),
+    .trim     (trim),
+    .cal_done (cal_done)
+  );
+
+  // REF_CLK
+
+  bit ref_running = 1'b1;
+  int ref_edges   = 0;
+
+  realtime ref_edge_time = -1.0;
+
+  always begin
+    #(RefHalf);
+    if (ref_running) ref_clk = ~ref_clk;
+  end
+
+  always @(posedge ref_clk) begin
+    ref_edges++;
+    ref_edge_time = $realtime;
+  end
+
+  // RING MODELS
+
+  localparam int  RingTT = 0, RingSS = 1, RingFF = 2, RingFast = 3, RingSlow = 4;
+  localparam real FastScale = 1.5;   // code 0 far above 32 MHz
+  localparam real SlowScale = 0.6;   // code 63 far below 32 MHz
+
+  int   ring       = RingTT;
+  bit   ring_alive = 1'b1;
+  real  vdd        = 1.8;
+  real  temp       = 27.0;
+  logic [4:0] ring_en;
+  logic [4:0] ring_clk;
+
+  assign ring_en = (en === 1'b1 && ring_alive) ? 5'b00001 << ring : 5'b00000;
+  assign clk32   = ring_clk[ring];
+
+  guevo_osc #(.CORNER("tt"), .SCALE(1.0)) ring_tt (
+    .en(ring_en[RingTT]), .trim(trim), .vdd(vdd), .temp(temp), .clk32(ring_clk[RingTT])
+  );
+  guevo_osc #(.CORNER("ss"), .SCALE(1.0)) ring_ss (
+    .en(ring_en[RingSS]), .trim(trim), .vdd(vdd), .temp(temp), .clk32(ring_clk[RingSS])
+  );
+  guevo_osc #(.CORNER("ff"), .SCALE(1.0)) ring_ff (
+    .en(ring_en[RingFF]), .trim(trim), .vdd(vdd), .temp(temp), .clk32(ring_clk[RingFF])
+  );
+  guevo_osc #(.CORNER("tt"), .SCALE(FastScale)) ring_fast (
+    .en(ring_en[RingFast]), .trim(trim), .vdd(vdd), .temp(temp), .clk32(ring_clk[RingFast])
+  );
+  guevo_osc #(.CORNER("tt"), .SCALE(SlowScale)) ring_slow (
+    .en(ring_en[RingSlow]), .trim(trim), .vdd(vdd), .temp(temp), .clk32(ring_clk[RingSlow])
+  );
+
+  function automatic real ring_hz(input logic [5:0] code);
+    case (ring)
+      RingSS:   return ring_ss.frequency(code, vdd, temp);
+      RingFF:   return ring_ff.frequency(code, vdd, temp);
+      RingFast: return ring_fast.frequency(code, vdd, temp);
+      RingSlow: return ring_slow.frequency(code, vdd, temp);
+      default:  return ring_tt.frequency(code, vdd, temp);
+    endcase
+  endfunction
+
+  // REFERENCE SEARCH
+
+  // A window of T holds floor(f T) or ceil(f T) ring cycles, depending on
+  // phase. The reference follows every count a window can give, so it is a
+  // set of outcomes, with bit 2 * code + cal_done set for each one allowed.
+  // The model's half period is rounded to the 1 ps time precision, and the
+  // reference rounds it the same way.
+  typedef logic [127:0] outcome_t;
+
+  int      stretched_step = -1;   // step whose window a stopped ref_clk lengthens
+  realtime stretch        = 0.0;
+
+  function automatic bit in_range(input int count);
+    return count >= count_low && count <= count_high;
+  endfunction
+
+  function automatic real window_cycles(input logic [5:0] code, input realtime window);
+    realtime half;
+    half = $floor(0.5e12 / ring_hz(code) + 0.5) / 1000.0;
+    return window / (2.0 * half);
+  endfunction
+
+  function automatic outcome_t single(input logic [5:0] code, input logic done);
+    outcome_t outcomes;
+    outcomes = '0;
+    outcomes[2 * code + done] = 1'b1;
+    return outcomes;
+  endfunction
+
+  // Steps 0 to 5 try bits 5 to 0. Step 6 counts code 0 itself, and is run
+  // only when every bit was rejected. code_count is the count of code.
+  function automatic outcome_t reference(input int step, input logic [5:0] code, input int code_count);
+    outcome_t   outcomes;
+    logic [5:0] candidate;
+    real        cycles;
+    int         low, high;
+
+    outcomes = '0;
+    if (step == 7 || (step == 6 && code != 6'd0)) begin
+      outcomes[2 * code + in_range(code_count)] = 1'b1;
+    end else begin
+      candidate = (step == 6) ? 6'd0 : code | (6'd32 >> step);
+      cycles    = window_cycles(candidate, WindowCycles * RefPeriod + (step == stretched_step ? stretch : 0.0));
+      low       = $floor(cycles);
+      high      = $ceil(cycles);
+      if (high > CountMax) high = CountMax;
+      if (low > CountMax)  low  = CountMax;
+
+      for (int count = low; count <= high; count++) begin
+        if (step == 6)                  outcomes |= reference(7, candidate, count);
+        else if (count <= count_target) outcomes |= reference(step + 1, candidate, count);
+        else                            outcomes |= reference(step + 1, code, code_count);
+      end
+    end
+    return outcomes;
+  endfunction
+
+  function automatic outcome_t expected_search(input logic [5:0] held_code);
+    return ring_alive ? reference(0, 6'd0, 0) : single(held_code, 1'b0);
+  endfunction
+
+  function automatic string outcome_text(input outcome_t outcomes);
+    string text;
+    text = "";
+    for (int index = 0; index < 128; index++) begin
+      if (outcomes[index]) begin
+        if (text != "") text = {text, " or "};
+        text = {text, $sformatf("%0d/%0b", index / 2, index % 2)};
+      end
+    end
+    if (text == "") text = "none";
+    return text;
+  endfunction
+
+  function automatic bit allowed(input outcome_t outcomes);
+    return !$isunknown(trim) && !$isunknown(cal_done) && outcomes[2 * trim + cal_done];
+  endfunction
+
+  // CASE BOOKKEEPING
+
+  int    failures = 0;
+  int    case_failures;
+  string case_notes;
+  int    glitches;
+
+  // trim may change only at a ref_clk edge, or when en or rst_n falls.
+  always @(trim)
+    if (rst_n === 1'b1 && en === 1'b1 && $realtime != ref_edge_time) glitches++;
+
+  task automatic open_case();
+    case_failures = 0;
+    case_notes    = "";
+    glitches      = 0;
+  endtask
+
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      case_failures++;
+      case_notes = {case_notes, "; ", what};
+    end
+  endtask
+
+  task automatic close_case(input string name, input string result);
+    check(glitches == 0, $sformatf("trim changed %0d times away from a ref_clk edge", glitches));
+    failures += case_failures;
+    $display("%s %s: %s%s", (case_failures == 0) ? "PASS" : "FAIL", name, result, case_notes);
+  endtask
+
+  // SEQUENCES
+
+  int      searches = 0;
+  int      start_edge, end_edge;
+  realtime start_time, end_time;
+
+  always @(posedge dut.searching) searches++;
+
+  always @(negedge dut.searching) begin
+    end_edge = ref_edges;
+    end_time = $realtime;
+  end
+
+  task automatic align();
+    @(posedge ref_clk);
+    #40;
+  endtask
+
+  task automatic ref_cycles(input int cycles);
+    repeat (cycles) @(posedge ref_clk);
+  endtask
+
+  task automatic start_search();
+    align();
+    start_edge = ref_edges;
+    start_time = $realtime;
+    cal_start  = 1'b1;
+  endtask
+
+  // Waits for the search flag to rise and fall again.
+  task automatic wait_end(output bit ended);
+    ended = 1'b0;
+    fork : watch
+      begin
+        wait (dut.searching === 1'b1);
+        @(negedge dut.searching);
+        ended = 1'b1;
+      end
+      ref_cycles(Watchdog);
+    join_any
+    disable watch;
+    #1;
+  endtask
+
+  task automatic quiet(input int cycles);
+    bit idle;
+    idle = 1'b1;
+    repeat (cycles) begin
+      @(posedge ref_clk);
+      if (dut.searching) idle = 1'b0;
+    end
+    check(idle, "a search ran");
+  endtask
+
+  task automatic pulse_reset();
+    #7 rst_n = 1'b0;
+    #100 rst_n = 1'b1;
+    ref_cycles(4);
+  endtask
+
+  // Only a counted code 0 takes the seventh step.
+  function automatic int search_cycles(input int first_cycles, input logic [5:0] code, input bit dead);
+    return first_cycles + ((!dead && code == 6'd0) ? 7 : 6) * StepCycles;
+  endfunction
+
+  // A whole search from cal_start, judged against the reference.
+  task automatic calibration(input string name, input outcome_t expected, input bit dead);
+    bit      ended;
+    int      cycles;
+    realtime took;
+
+    open_case();
+    start_search();
+    wait_end(ended);
+    cycles = end_edge - start_edge;
+    took   = end_time - start_time;
+    check(ended, "the search did not end");
+    check(allowed(expected), "outcome outside the reference");
+    check(cycles == search_cycles(StartCycles, trim, dead),
+          $sformatf("expected %0d ref cycles", search_cycles(StartCycles, trim, dead)));
+    if (cal_done === 1'b1) check(took <= DoneLimit, "cal_done later than 60 us");
+    cal_start = 1'b0;
+    close_case(name, $sformatf("code %0d, cal_done %0b after %0d ref cycles (%0.2f us), reference %s",
+                               trim, cal_done, cycles, took / 1000.0, outcome_text(expected)));
+  endtask
+
+  // CORNERS
+
+  string corner_names[3] = '{"tt", "ss", "ff"};
+  real   corner_vdd[3]   = '{1.8, 1.62, 1.98};
+  real   corner_temp[3]  = '{27.0, -20.0, 85.0};
+  real   end_vdd[2]      = '{1.62, 1.98};
+  real   end_temp[2]     = '{-20.0, 85.0};
+
+  task automatic corner_case(input int corner, input real supply, input real celsius);
+    ring = corner;
+    vdd  = supply;
+    temp = celsius;
+    ref_cycles(2);
+    calibration($sformatf("model %s at %0.2f V, %0.0f C", corner_names[corner], supply, celsius),
+                expected_search(trim), 1'b0);
+  endtask
+
+  // CASE VARIABLES
+
+  logic [5:0] held_before;
+  logic       done_before;
+  int         searches_before;
+  outcome_t   expected;
+  bit         ended;
+  int         kept, stored, cycles;
+  realtime    storing;
+  int         exact_code;
+  real        exact_slope;
+
+  // TRIM_HOLD AND EN NEAR THE STORING EDGE
+
+  // Reset gives 32 with cal_done low, and the typical ring settles elsewhere
+  // with cal_done high, so a split write shows in both outputs.
+  task automatic interrupt(input string signal, input realtime at, input realtime boundary);
+    outcome_t old, fresh;
+    realtime  event_time;
+
+    ring = RingTT;
+    vdd  = 1.8;
+    temp = 27.0;
+    pulse_reset();
+    old   = single(trim, cal_done);
+    fresh = expected_search(trim);
+    open_case();
+    start_search();
+    event_time = start_time - 40.0 + at;
+    #(event_time - $realtime);
+    if (signal == "en") en = 1'b0;
+    else                trim_hold = 1'b1;
+    ref_cycles(StartCycles + 6 * StepCycles + 8);
+    cal_start = 1'b0;
+
+    if (signal == "en" && at - boundary < -1.0) check(allowed(old), "stored after en fell");
+    if (signal != "en" && at - boundary < -1.0) check(allowed(old), "stored after trim_hold rose");
+    if (at - boundary > 1.0) check(allowed(fresh), "not stored whole");
+    check(allowed(old) || allowed(fresh), "split write");
+    if (allowed(old)) kept++;
+    if (allowed(fresh) && !allowed(old)) stored++;
+
+    close_case($sformatf("%s at %0.3f ns from the storing edge", signal,
+                         at - (StartCycles + 6 * StepCycles) * RefPeriod),
+               $sformatf("code %0d, cal_done %0b, old %s, new %s",
+                         trim, cal_done, outcome_text(old), outcome_text(fresh)));
+    en        = 1'b1;
+    trim_hold = 1'b0;
+    ref_cycles(4);
+  endtask
+
+  // MAIN SEQUENCE
+
+  initial begin
+
+    // A count N puts the ring between N - 1 and N + 1 cycles a window, so
+    // cal_done needs both inside the tolerance around the target count.
+    count_target = $rtoi(RingTarget * WindowCycles * RefPeriod * 1.0e-9 + 0.5);
+    count_low    = $ceil((1.0 - Tolerance) * count_target + 1.0);
+    count_high   = $floor((1.0 + Tolerance) * count_target - 1.0);
+    $display("counts: keep at most %0d, cal_done from %0d to %0d", count_target, count_low, count_high);
+
+    reset_test.run();
+
+    #3 rst_n = 1'b0;
+    #200 rst_n = 1'b1;
+    en = 1'b1;
+    ref_cycles(8);
+
+    // MODEL AT EACH CORNER
+
+    for (int corner = 0; corner < 3; corner++) begin
+      corner_case(corner, corner_vdd[corner], corner_temp[corner]);
+      foreach (end_vdd[i]) begin
+        foreach (end_temp[j]) begin
+          if (end_vdd[i] != corner_vdd[corner] || end_temp[j] != corner_temp[corner])
+            corner_case(corner, end_vdd[i], end_temp[j]);
+        end
+      end
+    end
+
+    // RANGE ENDS
+
+    // A scale that no longer puts the end code out of range fails the case,
+    // because it would then test nothing.
+    ring = RingFast;
+    vdd  = 1.8;
+    temp = 27.0;
+    ref_cycles(2);
+    expected = expected_search(trim);
+    if (expected != single(6'd0, 1'b0)) begin
+      failures++;
+      $display("FAIL ring too fast: the scaled model gives %s, not code 0 out of range", outcome_text(expected));
+    end
+    calibration("ring too fast at code 0 (model tt scaled 1.5)", expected, 1'b0);
+
+    ring = RingSlow;
+    ref_cycles(2);
+    expected = expected_search(trim);
+    if (expected != single(6'd63, 1'b0)) begin
+      failures++;
+      $display("FAIL ring too slow: the scaled model gives %s, not code 63 out of range", outcome_text(expected));
+    end
+    calibration("ring too slow at code 63 (model tt scaled 0.6)", expected, 1'b0);
+
+    // COUNT OF EXACTLY 256
+
+    // The code nearest 32 MHz is moved onto it through the temperature input,
+    // where the model is linear. Its count is then exactly 256, which must
+    // keep the bit.
+    ring = RingTT;
+    vdd  = 1.8;
+    temp = 27.0;
+    exact_code = 0;
+    for (int code = 1; code < 64; code++) begin
+      if ($abs(ring_hz(code) - RingTarget) < $abs(ring_hz(exact_code) - RingTarget)) exact_code = code;
+    end
+    exact_slope = ring_hz(exact_code);
+    temp = 28.0;
+    exact_slope = ring_hz(exact_code) - exact_slope;
+    temp = 28.0 + (RingTarget - ring_hz(exact_code)) / exact_slope;
+    ref_cycles(2);
+    expected = expected_search(trim);
+    if (window_cycles(exact_code, WindowCycles * RefPeriod) != count_target || expected != single(exact_code, 1'b1)) begin
+      failures++;
+      $display("FAIL count of exactly 256: the model gives %0.6f cycles at code %0d and %0.3f C, reference %s",
+               window_cycles(exact_code, WindowCycles * RefPeriod), exact_code, temp, outcome_text(expected));
+    end
+    calibration($sformatf("count of exactly 256 at code %0d (model tt at %0.3f C) keeps the bit", exact_code, temp),
+                expected, 1'b0);
+    temp = 27.0;
+
+    // DEAD RING
+
+    ring = RingTT;
+    ref_cycles(2);
+    calibration("typical ring before the dead-ring cases", expected_search(trim), 1'b0);
+    ring_alive = 1'b0;
+    ref_cycles(2);
+    calibration("dead ring keeps the old code with cal_done low", single(trim, 1'b0), 1'b1);
+    ring_alive = 1'b1;
+
+    // The ring stops in the third step, so the first two counts were good.
+    fork
+      calibration("ring dying in the third step keeps the old code with cal_done low", single(trim, 1'b0), 1'b1);
+      begin
+        #((StartCycles + 2 * StepCycles + 10) * RefPeriod + 40.0);
+        ring_alive = 1'b0;
+      end
+    join
+    ring_alive = 1'b1;
+
+    // CAL_START UNDER EN LOW
+
+    calibration("typical ring before the start-request cases", expected_search(trim), 1'b0);
+    en = 1'b0;
+    ref_cycles(8);
+    searches_before = searches;
+    expected = expected_search(trim);
+    open_case();
+    align();
+    cal_start = 1'b1;
+    ref_cycles(4);
+    cal_start = 1'b0;
+    ref_cycles(20);
+    check(searches == searches_before, "a search started with en low");
+    align();
+    start_edge = ref_edges;
+    start_time = $realtime;
+    en = 1'b1;
+    wait_end(ended);
+    cycles = end_edge - start_edge;
+    check(ended && searches == searches_before + 1, "the request was not served once en rose");
+    check(allowed(expected), "outcome outside the reference");
+    check(cycles == search_cycles(EnableCycles, trim, 1'b0),
+          $sformatf("expected %0d ref cycles from en", search_cycles(EnableCycles, trim, 1'b0)));
+    close_case("cal_start under en low is served when en rises",
+               $sformatf("code %0d, cal_done %0b after %0d ref cycles from en, reference %s",
+                         trim, cal_done, cycles, outcome_text(expected)));
+
+    // CAL_START UNDER TRIM_HOLD
+
+    ring = RingSS;   // a search would now move the code
+    held_before = trim;
+    done_before = cal_done;
+    searches_before = searches;
+    open_case();
+    trim_hold = 1'b1;
+    ref_cycles(4);
+    align();
+    cal_start = 1'b1;
+    ref_cycles(4);
+    cal_start = 1'b0;
+    ref_cycles(4);
+    trim_hold = 1'b0;
+    quiet(Watchdog);
+    check(searches == searches_before && trim == held_before && cal_done == done_before,
+          "the request was kept");
+    close_case("cal_start pulse under trim_hold is discarded",
+               $sformatf("%0d searches, code %0d, cal_done %0b", searches - searches_before, trim, cal_done));
+
+    open_case();
+    trim_hold = 1'b1;
+    ref_cycles(4);
+    align();
+    cal_start = 1'b1;
+    ref_cycles(8);
+    trim_hold = 1'b0;
+    quiet(Watchdog);
+    cal_start = 1'b0;
+    check(searches == searches_before && trim == held_before && cal_done == done_before,
+          "cal_start held past trim_hold started a search");
+    close_case("cal_start rising under trim_hold and held after it falls is discarded",
+               $sformatf("%0d searches, code %0d, cal_done %0b", searches - searches_before, trim, cal_done));
+
+    open_case();
+    en = 1'b0;
+    ref_cycles(8);
+    align();
+    cal_start = 1'b1;
+    ref_cycles(4);
+    cal_start = 1'b0;
+    ref_cycles(4);
+    trim_hold = 1'b1;
+    ref_cycles(4);
+    trim_hold = 1'b0;
+    ref_cycles(4);
+    en = 1'b1;
+    quiet(Watchdog);
+    check(searches == searches_before && trim == held_before && cal_done == done_before,
+          "a request waiting for en survived trim_hold");
+    close_case("request waiting for en is discarded by trim_hold",
+               $sformatf("%0d searches, code %0d, cal_done %0b", searches - searches_before, trim, cal_done));
+
+    // TRIM_HOLD DURING A SEARCH
+
+    // trim_hold passes two flops, and the next edge aborts, so it must rise
+    // before the edge two cycles ahead of the storing edge to stop the store.
+    storing = (StartCycles + 6 * StepCycles) * RefPeriod;
+    for (int step = 0; step < 6; step++) begin
+      ring = RingTT;
+      pulse_reset();
+      held_before = trim;
+      done_before = cal_done;
+      open_case();
+      start_search();
+      #((StartCycles + step * StepCycles + 5 + 5 * step) * RefPeriod + 20.0);   // a later tick in each step
+      trim_hold = 1'b1;
+      ref_cycles(3);
+      #1;
+      check(!dut.searching && trim == held_before && cal_done == done_before,
+            "held code and cal_done not back three edges after trim_hold");
+      ref_cycles(Watchdog);
+      check(trim == held_before && cal_done == done_before, "the aborted search stored");
+      trim_hold = 1'b0;
+      ref_cycles(8);
+      cal_start = 1'b0;
+      quiet(8);
+      close_case($sformatf("trim_hold rising in step %0d aborts the search", step + 1),
+                 $sformatf("code %0d, cal_done %0b, held %0d/%0b", trim, cal_done, held_before, done_before));
+    end
+
+    kept   = 0;
+    stored = 0;
+    for (int step = -16; step <= 8; step++) begin
+      interrupt("trim_hold", storing - 2.0 * RefPeriod + 25.0 * step, storing - 2.0 * RefPeriod);
+    end
+    interrupt("trim_hold", storing - 2.0 * RefPeriod - 0.001, storing - 2.0 * RefPeriod);
+    interrupt("trim_hold", storing - 2.0 * RefPeriod + 0.001, storing - 2.0 * RefPeriod);
+    $display("trim_hold near the storing edge: %0d kept the old pair, %0d stored the new one", kept, stored);
+
+    // EN FALLING AT THE STORING EDGE
+
+    // commit takes en_sync one edge ahead of the storing edge, so en must
+    // fall before that edge to cancel the store.
+    kept   = 0;
+    stored = 0;
+    for (int step = -60; step <= 30; step++) begin
+      interrupt("en", storing + 10.0 * step, storing - RefPeriod);
+    end
+    for (int step = -2; step <= 2; step++) begin
+      interrupt("en", storing - RefPeriod + 0.0005 * step, storing - RefPeriod);
+      interrupt("en", storing + 0.0005 * step, storing - RefPeriod);
+    end
+    $display("en near the storing edge: %0d kept the old pair, %0d stored the new one", kept, stored);
+
+    // REF_CLK STOPPING MID-SEARCH
+
+    // ref_clk is the time base. While it is stopped the search holds, so trim
+    // keeps its trial code, and it resumes where it stopped. A stop inside a
+    // window lengthens that window, and the reference counts it.
+    ring = RingTT;
+    vdd  = 1.8;
+    temp = 27.0;
+    for (int stop_case = 0; stop_case < 3; stop_case++) begin
+      int         stop_after;
+      logic [5:0] trial_shown;
+      int         trim_events;
+
+      pulse_reset();
+      case (stop_case)
+        0: begin
+          stop_after     = StartCycles + 2 * StepCycles + 35;   // after the readback of step 3
+          stretched_step = -1;
+        end
+        1: begin
+          stop_after     = StartCycles + 1 * StepCycles + 12;   // inside the window of step 2
+          stretched_step = 1;
+        end
+        default: begin
+          stop_after     = StartCycles + 5 * StepCycles + 20;   // inside the window of step 6
+          stretched_step = 5;
+        end
+      endcase
+      stretch  = 20000.0;
+      expected = expected_search(trim);
+      open_case();
+      start_search();
+      ref_cycles(stop_after);
+      #60;
+      ref_running = 1'b0;
+      trial_shown = trim;
+      trim_events = glitches;
+      #(stretch);
+      check(trim === trial_shown && cal_done === 1'b0 && glitches == trim_events,
+            "outputs moved while ref_clk was stopped");
+      ref_running = 1'b1;
+      wait_end(ended);
+      cycles = end_edge - start_edge;
+      check(ended && allowed(expected), "outcome outside the reference");
+      check(cycles == search_cycles(StartCycles, trim, 1'b0), "edge count of the search changed");
+      cal_start = 1'b0;
+      close_case($sformatf("ref_clk stopped 20 us after %0d ref cycles", stop_after),
+                 $sformatf("trial %0d held while stopped, code %0d, cal_done %0b after %0d ref cycles, reference %s",
+                           trial_shown, trim, cal_done, cycles, outcome_text(expected)));
+    end
+    stretched_step = -1;
+
+    // en falls and rises again while ref_clk is stopped. The held pair must
+    // come back at once, and a search stopped mid-way must store nothing. One
+    // edge before the storing edge commit still holds en from before the stop,
+    // so the first edge after it may store the finished result, and the pair
+    // must then be exactly that result.
+    for (int stop_case = 0; stop_case < 2; stop_case++) begin
+      outcome_t old, fresh;
+      int       stop_after;
+      string    action;
+
+      calibration("typical ring before the stopped-clock en cases", expected_search(trim), 1'b0);
+      ring = RingFF;   // a search would now move the code
+      ref_cycles(2);
+      old   = single(trim, cal_done);
+      fresh = expected_search(trim);
+      stop_after = (stop_case == 0) ? StartCycles + 3 * StepCycles + 12
+                                    : StartCycles + 6 * StepCycles - 1;
+      open_case();
+      start_search();
+      ref_cycles(stop_after);
+      #60;
+      ref_running = 1'b0;
+      #2000;
+      en = 1'b0;
+      #1;
+      check(allowed(old), "held pair not back at once after en fell");
+      #2000;
+      en = 1'b1;
+      #2000;
+      check(allowed(old), "held pair lost after en rose");
+      ref_running = 1'b1;
+      ref_cycles(Watchdog);
+      cal_start = 1'b0;
+      check(!dut.searching, "the interrupted search resumed");
+      if (stop_case == 0) check(allowed(old), "the interrupted search stored");
+      else                check(allowed(old) || allowed(fresh), "stored a pair that is neither old nor the search result");
+      if (allowed(old)) action = "nothing stored";
+      else              action = "search result stored";
+      close_case($sformatf("en low while ref_clk is stopped %0d ref cycles into a search", stop_after),
+                 $sformatf("code %0d, cal_done %0b, old %s, search result %s, %s", trim, cal_done,
+                           outcome_text(old), outcome_text(fresh), action));
+      ring = RingTT;
+    end
+
+    // SUMMARY
+
+    failures += reset_test.failures;
+    $display("failures = %0d", failures);
+    $display("reset_unknowns = %0d", reset_test.unknowns);
+    $finish;
+  end
+
+  // A hung bench prints no figures.
+  initial begin
+    #50_000_000;
+    $fatal(1, "tb_guevo_logic did not finish");
+  end
+
+  guevo_reset_test reset_test ();
+
+endmodule
+
+`default_nettype wire

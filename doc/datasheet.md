@@ -1,0 +1,130 @@
+# Guevo datasheet
+
+Guevo is a self-calibrating 16 MHz clock macro for SKY130. A PMOS current DAC feeds a current-fed ring of seven inverters at 32 MHz, a level shifter restores full swing, and a kit toggle flip-flop divides to a 50% clk_out. On first start a successive-approximation search sets the six trim bits against the 4 MHz crystal clock, one bit per 36 ref_clk cycles. The code is then held, so every later wake starts on frequency within 0.3 us.
+
+## Ports
+
+| Port | Dir | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, one supply for analog and logic |
+| en | in | 1 runs the oscillator, 0 is power-down with clk_out low |
+| rst_n | in | power-on reset of the logic, active low, loads code 32 with cal_done low |
+| cal_start | in | a rising edge with en high and trim_hold low starts a search |
+| trim_hold | in | 1 keeps the held code and ignores cal_start |
+| ref_clk | in | 4 MHz crystal clock |
+| iref | in | 10 uA sourced into the macro, parked at vdd in power-down |
+| clk_out | out | 16 MHz full-swing clock into a sky130_fd_sc_hd clock buffer |
+| cal_done | out | 1 while the code is the result of a completed search |
+| trim[5:0] | out | the code in use |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -20 to 85 C |
+| iref | 10 uA, sourced into the pin |
+| ref_clk | 4 MHz |
+| clk_out load | sky130_fd_sc_hd__clkbuf_4 |
+
+We simulate at three corners of process, supply and temperature:
+
+| Corner | Process | vdd (V) | Temperature (C) |
+|---|---|---|---|
+| ss | ss | 1.62 | -20 |
+| tt | tt | 1.8 | 27 |
+| ff | ff | 1.98 | 85 |
+
+## Results
+
+Every figure below is from the sign-off run in build/signoff/guevo (report written 2026-12-25 14:11 UTC). The run ended in SIGNOFF OPEN (sign-off command 1.6c). Extracted core means the ring, the DAC and the level shifter simulated from their extracted layouts (capacitance only, parallel units merged), with the mirror and the kit cells as schematics with junction areas and estimated wire loads. The run's values.csv labels these rows schematic, since the configuration is of kind models. The cells that each bench really simulated are read from its run folder. Mismatch rows give the range over their fixed-seed samples. A row that is not measured has no bench in this run yet and is listed in signoff/pending.
+
+| Row | Limit | ss | tt | ff | Worst | Status | Simulated |
+|---|---|---|---|---|---|---|---|
+| Calibrated clk_out error, model search and last step on transistors | within ±3% |  |  |  |  | not measured |  |
+| cal_start to cal_done (model) | at most 60 us |  |  |  |  | not measured |  |
+| Model against transistors at the settled code | at most 0.7% |  |  |  |  | not measured |  |
+| clk_out swing in the last-step run | at least 90% |  |  |  |  | not measured |  |
+| Calibrated clk_out error, whole search on transistors | within ±3% |  | 0.1264% |  | 0.1264% (tt) | met | extracted core, mirror schematic, logic in d_cosim |
+| cal_start to cal_done, whole search on transistors | at most 60 us |  | 54.7 us |  | 54.7 us (tt) | met | extracted core, mirror schematic, logic in d_cosim |
+| Wake runts | at most 0 | 0 | 0 | 0 | 0 (tt) | met | extracted core, mirror schematic |
+| Wake period error from 0.3 us | at most 3% | 0.09506% | 0.03622% | 0.03637% | 0.09506% (ss) | met | extracted core, mirror schematic |
+| Supply change at the held code | at most 5% | 1.12% | 0.5528% | 0.9738% | 1.12% (ss) | met | extracted core, mirror schematic |
+| Smallest trim step | at least 0.01% | 0.8862% | 0.766% | 0.6701% | 0.6701% (ff) | met | extracted core, mirror schematic |
+| Largest trim step | at most 1.5% | 1.128% | 1.127% | 1.106% | 1.128% (ss) | met | extracted core, mirror schematic |
+| Smallest trim step, fixed-seed mismatch | at least 0.01% |  | 0.5071 to 0.9473% (20 samples) |  | 0.5071% (tt sample 10) | met | extracted core, mirror schematic |
+| Largest trim step, fixed-seed mismatch | at most 1.5% |  | 1.115 to 1.189% (20 samples) |  | 1.189% (tt sample 2) | met | extracted core, mirror schematic |
+| Enabled current at code 63 | at most 120 uA |  | 84.88 uA |  | 84.88 uA (tt) | met | extracted core, mirror schematic |
+| Power-down current | at most 1 uA |  |  | 0.05813 uA | 0.05813 uA (ff) | met | extracted core, mirror schematic |
+| Held-code drift over -20 to 85 C (stretch) | at most 5% | 9.696% | 10.2% | 11.37% | 11.37% (ff) | not met (stretch) | extracted core, mirror schematic |
+| Logic bench around the model | at most 0 |  |  |  |  | not measured |  |
+| Unknown outputs after reset | at most 0 |  |  |  |  | not measured |  |
+| Setup slack of the routed logic | at least 0 ns |  |  |  |  | not measured |  |
+| Hold slack of the routed logic | at least 0 ns |  |  |  |  | not measured |  |
+| Routing violations of the logic | at most 0 |  |  |  |  | not measured |  |
+| clk32 at code 0 | at most 31.6 MHz |  |  | 28.04 MHz | 28.04 MHz (ff) | met | extracted core, mirror schematic |
+| clk32 at code 63 | at least 32.4 MHz | 36.87 MHz |  |  | 36.87 MHz (ss) | met | extracted core, mirror schematic |
+| Sleep entry, short clk_out pulses | at most 0 | 0 | 0 | 0 | 0 (tt) | met | extracted core, mirror schematic |
+| Logic cases against a behavioural ring | at most 0 |  | 0 |  | 0 (tt) | met | RTL in Icarus |
+| Ring rail at code 28 in the ring-law balance | at most 1 V |  | 0.9304 V |  | 0.9304 V (tt) | met | extracted ring and level shifter, rail fed by a bench current |
+| NMOS output cascode, Vds - Vdsat at code 63 | at least 0.1 V | 0.1282 V |  |  | 0.1282 V (ss) | met | extracted DAC, mirror schematic |
+| 32-unit DAC leg, Vsd - Vdsat at code 63 | at least 0 V | 0.1535 V |  |  | 0.1535 V (ss) | met | extracted DAC, mirror schematic |
+| DAC current over 1.62 to 1.98 V | at most 2.5% | 1.586% |  |  | 1.586% (ss) | met | extracted DAC, mirror schematic |
+
+## Wake
+
+The macro wakes from power-down at the held code that the wake bench finds with its own search. Every clk_out period from 0.3 us after en must be within 3% of the settled period.
+
+![wake](wake.png)
+
+## Trim transfer curve
+
+Each code step adds one DAC unit to about 80 base units, so the frequency follows (80 + code)^alpha. The model lines are drawn from the parameters in the model's own table.
+
+![trim](trim.png)
+
+## Supply sensitivity
+
+At the held code the supply reaches the frequency only through the output conductance of the DAC sources and the mirror, because the ring runs from the rail that the DAC current sets.
+
+![supply](supply.png)
+
+## Duty cycle
+
+The divider gives clk_out a duty of 50.05% at ss, 50.03% at tt, 49.95% at ff at the held code.
+
+![duty](duty.png)
+
+## Currents
+
+The enabled current is taken at code 63, the largest DAC current, with the logic aside. In power-down iref is parked at vdd and every analog path is off, so only leakage remains.
+
+![currents](currents.png)
+
+## Ring law
+
+The ring law f = 1/(k N L²) is fitted to unstarved rings of kit devices on a 1.0 V supply at typical, over odd N from 3 to 21, beta of 1, 2, 2.3 and 3 and several lengths. The plain law, fitted with k = 28.48 ns/um², misses by up to 31.1% over the sweep, mostly at short and long L. Because that is more than 10%, the plot also gives the same law times exp(a/L), a threshold that falls as 1/L, with a = 0.216 um, which misses by up to 9.5%. The ring was sized from the plain law. scripts/ring_law.py takes L for seven stages from 1/(k N L²), scales it to the target rail with the measured supply slope, and then sets the final L and W by a current balance on the fed ring, which absorbs what the law misses.
+
+![ring law](ring_law.png)
+
+## Period jitter (estimate)
+
+ngspice's devices make no noise in a transient run, and ngspice has no periodic noise analysis, so the jitter is an estimate from .noise. The jitter bench (bench/jitter.sp) runs the whole circuit at typical at its own held code (29). It takes the ring rail, the clk32 period and the slew of a ring node at mid-rail from that run (extracted core, mirror schematic). It then holds one ring stage, with the extracted core's device sizes, at that rail with its output at mid-rail and its input at the rail that turns on the device doing the transition. The white noise current of that device is read from .noise at 320 MHz.
+
+We take the node to integrate the noise current over its transit (the rail over the mid-rail slew). The crossing moves by that charge over the node current, C times the slew, where C is the node's small-signal capacitance at mid-rail without the extracted wiring. A clk32 period holds seven rising and seven falling crossings, and a clk_out period twice as many, all taken as independent. The estimate leaves out flicker noise, the noise of the DAC current, the level shifter and the divider, so it covers the ring's own share only. For that share it is pessimistic, because the input is held at the rail and the wiring is left out of C.
+
+Figures from the jitter bench at tt, run by signoff run on the working tree of commit 55c7e25:
+
+| Figure | Value | Unit |
+|---|---|---|
+| clk32 at the held code | 32.04 | MHz |
+| Ring rail | 0.9344 | V |
+| Ring node slew at mid-rail, rising | 0.3106 | V/ns |
+| Ring node slew at mid-rail, falling | 1.316 | V/ns |
+| Ring node capacitance at mid-rail, wiring left out | 82.4 | fF |
+| Stage noise current, pfet on | 2.282 | pA/√Hz |
+| Stage noise current, nfet on | 11.62 | pA/√Hz |
+| Crossing jitter, rising | 3.458 | ps |
+| Crossing jitter, falling | 2.018 | ps |
+| clk32 period jitter (estimate) | 10.59 | ps rms |
+| clk_out period jitter (estimate) | 14.98 | ps rms |
