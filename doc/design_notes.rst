@@ -6,8 +6,11 @@ taken, and the figures that the design review asked for. Every figure names
 the bench and corner that made it. Figures called extracted come from the
 whole circuit with the ring, the DAC and the level shifter extracted from
 their layouts (capacitance only, parallel units merged), while the mirror
-and the kit cells stay schematics. The sign-off run quoted below is
-``make signoff`` on commit 1a27258, run once before the clean-clone CI run.
+and the kit cells stay schematics. The sign-off run quoted in the sections
+up to the crossings is ``make signoff`` on commit 1a27258. The clean-clone CI
+run on commit 8650c44 repeated the figures of those sections that it runs
+to the digits quoted, and it is the run quoted for the model, the cal bench, the logic and
+its flow.
 
 Range of the ring and DAC
 -------------------------
@@ -205,7 +208,7 @@ sits at the NMOS diode's 0.63 to 0.68 V, below the PMOS threshold, and the
 share of iref that it takes grows with temperature as that threshold falls.
 A DC study like attempt 1 sized it, and each version then ran through the
 tempco bench at the three corners on a copy of the project with the mirror
-changed (`signoff sim` of the tempco, range, wake, supply and powerdown
+changed (``signoff sim`` of the tempco, range, wake, supply and powerdown
 benches, extracted core). The range bench also ran at fs and 85 C, a crossing
 outside the specification's corners where the PMOS is fast and the ring is
 hot.
@@ -535,7 +538,9 @@ The planted model fault types the stage NMOS finger width of the ring as
 LVS and DRC stay clean. The ring then runs about 8% faster than the committed
 table says. In a patched copy the cal bench gave gaps of 7.47% at tt, 7.66% at
 ss and 7.05% at ff against the 0.7% limit, and the calibrated frequency missed
-as well (+7.3%, +8.0% and +6.3%).
+as well (+7.3%, +8.0% and +6.3%). In the clean-clone CI run on commit
+8650c44 the cal bench gave the figures of the table above to the digits
+quoted, and the planted fault gave gaps of 7.47%, 7.66% and 7.05% again.
 
 Logic bench and reset test
 --------------------------
@@ -605,6 +610,27 @@ The crossings are constrained as follows:
 
 The flow bench prints the lower of the flow's own final report and a
 per-corner OpenROAD session, which differ by a few picoseconds on hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (flow bench, CI run on commit 8650c44)
+     - Slow
+     - Fast
+   * - setup slack (ns)
+     - 13.34
+     - 17.99
+   * - hold slack (ns)
+     - 0.489
+     - 0.193
+
+The flow's own final report gives 0.186 ns as the worst hold slack, and that
+lower figure is the one printed. Routing DRC, antenna violations and unrouted
+nets are all zero. The result has 542 cells (93 flip-flops, 143 tap cells) in
+4888 um2 on a 12443 um2 die, and the flow took 102 s of wall time and 130 s
+of CPU time on two threads. In the same run the logic bench reported no
+failure and no unknown output after reset, and its planted fault (a bit kept
+only below 256) failed three of its cases.
 
 Period jitter estimate
 ----------------------
@@ -906,6 +932,17 @@ block configurations, with exit code 0. The models configuration's rows took
 fullcal took 2305 s. Every figure of that run equals the one quoted above to
 the digits quoted. An earlier clean-clone run of commit fb8b4b1, before the
 benches' supplies moved into one include, took 2410 s with the same figures.
+
+A whole CI run on a clean clone of commit 8650c44, with the cal bench, the
+logic bench, the flow, the jitter estimate and the two new planted faults,
+took 4153 s of wall time (69 minutes, inside the 90 that we hold CI to) and
+ended SIGNOFF PASS for all four configurations, with exit code 0. The models
+configuration's rows took 2175 s and its three planted faults 1942 s. The
+planted ring fault sets that share, because signoff runs its three cal
+benches two at a time (about 14 minutes each), after the rows. The ngspice
+runs of the models configuration used 13282 s of CPU time, of which fullcal
+took 2085 s and the cal bench 2241 s over its three corners (751 s at most).
+This is still over the 30 minutes that CI aims at, for the reasons above.
 
 The trim slots rest on one typical run with 1 us slots. After a code change,
 the frequency measured from 100 ns on was within 0.005% of that from 350 ns

@@ -50,7 +50,14 @@ TITLES = {
 }
 
 # What a bench runs beside its cells.
-EXTRA = {"fullcal": "logic in d_cosim", "ring_law": "rail fed by a bench current"}
+EXTRA = {"fullcal": "logic in d_cosim", "cal": "first five steps on the model, the last in d_cosim",
+         "ring_law": "rail fed by a bench current"}
+
+# Rows of the cal bench that do not come from its transistor run alone.
+ROW_SOURCE = {
+    "calibration_time": "real-number model with the RTL in Icarus",
+    "model_agreement": "real-number model against the last step on the extracted core",
+}
 
 # Benches that simulate no analog cell, by what they do run.
 NO_CELLS = {"logic_cases": "RTL in Icarus", "logic": "RTL in Icarus", "flow": "routed logic"}
@@ -244,7 +251,7 @@ def build_rows(config, run):
             "name": row["name"], "title": TITLES.get(row["name"], key), "limit": limit_text(row),
             "unit": row.get("unit", ""), "corners": by_corner, "status": status,
             "worst": worst_of(measured, entry), "where": entry["Where"], "bench": bench,
-            "source": sources[bench] if status != "not measured" else "",
+            "source": ROW_SOURCE.get(row["name"], sources[bench]) if status != "not measured" else "",
             "limit_value": row.get("max", row.get("min")),
         })
     return rows, sources

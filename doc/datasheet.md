@@ -37,14 +37,14 @@ We simulate at three corners of process, supply and temperature:
 
 ## Results
 
-Every figure below is from the sign-off run in build/signoff/guevo (report written 2026-12-25 14:11 UTC). The run ended in SIGNOFF OPEN (sign-off command 1.6c). Extracted core means the ring, the DAC and the level shifter simulated from their extracted layouts (capacitance only, parallel units merged), with the mirror and the kit cells as schematics with junction areas and estimated wire loads. The run's values.csv labels these rows schematic, since the configuration is of kind models. The cells that each bench really simulated are read from its run folder. Mismatch rows give the range over their fixed-seed samples. A row that is not measured has no bench in this run yet and is listed in signoff/pending.
+Every figure below is from the clean-clone CI run (bash .ci/run) on commit 8650c44, 2026-12-25. The run ended in SIGNOFF PASS (sign-off command 1.6c). Extracted core means the ring, the DAC and the level shifter simulated from their extracted layouts (capacitance only, parallel units merged), with the mirror and the kit cells as schematics with junction areas and estimated wire loads. The run's values.csv labels these rows schematic, since the configuration is of kind models. The cells that each bench really simulated are read from its run folder. Mismatch rows give the range over their fixed-seed samples. A row that is not measured has no bench in this run yet and is listed in signoff/pending.
 
 | Row | Limit | ss | tt | ff | Worst | Status | Simulated |
 |---|---|---|---|---|---|---|---|
-| Calibrated clk_out error, model search and last step on transistors | within ±3% |  |  |  |  | not measured |  |
-| cal_start to cal_done (model) | at most 60 us |  |  |  |  | not measured |  |
-| Model against transistors at the settled code | at most 0.7% |  |  |  |  | not measured |  |
-| clk_out swing in the last-step run | at least 90% |  |  |  |  | not measured |  |
+| Calibrated clk_out error, model search and last step on transistors | within ±3% | -0.2641% | 0.126% | -0.2692% | -0.2692% (ff) | met | extracted core, mirror schematic, first five steps on the model, the last in d_cosim |
+| cal_start to cal_done (model) | at most 60 us | 54.62 us | 54.62 us | 54.62 us | 54.62 us (tt) | met | real-number model with the RTL in Icarus |
+| Model against transistors at the settled code | at most 0.7% | 0.0272% | 0.0245% | 0.0294% | 0.0294% (ff) | met | real-number model against the last step on the extracted core |
+| clk_out swing in the last-step run | at least 90% | 100% | 100% | 99.99% | 99.99% (ff) | met | extracted core, mirror schematic, first five steps on the model, the last in d_cosim |
 | Calibrated clk_out error, whole search on transistors | within ±3% |  | 0.1264% |  | 0.1264% (tt) | met | extracted core, mirror schematic, logic in d_cosim |
 | cal_start to cal_done, whole search on transistors | at most 60 us |  | 54.7 us |  | 54.7 us (tt) | met | extracted core, mirror schematic, logic in d_cosim |
 | Wake runts | at most 0 | 0 | 0 | 0 | 0 (tt) | met | extracted core, mirror schematic |
@@ -57,14 +57,15 @@ Every figure below is from the sign-off run in build/signoff/guevo (report writt
 | Enabled current at code 63 | at most 120 uA |  | 84.88 uA |  | 84.88 uA (tt) | met | extracted core, mirror schematic |
 | Power-down current | at most 1 uA |  |  | 0.05813 uA | 0.05813 uA (ff) | met | extracted core, mirror schematic |
 | Held-code drift over -20 to 85 C (stretch) | at most 5% | 9.696% | 10.2% | 11.37% | 11.37% (ff) | not met (stretch) | extracted core, mirror schematic |
-| Logic bench around the model | at most 0 |  |  |  |  | not measured |  |
-| Unknown outputs after reset | at most 0 |  |  |  |  | not measured |  |
-| Setup slack of the routed logic | at least 0 ns |  |  |  |  | not measured |  |
-| Hold slack of the routed logic | at least 0 ns |  |  |  |  | not measured |  |
-| Routing violations of the logic | at most 0 |  |  |  |  | not measured |  |
+| Logic bench around the model | at most 0 |  | 0 |  | 0 (tt) | met | RTL in Icarus |
+| Unknown outputs after reset | at most 0 |  | 0 |  | 0 (tt) | met | RTL in Icarus |
+| Setup slack of the routed logic | at least 0 ns |  | 13.34 ns |  | 13.34 ns (tt) | met | routed logic |
+| Hold slack of the routed logic | at least 0 ns |  | 0.1857 ns |  | 0.1857 ns (tt) | met | routed logic |
+| Routing violations of the logic | at most 0 |  | 0 |  | 0 (tt) | met | routed logic |
 | clk32 at code 0 | at most 31.6 MHz |  |  | 28.04 MHz | 28.04 MHz (ff) | met | extracted core, mirror schematic |
 | clk32 at code 63 | at least 32.4 MHz | 36.87 MHz |  |  | 36.87 MHz (ss) | met | extracted core, mirror schematic |
 | Sleep entry, short clk_out pulses | at most 0 | 0 | 0 | 0 | 0 (tt) | met | extracted core, mirror schematic |
+| clk_out period jitter (estimate from .noise) | at most 187 ps |  | 14.98 ps |  | 14.98 ps (tt) | met | extracted core, mirror schematic |
 | Logic cases against a behavioural ring | at most 0 |  | 0 |  | 0 (tt) | met | RTL in Icarus |
 | Ring rail at code 28 in the ring-law balance | at most 1 V |  | 0.9304 V |  | 0.9304 V (tt) | met | extracted ring and level shifter, rail fed by a bench current |
 | NMOS output cascode, Vds - Vdsat at code 63 | at least 0.1 V | 0.1282 V |  |  | 0.1282 V (ss) | met | extracted DAC, mirror schematic |
@@ -113,7 +114,7 @@ ngspice's devices make no noise in a transient run, and ngspice has no periodic 
 
 We take the node to integrate the noise current over its transit (the rail over the mid-rail slew). The crossing moves by that charge over the node current, C times the slew, where C is the node's small-signal capacitance at mid-rail without the extracted wiring. A clk32 period holds seven rising and seven falling crossings, and a clk_out period twice as many, all taken as independent. The estimate leaves out flicker noise, the noise of the DAC current, the level shifter and the divider, so it covers the ring's own share only. For that share it is pessimistic, because the input is held at the rail and the wiring is left out of C.
 
-Figures from the jitter bench at tt, run by signoff run on the working tree of commit 55c7e25:
+Figures from the jitter bench at tt in the clean-clone CI run (bash .ci/run) on commit 8650c44, 2026-12-25:
 
 | Figure | Value | Unit |
 |---|---|---|
