@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import fit_model  # noqa: E402
-from guevo import measure  # noqa: E402
+from guevo import measure, ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build/cosim/guevo_cal_cosim.so"
@@ -165,17 +165,10 @@ def folder():
 
 
 def run_ngspice(name, deck):
-    path = folder() / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder(), capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder() / f"{name}.log").write_text(log)
-    bad = [line.strip() for line in log.split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)|error:|Timestep too small|Transient op|"
-                        r"mismatched XSPICE|failed to load", line)]
-    if done.returncode != 0 or bad:
-        raise Failure(f"{name}: ngspice {'; '.join(bad[:3]) or f'exit code {done.returncode}'} "
-                      f"(see {path.with_suffix('.log').name})")
+    try:
+        log = ngspice.run(folder(), name, deck)
+    except ngspice.NgspiceError as error:
+        raise Failure(str(error)) from None
     cpu = re.findall(r"^cpu_s = (\S+)", log, re.M)
     if not cpu:
         raise Failure(f"{name}: no CPU time in the log")

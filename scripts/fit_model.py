@@ -2,6 +2,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -121,6 +122,24 @@ def write_table(path, fits, sources):
         lines.append(table_row(TABLE_NAMES[corner], fits[corner]))
     lines += ["  endcase", "endfunction", ""]
     Path(path).write_text("\n".join(lines))
+
+
+def read_table(path):
+    """Model parameters by corner from the row() calls of a table that write_table made."""
+    rows = {}
+    pattern = re.compile(r"^\s*(SS|FF|TT|default)\s*:\s*row\(([^)]*)\)")
+    for line in Path(path).read_text().splitlines():
+        match = pattern.match(line)
+        if match:
+            fields = [float(field) for field in match[2].split(",")]
+            if len(fields) != 7:
+                raise FitError(f"{path}: a row has {len(fields)} fields, not 7")
+            corner = "tt" if match[1] in ("TT", "default") else match[1].lower()
+            rows[corner] = dict(zip(("f0", "c0", "alpha", "s_v", "v0", "s_t", "t0"), fields))
+    missing = [corner for corner in CORNERS if corner not in rows]
+    if missing:
+        raise FitError(f"{path}: no parameter row for {', '.join(missing)}")
+    return rows
 
 
 def load_sweep(folder):

@@ -13,6 +13,9 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from guevo import measure  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit_model  # noqa: E402
+
 CORNER_COLORS = {"ss": "tab:blue", "tt": "tab:green", "ff": "tab:red"}
 FIGURE_SIZE = (6.4, 3.6)
 DPI = 100
@@ -64,29 +67,6 @@ def waveform(path, node):
         raise DataError(str(error)) from None
 
 
-def model_rows(path):
-    """Model parameters by corner from the row() calls of guevo_osc_params.svh."""
-    rows = {}
-    pattern = re.compile(r"^\s*(SS|FF|TT|default)\s*:\s*row\(([^)]*)\)")
-    for line in need(path).read_text().splitlines():
-        match = pattern.match(line)
-        if match:
-            fields = [float(field) for field in match[2].split(",")]
-            if len(fields) != 7:
-                raise DataError(f"{path}: a row has {len(fields)} fields, not 7")
-            corner = "tt" if match[1] in ("TT", "default") else match[1].lower()
-            rows[corner] = dict(zip(("f0", "c0", "alpha", "s_v", "v0", "s_t", "t0"), fields))
-    for corner in ("tt", "ss", "ff"):
-        if corner not in rows:
-            raise DataError(f"{path}: no parameter row for {corner}")
-    return rows
-
-
-def model_frequency(row, code, vdd, temp):
-    return (row["f0"] * ((80.0 + code) / (80.0 + row["c0"])) ** row["alpha"]
-            * (1.0 + row["s_v"] * (vdd - row["v0"])) * (1.0 + row["s_t"] * (temp - row["t0"])))
-
-
 # FIGURE HELPERS
 
 def finish(fig, path, caption):
@@ -120,7 +100,10 @@ def plot_wake(spec, corners, out, caption):
 
 
 def plot_trim(spec, corners, svh, out, caption):
-    rows = model_rows(svh)
+    try:
+        rows = fit_model.read_table(need(svh))
+    except fit_model.FitError as error:
+        raise DataError(str(error)) from None
     fig, axis = plt.subplots(figsize=FIGURE_SIZE)
     codes = np.arange(64)
     for corner in corners:
@@ -138,7 +121,7 @@ def plot_trim(spec, corners, svh, out, caption):
         points = sorted(set(points))
         axis.plot([p[0] for p in points], [p[1] for p in points], "o", ms=3.5, color=color(name),
                   label=f"{name} transistors")
-        model = [model_frequency(rows[name], code, corner["vdd"], corner["temp"]) / 1e6 for code in codes]
+        model = [fit_model.model_frequency(rows[name], code, corner["vdd"], corner["temp"]) / 1e6 for code in codes]
         axis.plot(codes, model, "-", lw=0.9, color=color(name), alpha=0.7, label=f"{name} model")
     axis.axhline(32.0, color="0.5", ls=":", lw=0.8)
     axis.set_xlabel("trim code")

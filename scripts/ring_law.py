@@ -2,11 +2,14 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from guevo import ngspice  # noqa: E402
 
 # LAW SWEEP
 LAW_SUPPLY = 1.0
@@ -45,17 +48,10 @@ def junctions(width):
 
 
 def run_ngspice(name, deck):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line.strip() for line in log.split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)|error:|meas.*failed|out of interval|Timestep too small|Transient op", line)]
-    if done.returncode != 0 or bad:
-        raise Failure(f"{name}: ngspice {'; '.join(bad[:3]) or f'exit code {done.returncode}'} (see {path.with_suffix('.log').name})")
-    return log
+    try:
+        return ngspice.run(os.environ["SIGNOFF_DIR"], name, deck)
+    except ngspice.NgspiceError as error:
+        raise Failure(str(error)) from None
 
 
 def records(log, tag):

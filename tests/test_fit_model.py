@@ -76,3 +76,20 @@ def test_table_needs_all_three_corners(tmp_path):
     (folder / "sweep.json").write_text(json.dumps(sweep()))
     assert fit_model.main([str(folder), "--table", str(tmp_path / "table.svh")]) == 1
     assert not (tmp_path / "table.svh").exists()
+
+
+def test_table_reads_back_what_it_wrote(tmp_path):
+    fits = {corner: dict(KNOWN, f0=KNOWN["f0"] * scale) for corner, scale in (("tt", 1.0), ("ss", 0.9), ("ff", 1.1))}
+    path = tmp_path / "params.svh"
+    fit_model.write_table(path, fits, ["sweeps"])
+    rows = fit_model.read_table(path)
+    for corner in ("tt", "ss", "ff"):
+        assert rows[corner]["f0"] == pytest.approx(fits[corner]["f0"], rel=1e-4)
+        assert rows[corner]["alpha"] == pytest.approx(KNOWN["alpha"], rel=1e-4)
+
+
+def test_table_without_a_corner_fails(tmp_path):
+    path = tmp_path / "params.svh"
+    path.write_text("    SS:      row(28.5e6, 28.0, 0.91, 0.03, 1.62, 0.0017, -20.0);\n")
+    with pytest.raises(FitError):
+        fit_model.read_table(path)

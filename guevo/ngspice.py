@@ -1,0 +1,28 @@
+import re
+import subprocess
+from pathlib import Path
+
+# Lines that void a run: an error, a measure that failed or fell outside its
+# interval, a step failure, the transient operating-point fallback, and a
+# d_cosim object that does not load or does not fit its instance.
+BAD_LINE = re.compile(r"^\s*(Error|ERROR|Fatal)|error:|meas.*failed|out of interval|Timestep too small|"
+                      r"Transient op|mismatched XSPICE|failed to load")
+
+
+class NgspiceError(Exception):
+    pass
+
+
+def run(folder, name, deck):
+    """Write name.sp into folder, run it in batch mode there and return its log (also kept as name.log)."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line.strip() for line in log.split("\n") if BAD_LINE.search(line)]
+    if done.returncode != 0 or bad:
+        raise NgspiceError(f"{name}: ngspice {'; '.join(bad[:3]) or f'exit code {done.returncode}'} "
+                           f"(see {path.with_suffix('.log').name})")
+    return log

@@ -1,0 +1,13 @@
+import pytest
+
+from guevo import ngspice
+
+
+def test_clean_deck_returns_its_log(tmp_path):
+    log = ngspice.run(tmp_path, "divider", "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.op\n.end\n")
+    assert (tmp_path / "divider.log").read_text() == log
+
+
+def test_deck_with_an_error_fails(tmp_path):
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.run(tmp_path, "broken", "* broken\n.include missing.spice\nV1 a 0 1\n.op\n.end\n")
