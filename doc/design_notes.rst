@@ -944,6 +944,13 @@ runs of the models configuration used 13282 s of CPU time, of which fullcal
 took 2085 s and the cal bench 2241 s over its three corners (751 s at most).
 This is still over the 30 minutes that CI aims at, for the reasons above.
 
+The last clean-clone CI run, on commit 208ed8b, after the command benches'
+ngspice runner and the model table's reader were each kept in one place,
+took 4287 s (71 minutes, rows 2536 s, planted faults 1711 s) and again ended
+SIGNOFF PASS for all four configurations with exit code 0. Its values.csv
+equals that of the run on commit 8650c44 line for line, so the datasheet and
+the results in the README, made from the earlier run, stand for it.
+
 The trim slots rest on one typical run with 1 us slots. After a code change,
 the frequency measured from 100 ns on was within 0.005% of that from 350 ns
 on, for every code, so the bench waits 200 ns and counts over the next 350 ns.
