@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/guevo.toml
 
-.PHONY: all deps model flow datasheet cosim layout layout-png merged fullcal crossings reltol test pytest signoff clean
+.PHONY: all deps model flow datasheet cosim layout layout-png merged fullcal crossings range-mismatch reltol test pytest signoff clean
 
 all: cosim merged
 
@@ -75,10 +75,17 @@ model: cosim merged
 # Runs outside CI, each with its own sign-off folder (make -j4 crossings).
 # A failed run keeps its log, marked FAILED, so the results are kept either way.
 CROSSINGS = wake.ss_hv sleep.ss_hv trim.ss_hv wake.ff_lv sleep.ff_lv trim.ff_lv \
-            supply63.ss range.sf range.fs wake.sf wake.fs
+            supply63.ss range.sf range.fs wake.sf wake.fs \
+            tempco.ff_rh tempco.ss_rl tempco.sf tempco.fs range.ff_rh range.ss_rl
 RELTOL = wake.tt fullcal_start.tt
 
 crossings: cosim merged $(CROSSINGS:%=build/crossings/%.log)
+
+# The range rows over 20 fixed-seed mismatch samples at ss and ff, run once.
+range-mismatch: cosim merged
+	mkdir -p build/range-mismatch
+	$(SIGNOFF) sim bench/range_mismatch.toml range --out build/range-mismatch/run \
+	  > build/range-mismatch/range.log 2>&1 || echo FAILED >> build/range-mismatch/range.log
 
 reltol: cosim merged $(RELTOL:%=build/reltol/default.%.log) $(RELTOL:%=build/reltol/tight.%.log)
 
