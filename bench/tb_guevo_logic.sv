@@ -63,18 +63,19 @@ module tb_guevo_logic;
 
   // RING MODELS
 
-  localparam int  RingTT = 0, RingSS = 1, RingFF = 2, RingFast = 3, RingSlow = 4;
+  localparam int  RingTT = 0, RingSS = 1, RingFF = 2, RingFast = 3, RingSlow = 4, RingZero = 5;
   localparam real FastScale = 1.5;   // code 0 far above 32 MHz
   localparam real SlowScale = 0.6;   // code 63 far below 32 MHz
+  localparam real ZeroScale = 1.15;  // code 0 near 32 MHz at the ff corner
 
   int   ring       = RingTT;
   bit   ring_alive = 1'b1;
   real  vdd        = 1.8;
   real  temp       = 27.0;
-  logic [4:0] ring_en;
-  logic [4:0] ring_clk;
+  logic [5:0] ring_en;
+  logic [5:0] ring_clk;
 
-  assign ring_en = (en === 1'b1 && ring_alive) ? 5'b00001 << ring : 5'b00000;
+  assign ring_en = (en === 1'b1 && ring_alive) ? 6'b000001 << ring : 6'b000000;
   assign clk32   = ring_clk[ring];
 
   guevo_osc #(.CORNER("tt"), .SCALE(1.0)) ring_tt (
@@ -92,6 +93,9 @@ module tb_guevo_logic;
   guevo_osc #(.CORNER("tt"), .SCALE(SlowScale)) ring_slow (
     .en(ring_en[RingSlow]), .trim(trim), .vdd(vdd), .temp(temp), .clk32(ring_clk[RingSlow])
   );
+  guevo_osc #(.CORNER("ff"), .SCALE(ZeroScale)) ring_zero (
+    .en(ring_en[RingZero]), .trim(trim), .vdd(vdd), .temp(temp), .clk32(ring_clk[RingZero])
+  );
 
   function automatic real ring_hz(input logic [5:0] code);
     case (ring)
@@ -99,6 +103,7 @@ module tb_guevo_logic;
       RingFF:   return ring_ff.frequency(code, vdd, temp);
       RingFast: return ring_fast.frequency(code, vdd, temp);
       RingSlow: return ring_slow.frequency(code, vdd, temp);
+      RingZero: return ring_zero.frequency(code, vdd, temp);
       default:  return ring_tt.frequency(code, vdd, temp);
     endcase
   endfunction
@@ -224,6 +229,10 @@ module tb_guevo_logic;
     end_time = $realtime;
   end
 
+  realtime done_time = -1.0;
+
+  always @(posedge cal_done) done_time = $realtime;
+
   task automatic align();
     @(posedge ref_clk);
     #40;
@@ -325,6 +334,7 @@ module tb_guevo_logic;
   realtime    storing;
   int         exact_code;
   real        exact_slope;
+  realtime    took;
 
   // TRIM_HOLD AND EN NEAR THE STORING EDGE
 
@@ -444,6 +454,46 @@ module tb_guevo_logic;
     end
     calibration($sformatf("count of exactly 256 at code %0d (model tt at %0.3f C) keeps the bit", exact_code, temp),
                 expected, 1'b0);
+    temp = 27.0;
+
+    // CODE 0 ALONE IN RANGE
+
+    // Every bit is rejected, so the search counts code 0 in a seventh step and
+    // cal_done rises about 63.7 us after cal_start. The datasheet gives this
+    // as the one exception to the 60 us calibration time. Code 0 is put at
+    // 32.4 MHz through the temperature input, where code 1 counts at least
+    // 261 and code 0 itself at most 260.
+    ring = RingZero;
+    vdd  = 1.98;
+    temp = 85.0;
+    exact_slope = ring_hz(6'd0);
+    temp = 86.0;
+    exact_slope = ring_hz(6'd0) - exact_slope;
+    temp = 86.0 + (32.4e6 - ring_hz(6'd0)) / exact_slope;
+    ref_cycles(2);
+    expected = expected_search(trim);
+    if (expected != single(6'd0, 1'b1)) begin
+      failures++;
+      $display("FAIL code 0 alone in range: the scaled model gives %s at %0.3f C, not code 0 in range",
+               outcome_text(expected), temp);
+    end
+    open_case();
+    done_time = -1.0;
+    start_search();
+    wait_end(ended);
+    cycles = end_edge - start_edge;
+    took   = done_time - start_time;
+    check(ended, "the search did not end");
+    check(allowed(expected), "outcome outside the reference");
+    check(cycles == StartCycles + 7 * StepCycles, $sformatf("expected %0d ref cycles", StartCycles + 7 * StepCycles));
+    check(cal_done === 1'b1 && done_time == end_time, "cal_done did not rise as the search ended");
+    cal_start = 1'b0;
+    close_case($sformatf("code 0 alone in range (model ff scaled %0.2f at %0.2f V, %0.3f C) takes seven steps",
+                         ZeroScale, vdd, temp),
+               $sformatf("code %0d, cal_done %0b after %0d ref cycles, %0.3f MHz at code 0, reference %s",
+                         trim, cal_done, cycles, ring_hz(6'd0) / 1e6, outcome_text(expected)));
+    $display("seventh_step_done_us = %0.3f", took / 1000.0);
+    vdd  = 1.8;
     temp = 27.0;
 
     // DEAD RING

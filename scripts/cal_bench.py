@@ -16,6 +16,7 @@ from guevo import measure, ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build/cosim/guevo_cal_cosim.so"
+TABLE = ROOT / "model/guevo_osc_params.svh"
 
 # SWEEP
 # The reference code sits near the held codes of every corner (13 to 42), and
@@ -80,11 +81,11 @@ def pwl(levels, edges):
     return "PWL(" + " ".join(points) + ")"
 
 
-def slots(codes):
-    starts = [0.0, FIRST_SLOT]
+def slots(codes, first=FIRST_SLOT, slot=SLOT):
+    starts = [0.0, first]
     while len(starts) < len(codes):
-        starts.append(starts[-1] + SLOT)
-    stops = starts[1:] + [starts[-1] + SLOT]
+        starts.append(starts[-1] + slot)
+    stops = starts[1:] + [starts[-1] + slot]
     return list(zip(codes, starts, stops))
 
 
@@ -94,9 +95,9 @@ def end_points(centre, ends, middle):
     return others if len(others) == 2 else others + [middle]
 
 
-def sweep_deck(codes, supplies, temperatures):
+def sweep_deck(codes, supplies, temperatures, first=FIRST_SLOT, slot=SLOT):
     vdd = float(os.environ["SIGNOFF_VDD"])
-    plan = slots(codes)
+    plan = slots(codes, first, slot)
     lines = deck_head("Guevo clk32 against trim code, supply and temperature")
     lines += ["", "* TRIM SEQUENCE", "* The bits follow the bench supply, as the logic's drivers would."]
     for bit in range(6):
@@ -111,10 +112,10 @@ def sweep_deck(codes, supplies, temperatures):
     # Every other run is one wake at the reference code, the first slot's.
     for number, supply in enumerate(supplies):
         lines += [f"alter vdd dc = {supply}", f"alter vbench dc = {supply}",
-                  f"tran 0.1n {FIRST_SLOT * 1e9:.1f}n", f"wrdata sweep_supply{number}.dat v(clk32)"]
+                  f"tran 0.1n {first * 1e9:.1f}n", f"wrdata sweep_supply{number}.dat v(clk32)"]
     lines += [f"alter vdd dc = {vdd}", f"alter vbench dc = {vdd}"]
     for number, temperature in enumerate(temperatures):
-        lines += [f"option temp={temperature}", f"tran 0.1n {FIRST_SLOT * 1e9:.1f}n",
+        lines += [f"option temp={temperature}", f"tran 0.1n {first * 1e9:.1f}n",
                   f"wrdata sweep_temp{number}.dat v(clk32)"]
     lines += [".endc", *deck_tail()]
     return "\n".join(lines) + "\n"
@@ -200,9 +201,20 @@ def sweep(vdd, temp):
     return points, cpu
 
 
+def search_table(corner, params):
+    """A copy of the committed table in the run folder with the corner's row replaced by the fitted one."""
+    rows = fit_model.read_table(TABLE)
+    rows[corner] = params
+    fit_model.write_table(folder() / TABLE.name, rows,
+                          f"Committed model table with the {corner} row fitted by the cal bench in this folder.")
+    return " ".join(fit_model.table_row(fit_model.TABLE_NAMES[corner], params).split())
+
+
 def model_search(corner, vdd, temp):
     program = folder() / "search.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), f'-DCORNER="{corner}"',
+    # The run folder comes first on the include path, so the model reads the
+    # fitted table and not the committed one.
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(folder()), "-I", str(ROOT / "model"), f'-DCORNER="{corner}"',
                             "-o", str(program), str(ROOT / "bench/cal_search.sv"),
                             str(ROOT / "model/guevo_osc.sv"), str(ROOT / "rtl/guevo_cal.sv")],
                            capture_output=True, text=True)
@@ -215,6 +227,16 @@ def model_search(corner, vdd, temp):
     if done.returncode != 0:
         raise Failure(f"vvp exit code {done.returncode} (see search.log)")
     return [line for line in log.split("\n") if line.startswith("search ")]
+
+
+def check_search_row(lines, corner, vdd, temp):
+    """Fails unless the search's model gave the written row's frequency at every code."""
+    params = fit_model.read_table(folder() / TABLE.name)[corner]
+    for code in range(64):
+        printed = field(lines, rf"search model code {code} mhz (\S+)")
+        expected = fit_model.model_frequency(params, code, vdd, temp)
+        if not printed or abs(float(printed[1]) * 1e6 / expected - 1) > 1e-6:
+            raise Failure(f"the model search did not run on the fitted row at code {code} (see search.log)")
 
 
 def field(lines, pattern):
@@ -269,22 +291,6 @@ def main():
     if not COSIM.is_file():
         raise Failure(f"no {COSIM.relative_to(ROOT)}: run make cosim first")
 
-    # MODEL SEARCH
-    lines = model_search(corner, vdd, temp)
-    for line in lines:
-        if not line.startswith("search model code"):
-            print(line)
-    preset = field(lines, r"search preset bits (\d+) best_count (\d+)")
-    finished = field(lines, r"search done_us (\S+)")
-    settled = field(lines, r"search code (\d+)")
-    if not preset or not settled:
-        raise Failure("the model search printed no preset or no final code (see search.log)")
-    bits, best = int(preset[1]), int(preset[2])
-    print(f"model_bits = {bits}")
-    print(f"model_code = {int(settled[1])}")
-    if finished:
-        print(f"done_us = {float(finished[1]):.4f}")
-
     # FIT TO FRESH SWEEPS
     points, sweep_cpu = sweep(vdd, temp)
     data = {"corner": corner, "vdd": vdd, "temp": temp, "c0": REFERENCE_CODE, "points": points}
@@ -299,6 +305,26 @@ def main():
     print(f"fit_code_residual_pct = {fit_model.worst(deviations, fit_model.nominal(data)):.4f}")
     print(f"fit_residual_pct = {fit_model.worst(deviations):.4f}")
     print(f"sweep_cpu_s = {sweep_cpu:.1f}")
+
+    # MODEL SEARCH ON THE FITTED ROW
+    row = search_table(corner, params)
+    print(f"search row {row}")
+    lines = model_search(corner, vdd, temp)
+    for line in lines:
+        if not line.startswith("search model code"):
+            print(line)
+
+    check_search_row(lines, corner, vdd, temp)
+    preset = field(lines, r"search preset bits (\d+) best_count (\d+)")
+    finished = field(lines, r"search done_us (\S+)")
+    settled = field(lines, r"search code (\d+)")
+    if not preset or not settled:
+        raise Failure("the model search printed no preset or no final code (see search.log)")
+    bits, best = int(preset[1]), int(preset[2])
+    print(f"model_bits = {bits}")
+    print(f"model_code = {int(settled[1])}")
+    if finished:
+        print(f"done_us = {float(finished[1]):.4f}")
 
     # SIXTH STEP ON TRANSISTORS
     step = sixth_step(bits, best, vdd)

@@ -81,7 +81,7 @@ def test_table_needs_all_three_corners(tmp_path):
 def test_table_reads_back_what_it_wrote(tmp_path):
     fits = {corner: dict(KNOWN, f0=KNOWN["f0"] * scale) for corner, scale in (("tt", 1.0), ("ss", 0.9), ("ff", 1.1))}
     path = tmp_path / "params.svh"
-    fit_model.write_table(path, fits, ["sweeps"])
+    fit_model.write_table(path, fits, "Generated from test sweeps.")
     rows = fit_model.read_table(path)
     for corner in ("tt", "ss", "ff"):
         assert rows[corner]["f0"] == pytest.approx(fits[corner]["f0"], rel=1e-4)

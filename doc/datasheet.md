@@ -72,6 +72,12 @@ Every figure below is from the clean-clone CI run (bash .ci/run) on commit 8650c
 | 32-unit DAC leg, Vsd - Vdsat at code 63 | at least 0 V | 0.1535 V |  |  | 0.1535 V (ss) | met | extracted DAC, mirror schematic |
 | DAC current over 1.62 to 1.98 V | at most 2.5% | 1.586% |  |  | 1.586% (ss) | met | extracted DAC, mirror schematic |
 
+## Calibration time
+
+A search takes 3 ref_clk cycles to start and 36 for each of its six steps, so cal_done rises 219 cycles (54.75 us) after cal_start, or up to one ref_clk period earlier, depending on the phase of cal_start.
+
+There is one exception to the 60 us calibration time. When every bit is rejected, the sixth step has counted code 1, not code 0, and the logic counts code 0 in a seventh step before it sets cal_done. If code 0 is then in range, cal_done rises 255 cycles (63.75 us) after cal_start. This needs code 1 above 32 MHz, a ring about 13% faster than at the ff corner, where the range row holds code 0 at or below 31.6 MHz. The logic bench runs this case on the ff model scaled by 1.15 and holds it to exactly seven steps. We kept the logic as it is, because a change would reopen the routed logic, the cosim object and every whole-search figure for a ring outside the corners.
+
 ## Wake
 
 The macro wakes from power-down at the held code that the wake bench finds with its own search. Every clk_out period from 0.3 us after en must be within 3% of the settled period.
