@@ -20,6 +20,8 @@ TITLES = {
     "calibrated_frequency": "Calibrated clk_out error, model search and last step on transistors",
     "calibration_time": "cal_start to cal_done (model)",
     "model_agreement": "Model against transistors at the settled code",
+    "model_table_f0": "Committed model table's f0 against a fresh fit",
+    "model_table_alpha": "Committed model table's alpha against a fresh fit",
     "main_output_swing": "clk_out swing in the last-step run",
     "main_calibration_typical": "Calibrated clk_out error, whole search on transistors",
     "main_calibration_time_typical": "cal_start to cal_done, whole search on transistors",
@@ -56,7 +58,7 @@ EXTRA = {"fullcal": "logic in d_cosim", "cal": "first five steps on the model, t
 # Rows of the cal bench that do not come from its transistor run alone.
 ROW_SOURCE = {
     "calibration_time": "real-number model with the RTL in Icarus",
-    "model_agreement": "real-number model against the last step on the extracted core",
+    "model_agreement": "real-number model fitted in the same run against the last step on the extracted core",
 }
 
 # Benches that simulate no analog cell, by what they do run.

@@ -1,5 +1,6 @@
 import os
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -119,8 +120,11 @@ def test_bench_finds_the_table_on_its_own_law(bench, monkeypatch, capsys):
 
 
 def test_bench_sees_a_ring_half_a_percent_fast(bench, monkeypatch, capsys):
+    with open(os.path.join(ROOT, "signoff/guevo.toml"), "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
     values = run_on(bench, monkeypatch, capsys, 1.005)
     assert values["table_f0_gap_pct"] == pytest.approx(100 * (1 - 1 / 1.005), abs=0.01)
+    assert values["table_f0_gap_pct"] > rows["model_table_f0"]["max"]
 
 
 def test_bench_fails_without_its_waveform(bench, monkeypatch):
