@@ -12,8 +12,8 @@ from guevo import measure  # noqa: E402
 
 # SWEEP
 # These five codes give the cal bench's f0 within 0.01% and its alpha within
-# 0.0005 at every corner. A large code step or a carry settles within 0.2 us
-# to 0.005%, so the slots are shorter than the cal bench's.
+# 0.0002 at every corner. Each code is within 0.02% of the cal bench's figure
+# 0.2 us after its step, so the slots are shorter than the cal bench's.
 CODES = [cal_bench.REFERENCE_CODE, 0, 15, 42, 63]
 FIRST_SLOT = 1.0e-6              # wake and the reference code
 SLOT = 0.5e-6
