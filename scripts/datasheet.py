@@ -20,6 +20,8 @@ TITLES = {
     "calibrated_frequency": "Calibrated clk_out error, model search and last step on transistors",
     "calibration_time": "cal_start to cal_done (model)",
     "model_agreement": "Model against transistors at the settled code",
+    "model_table_f0": "Committed model table's f0 against a fresh fit",
+    "model_table_alpha": "Committed model table's alpha against a fresh fit",
     "main_output_swing": "clk_out swing in the last-step run",
     "main_calibration_typical": "Calibrated clk_out error, whole search on transistors",
     "main_calibration_time_typical": "cal_start to cal_done, whole search on transistors",
@@ -56,7 +58,7 @@ EXTRA = {"fullcal": "logic in d_cosim", "cal": "first five steps on the model, t
 # Rows of the cal bench that do not come from its transistor run alone.
 ROW_SOURCE = {
     "calibration_time": "real-number model with the RTL in Icarus",
-    "model_agreement": "real-number model against the last step on the extracted core",
+    "model_agreement": "real-number model fitted in the same run against the last step on the extracted core",
 }
 
 # Benches that simulate no analog cell, by what they do run.
@@ -396,6 +398,20 @@ def datasheet_text(rows, config, run_label, verdict, duties, law, jitter):
         "listed in signoff/pending.",
         "",
         results_table(rows, corners),
+        "",
+        "## Calibration time",
+        "",
+        "A search takes 3 ref_clk cycles to start and 36 for each of its six steps, so cal_done rises "
+        "219 cycles (54.75 us) after cal_start, or up to one ref_clk period earlier, depending on the phase "
+        "of cal_start.",
+        "",
+        "There is one exception to the 60 us calibration time. When every bit is rejected, the sixth step "
+        "has counted code 1, not code 0, and the logic counts code 0 in a seventh step before it sets "
+        "cal_done. If code 0 is then in range, cal_done rises 255 cycles (63.75 us) after cal_start. This "
+        "needs code 1 above 32 MHz, a ring about 13% faster than at the ff corner, where the range row holds "
+        "code 0 at or below 31.6 MHz. The logic bench runs this case on the ff model scaled by 1.15 and "
+        "holds it to exactly seven steps. We kept the logic as it is, because a change would reopen the "
+        "routed logic, the cosim object and every whole-search figure for a ring outside the corners.",
         "",
         "## Wake",
         "",
