@@ -18,7 +18,10 @@ def run(folder, name, deck):
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    # Line-buffered, as the sign-off runner runs it, so that a line printed by a shell command (the CPU
+    # time) cannot land inside a block of ngspice's own output.
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(path)], cwd=folder, capture_output=True,
+                          text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line.strip() for line in log.split("\n") if BAD_LINE.search(line)]

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from guevo import ngspice
@@ -11,3 +13,10 @@ def test_clean_deck_returns_its_log(tmp_path):
 def test_deck_with_an_error_fails(tmp_path):
     with pytest.raises(ngspice.NgspiceError):
         ngspice.run(tmp_path, "broken", "* broken\n.include missing.spice\nV1 a 0 1\n.op\n.end\n")
+
+
+def test_shell_line_starts_its_own_line(tmp_path):
+    echoes = "\n".join(f"echo filler line {number} of the log" for number in range(300))
+    deck = f"* filler\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n{echoes}\nshell echo marker\n.endc\n.end\n"
+    log = ngspice.run(tmp_path, "filler", deck)
+    assert re.search(r"^marker$", log, re.M)
