@@ -76,13 +76,13 @@ JITTER_FIGURES = [
     ("ring_jitter_ps", "clk_out period jitter, ring share", "ps rms"),
     ("dac_ua", "DAC current into the rail", "µA"),
     ("bias_white_pa_rthz", "Bias path white noise into the rail at 1 kHz", "pA/√Hz"),
-    ("tcomp_white_pa_rthz", "of which the temperature share", "pA/√Hz"),
+    ("tcomp_white_pa_rthz", "Temperature share alone, white at 1 kHz", "pA/√Hz"),
     ("bias_flicker_pa_rthz", "Bias path flicker noise into the rail at 1 kHz", "pA/√Hz"),
     ("rail_cap_ff", "Rail capacitance", "fF"),
     ("ring_conductance_us", "Ring conductance at the rail", "µS"),
     ("rail_pole_mhz", "Rail pole", "MHz"),
     ("bias_jitter_ps", "clk_out period jitter, bias path share", "ps rms"),
-    ("tcomp_jitter_ps", "of which the temperature share", "ps rms"),
+    ("tcomp_jitter_ps", "Temperature share alone", "ps rms"),
     ("period_jitter_ps", "clk_out period jitter (estimate)", "ps rms"),
     ("bias_flicker_ref_pct", "Bias flicker, frequency error over one ref_clk period", "% rms"),
     ("bias_flicker_window_pct", "Bias flicker, frequency error over 32 ref_clk periods", "% rms"),
@@ -339,9 +339,10 @@ def jitter_section(path, run_label):
         "- Bias path share. The mirror, the temperature share and the DAC at the held code, with the rail held "
         "at the measured rail voltage, give the noise current into the rail from .noise. The ring turns it into "
         "frequency noise with the model's exponent alpha (f follows the rail current to the power alpha), "
-        "filtered by the pole of the rail capacitance against the ring's conductance at the rail (from the rail "
-        "voltage at the held code and at a code four steps away). The white part is given as period jitter per "
-        "clk_out period.",
+        "filtered by the pole of the rail capacitance against the ring's conductance at the rail. The ring draws "
+        "about its switched charge, proportional to the rail voltage, in every cycle, so with the model's law "
+        "the conductance is the current over (1 - alpha) times the rail voltage. The white part is given as "
+        "period jitter per clk_out period.",
         "",
         "The bias path's flicker noise is not in the period jitter. It is given as the rms frequency error "
         "averaged over one ref_clk period (250 ns) and over the count window of 32 ref_clk periods (8 us), "

@@ -17,9 +17,6 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "model/guevo_osc_params.svh"
 
 # HELD CODE AND RAIL
-# The second run sits four codes away. That moves the rail by about 10 mV,
-# small-signal yet well above what the average over 30 clk32 periods resolves.
-CODE_STEP = 4
 RUN = 1.6e-6
 
 # BIAS PATH
@@ -199,24 +196,6 @@ def stage_lines(ring):
 
 # RING DECK
 
-def code_bits(variable):
-    """Control lines that put a control variable's code on the trim sources."""
-    lines = []
-    for bit in range(5, -1, -1):
-        lines.append(f"let bits = floor({variable} / {2 ** bit}) - 2 * floor({variable} / {2 ** (bit + 1)})")
-        lines.append(f"alter et{bit} gain = bits")
-    return lines
-
-
-def rail_lines(suffix):
-    return [f"tran 0.1n {RUN * 1e9:.0f}n",
-            "let half = v(vdd)[0] / 2",
-            f"meas tran span{suffix} trig v(clk32) val=$&half rise=15 targ v(clk32) val=$&half rise=45",
-            f"meas tran start{suffix} when v(clk32)=$&half rise=15",
-            f"meas tran stop{suffix} when v(clk32)=$&half rise=45",
-            f"meas tran rail{suffix} avg v(xdut.rail) from=$&start{suffix} to=$&stop{suffix}"]
-
-
 def ring_deck(ring):
     lines = deck_head("Guevo ring share of the period jitter at the held code")
     lines += ["", "Ven en_unit 0 PWL(0 0 20n 0 20.2n 1)", *expand("bench/trim_dc.inc"), *stage_lines(ring), "",
@@ -226,7 +205,12 @@ def ring_deck(ring):
               "",
               "* RING AT THE HELD CODE",
               "save v(vdd) v(clk32) v(xdut.tap) v(xdut.rail)",
-              *rail_lines(""),
+              f"tran 0.1n {RUN * 1e9:.0f}n",
+              "let half = v(vdd)[0] / 2",
+              "meas tran span trig v(clk32) val=$&half rise=15 targ v(clk32) val=$&half rise=45",
+              "meas tran start when v(clk32)=$&half rise=15",
+              "meas tran stop when v(clk32)=$&half rise=45",
+              "meas tran rail avg v(xdut.rail) from=$&start to=$&stop",
               "let low = 0.4 * rail",
               "let high = 0.6 * rail",
               "meas tran rise_span trig v(xdut.tap) val=$&low rise=40 targ v(xdut.tap) val=$&high rise=40",
@@ -245,17 +229,6 @@ def ring_deck(ring):
               'set fall_value = "$&slew_fall"',
               "let mid = rail / 2",
               'set mid_value = "$&mid"',
-              "",
-              "* NEARBY CODE",
-              f"if code > {63 - CODE_STEP}",
-              f"  let nearby = code - {CODE_STEP}",
-              "else",
-              f"  let nearby = code + {CODE_STEP}",
-              "end",
-              'echo "nearby_code = $&nearby"',
-              *code_bits("nearby"),
-              *rail_lines("_nearby"),
-              'echo "nearby_rail_v = $&rail_nearby"',
               "",
               "* STAGE AT THAT RAIL",
               "save all",
@@ -338,7 +311,7 @@ def bits_lines(code, vdd):
     return [f"Vbias_t{bit} bias_t{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(6)]
 
 
-def bias_deck(code, rail, nearby, nearby_rail, vdd):
+def bias_deck(code, rail, vdd):
     lines = deck_head("Guevo bias path noise into the ring rail at the held code")
     lines += ["",
               "* MACRO",
@@ -370,17 +343,10 @@ def bias_deck(code, rail, nearby, nearby_rail, vdd):
               "set wr_singlescale",
               "set wr_vecnames",
               "",
-              "* DAC CURRENT AT BOTH CODES",
+              "* DAC CURRENT",
               "op",
               "let dac_ua = i(vbias_sense) * 1e6",
               'echo "dac_ua = $&dac_ua"',
-              *[f"alter vbias_t{bit} dc = {vdd if (nearby >> bit) & 1 else 0}" for bit in range(6)],
-              f"alter vbias_hold dc = {nearby_rail}",
-              "op",
-              "let nearby_dac_ua = i(vbias_sense) * 1e6",
-              'echo "nearby_dac_ua = $&nearby_dac_ua"',
-              *[f"alter vbias_t{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(6)],
-              f"alter vbias_hold dc = {rail}",
               "",
               "* RAIL CAPACITANCE",
               f"ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}",
@@ -518,13 +484,16 @@ def average_variance(frequency, density, window, pole=None, start=None):
     return float(np.sum((integrand[1:] + integrand[:-1]) / 2 * np.diff(np.log(grid))))
 
 
-def rail_pole(current, nearby_current, rail, nearby_rail, capacitance):
-    """The rail's pole from the ring's small-signal conductance at the held code and its capacitance."""
-    if nearby_rail == rail:
-        raise Failure("the rail did not move between the two codes")
-    conductance = (nearby_current - current) / (nearby_rail - rail)
-    if conductance <= 0 or capacitance <= 0:
-        raise Failure("the ring's rail conductance or capacitance is not positive")
+def rail_pole(current, rail, alpha, capacitance):
+    """The rail's pole from the ring's small-signal conductance and the rail's capacitance.
+
+    The ring draws about its switched capacitance times the rail voltage in each cycle, so the current is
+    proportional to the rail voltage times f. With f following the current to the power alpha, the rail
+    voltage follows it to the power 1 - alpha, which gives the conductance.
+    """
+    if not 0 < alpha < 1 or current <= 0 or rail <= 0 or capacitance <= 0:
+        raise Failure("the rail pole needs alpha between 0 and 1 and a positive current, rail and capacitance")
+    conductance = current / ((1 - alpha) * rail)
     return conductance, conductance / (2 * math.pi * capacitance)
 
 
@@ -546,9 +515,7 @@ def main():
     log, ring_cpu = run_ngspice("ring", ring_deck(ring))
     values = figures(log)
     code = int(need(values, "held_code", "ring.log"))
-    nearby = int(need(values, "nearby_code", "ring.log"))
     rail = need(values, "rail_v", "ring.log")
-    nearby_rail = need(values, "nearby_rail_v", "ring.log")
     clk32 = need(values, "clk32_mhz", "ring.log") * 1e6
     ring_jitter = need(values, "ring_jitter_ps", "ring.log")
     print(f"held_code = {code}")
@@ -556,19 +523,16 @@ def main():
                  "noise_rise_pa_rthz", "noise_fall_pa_rthz", "crossing_rise_ps", "crossing_fall_ps",
                  "clk32_jitter_ps", "ring_jitter_ps"):
         print(f"{name} = {need(values, name, 'ring.log'):.6g}")
-    print(f"nearby_code = {nearby}")
-    print(f"nearby_rail_v = {nearby_rail:.6g}")
 
     # BIAS PATH SHARE
-    log, bias_cpu = run_ngspice("bias", bias_deck(code, rail, nearby, nearby_rail, vdd))
+    log, bias_cpu = run_ngspice("bias", bias_deck(code, rail, vdd))
     values = figures(log)
     current = need(values, "dac_ua", "bias.log") * 1e-6
-    nearby_current = need(values, "nearby_dac_ua", "bias.log") * 1e-6
     dac_cap = need(values, "dac_cap_ff", "bias.log") * 1e-15
     ring_cap = need(values, "ring_cap_ff", "bias.log") * 1e-15
     noise = split_noise(read_spectrum(Path(os.environ["SIGNOFF_DIR"]) / "bias_noise.dat"), "xbias_tcomp")
     frequency, white, flicker, share = noise["frequency"], noise["white"], noise["flicker"], noise["block_white"]
-    conductance, pole = rail_pole(current, nearby_current, rail, nearby_rail, dac_cap + ring_cap)
+    conductance, pole = rail_pole(current, rail, alpha, dac_cap + ring_cap)
 
     # FREQUENCY NOISE
     scale = (alpha / current) ** 2
@@ -583,7 +547,6 @@ def main():
 
     print(f"alpha = {alpha:.4f}")
     print(f"dac_ua = {current * 1e6:.4f}")
-    print(f"nearby_dac_ua = {nearby_current * 1e6:.4f}")
     print(f"bias_white_pa_rthz = {math.sqrt(white[report]) * 1e12:.4f}")
     print(f"bias_flicker_pa_rthz = {math.sqrt(flicker[report]) * 1e12:.4f}")
     print(f"tcomp_white_pa_rthz = {math.sqrt(share[report]) * 1e12:.4f}")

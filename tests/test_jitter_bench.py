@@ -148,8 +148,10 @@ def test_garbled_spectrum_fails(tmp_path):
 
 
 def test_rail_pole():
-    conductance, pole = jitter_bench.rail_pole(32e-6, 33.2e-6, 0.93, 0.94, 1e-12)
-    assert conductance == pytest.approx(120e-6)
-    assert pole == pytest.approx(120e-6 / (2 * math.pi * 1e-12))
+    conductance, pole = jitter_bench.rail_pole(32e-6, 0.93, 0.9, 1e-12)
+    assert conductance == pytest.approx(32e-6 / (0.1 * 0.93))
+    assert pole == pytest.approx(conductance / (2 * math.pi * 1e-12))
     with pytest.raises(Failure):
-        jitter_bench.rail_pole(32e-6, 31e-6, 0.93, 0.94, 1e-12)
+        jitter_bench.rail_pole(32e-6, 0.93, 1.0, 1e-12)
+    with pytest.raises(Failure):
+        jitter_bench.rail_pole(32e-6, 0.93, 0.9, 0)
