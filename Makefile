@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/guevo.toml
 
-.PHONY: all deps model flow datasheet cosim layout layout-png merged fullcal crossings reltol test pytest signoff clean
+.PHONY: all deps model flow datasheet cosim layout layout-png merged fullcal crossings reltol tcomp-study test pytest signoff clean
 
 all: cosim merged
 
@@ -97,6 +97,18 @@ build/reltol/default.%.log: FORCE
 build/reltol/tight.%.log: FORCE
 	mkdir -p $(@D)
 	$(call sim,bench/reltol.toml,tight_)
+
+# TEMPERATURE SHARE STUDY
+# The DC study of guevo_tcomp at the specification's corners and the passives
+# crossings (bench/tcomp.toml), outside CI, each corner in its own folder
+# (make -j5 tcomp-study). A failed run keeps its log, marked FAILED.
+TCOMP_CORNERS = ss tt ff ff_res_high ss_res_low
+
+tcomp-study: merged $(TCOMP_CORNERS:%=build/tcomp-study/%.log)
+
+build/tcomp-study/%.log: FORCE
+	mkdir -p $(@D)
+	$(SIGNOFF) sim bench/tcomp.toml tcomp_dc --corner $* --out build/tcomp-study/$* > $@.part 2>&1 || echo FAILED >> $@.part; mv $@.part $@
 
 FORCE:
 

@@ -1,5 +1,6 @@
 * Guevo DAC current steps at the first code and each major carry
 .include spice/guevo_mirror.spice
+.include spice/guevo_tcomp.spice
 .include spice/guevo_ring.spice
 .include spice/guevo_ls.spice
 
@@ -28,7 +29,8 @@ Rt5 t5_drv t5 200
 
 * CORE
 * The DAC's current reaches the ring through a 0 V source used as an ammeter.
-Xmirror vdd vss iref en boost vbp guevo_mirror
+Xmirror vdd vss iref en boost vbp nbias guevo_mirror
+Xtcomp iref nbias vss guevo_tcomp
 Xdac vdd vss vbp en t0 t1 t2 t3 t4 t5 rail_dac guevo_dac
 Vrail rail_dac rail 0
 Xring vdd vss rail en tap tap_b guevo_ring

@@ -1,6 +1,7 @@
 * Mirror and DAC headroom over the supply range, rail at 1.17 V
 .include spice/guevo_mirror.spice
 .include spice/guevo_dac.spice
+.include spice/guevo_tcomp.spice
 
 .param bit0=1 bit1=1 bit2=1 bit3=1 bit4=1 bit5=1
 
@@ -32,9 +33,10 @@ R3 t3_source t3 300
 R4 t4_source t4 300
 R5 t5_source t5 300
 
-* MIRROR AND DAC
+* MIRROR, SHARE AND DAC
 Vrail rail 0 1.17
-XMIRROR vdd 0 iref en boost vbp guevo_mirror
+XMIRROR vdd 0 iref en boost vbp nbias guevo_mirror
+XTCOMP iref nbias 0 guevo_tcomp
 XDAC vdd 0 vbp en t0 t1 t2 t3 t4 t5 rail guevo_dac
 
 * SATURATION REPLICAS
@@ -43,9 +45,9 @@ XDAC vdd 0 vbp en t0 t1 t2 t3 t4 t5 rail guevo_dac
 ECASGATE cas_gate 0 xmirror.cascode 0 1
 ECASDRAIN cas_drain 0 vbp 0 1
 ECASSOURCE cas_source 0 xmirror.out_mid 0 1
-XCASCOPY cas_drain cas_gate cas_source 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-ELOWGATE low_gate 0 xmirror.nbias 0 1
-XLOWCOPY cas_source low_gate 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCASCOPY cas_drain cas_gate cas_source 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+ELOWGATE low_gate 0 nbias 0 1
+XLOWCOPY cas_source low_gate 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 ELEGDRAIN leg_drain 0 xdac.leg5 0 1
 XLEGCOPY leg_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -1,5 +1,6 @@
 * Level shifter swing from the ring at code 0
 .include spice/guevo_mirror.spice
+.include spice/guevo_tcomp.spice
 .include spice/guevo_dac.spice
 .include spice/guevo_ring.spice
 
@@ -16,7 +17,8 @@ Rt4 t4 vss 200
 Rt5 t5 vss 200
 
 * ANALOG CORE
-Xmirror vdd vss iref en boost vbp guevo_mirror
+Xmirror vdd vss iref en boost vbp nbias guevo_mirror
+Xtcomp iref nbias vss guevo_tcomp
 Xdac vdd vss vbp en t0 t1 t2 t3 t4 t5 rail guevo_dac
 Xring vdd vss rail en tap tap_b guevo_ring
 Xdut vdd vss en tap tap_b clk32 guevo_ls

@@ -1,5 +1,6 @@
 * Guevo ring rail at 32 MHz, extracted ring on the DAC and level shifter
 .include spice/guevo_mirror.spice
+.include spice/guevo_tcomp.spice
 .include spice/guevo_dac.spice
 .include spice/guevo_ls.spice
 
@@ -33,7 +34,8 @@ Rt5 t5_drv t5 200
 
 * BLOCKS
 * The wake boost is held off, since only the settled rail is measured.
-Xmirror vdd vss iref en vss vbp guevo_mirror
+Xmirror vdd vss iref en vss vbp nbias guevo_mirror
+Xtcomp iref nbias vss guevo_tcomp
 Xdac vdd vss vbp en t0 t1 t2 t3 t4 t5 rail guevo_dac
 Xdut vdd vss rail en tap tap_b guevo_ring
 Xls vdd vss en tap tap_b clk32 guevo_ls

@@ -3,7 +3,8 @@
 .subckt guevo_clkgen vdd vss iref en rst_n t0 t1 t2 t3 t4 t5 clk32 clk_out
 
 * ANALOG CORE
-Xmirror vdd vss iref en_int boost vbp guevo_mirror
+Xmirror vdd vss iref en_int boost vbp nbias guevo_mirror
+Xtcomp iref nbias vss guevo_tcomp
 Xdac vdd vss vbp en_int t0 t1 t2 t3 t4 t5 rail guevo_dac
 Xring vdd vss rail en_int tap tap_b guevo_ring
 Xls vdd vss en_int tap tap_b clk32 guevo_ls

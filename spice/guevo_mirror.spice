@@ -1,4 +1,4 @@
-.subckt guevo_mirror vdd vss iref en boost vbp
+.subckt guevo_mirror vdd vss iref en boost vbp nbias
 
 * POWER-DOWN CONTROL
 XMINVP en_b en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
@@ -11,12 +11,32 @@ XMLIFT vbp en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 
 * NMOS MIRROR
 * The diode's drain stays on iref and only its gate goes through the pass device, so the pass carries no DC current and needs no headroom at 1.62 V.
 * Both sides are cascoded from one gate line, so the two lower devices see the same drain voltage and the ratio stays put while vbp follows vdd.
-XMREF ref_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Vdsat near 0.1 V at 10 uA, saturated under the cascode
-XMREFCAS iref cascode ref_mid vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low Vdsat, keeps headroom for vbp
-XMOUT1 out_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XMREF
-XMOUT2 out_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XMREF
-XMOUTCAS1 vbp cascode out_mid vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XMREFCAS
-XMOUTCAS2 vbp cascode out_mid vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XMREFCAS
+* guevo_tcomp takes about half of iref at the iref node (nbias is a port for it), so the reference carries about 5 uA at typical and the
+* output is 1:4, two units against eight, so the PMOS diode keeps about 20 uA. Every unit is W 5 L 1 under a W 5 L 0.5 cascode, at half the
+* old current density (0.5 uA/um). The lower drains move from about 0.15 V to 0.29 V over the supply at ss, and with the share on nbias the
+* reference's output conductance there moves the share, so the lower devices need the lower Vdsat (DAC supply change at ss, code 29, about
+* 2.2% against 3.7% with units at the old density).
+* The reference cascode carries the diode's part only: the share drains at iref, above it.
+XMREF1 ref_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 2.5 uA a unit, saturated under the cascode
+XMREF2 ref_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second reference unit
+XMREFCAS1 iref cascode ref_mid vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low Vdsat, keeps headroom for vbp
+XMREFCAS2 iref cascode ref_mid vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second reference cascode unit
+XMOUT1 out_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copies of XMREF1, eight for 1:4
+XMOUT2 out_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOUT3 out_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOUT4 out_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOUT5 out_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOUT6 out_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOUT7 out_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOUT8 out_mid nbias vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOUTCAS1 vbp cascode out_mid vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copies of XMREFCAS1
+XMOUTCAS2 vbp cascode out_mid vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOUTCAS3 vbp cascode out_mid vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOUTCAS4 vbp cascode out_mid vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOUTCAS5 vbp cascode out_mid vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOUTCAS6 vbp cascode out_mid vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOUTCAS7 vbp cascode out_mid vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOUTCAS8 vbp cascode out_mid vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * CASCODE BIAS
 * The cascode line takes its current from vdd. Fed from vbp it would have a second stable state, with the cascodes starved and vbp near vdd.
@@ -31,7 +51,7 @@ XMCASRUN cas_tail boost_b cas_enable vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 a
 XMCASEN cas_enable en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * WAKE BOOST
-XMBOOST1 vbp nbias boost_tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four add about 7 uA at tt, short for little load on nbias
+XMBOOST1 vbp nbias boost_tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four add about 4.7 uA at tt (7.7 uA before the share, with nbias 35 mV higher), short for little load on nbias; the wake rows hold at ss, tt and ff with four
 XMBOOST2 vbp nbias boost_tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMBOOST3 vbp nbias boost_tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMBOOST4 vbp nbias boost_tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -46,7 +66,7 @@ XMDIODE3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=5.5 nf=3 ad=0.3654 as=
 
 * WIRE LOAD
 CWIREVBP vbp vss 20f $ route to the DAC
-CWIREBIAS nbias vss 5f
+CWIREBIAS nbias vss 8f $ now also routed to guevo_tcomp
 CWIRECASCODE cascode vss 5f
 CWIREIREF iref vss 5f
 
