@@ -39,14 +39,16 @@ XMOUTCAS7 vbp cascode out_mid vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1
 XMOUTCAS8 vbp cascode out_mid vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * CASCODE BIAS
-* The cascode line takes its current from vdd. Fed from vbp it would have a second stable state, with the cascodes starved and vbp near vdd.
+* Most of the cascode line's current comes from a DAC unit on vbp, so the lower drains, and with them nbias and the share, hardly follow vdd.
+* A long device from vdd keeps a share of it, because fed from vbp alone the line has a second stable state, with the cascodes starved and vbp at vdd.
 * It is held at vdd in power-down and while boost is high, and settles from above after the boost. Released at en instead, it is dragged about 0.2 V below its final value by the falling cascode sources, and nbias overshoots.
 XMBOOSTINVP boost_b boost vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMBOOSTINVN boost_b boost vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMCASPARK cascode en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMCASHOLD cascode boost_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMCASSOURCE cascode en_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA at 1.8 V
-XMCASDIODE cascode cascode cas_tail vss sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ puts the lower drains near 0.15 V
+XMCASSOURCE cascode en_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.5 uA at 1.8 V, enough alone to bias the cascodes
+XMCASUNIT cascode vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one DAC unit, about 0.3 uA whatever the supply
+XMCASDIODE cascode cascode cas_tail vss sky130_fd_pr__nfet_01v8 W=0.5 L=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lower drains 0.12 V at ss, 1.62 V, splitting the margin with the output cascodes
 XMCASRUN cas_tail boost_b cas_enable vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMCASEN cas_enable en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
