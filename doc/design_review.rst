@@ -226,3 +226,99 @@ step, the logic and the benches' own search. Three findings came out of it.
        longer exists.
      - The comment names one 0.42 um finger of XLEG5, the 32-unit leg.
      - Read.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed macro with its drawn core, model, cal bench, logic bench, flow and
+datasheet was read as at a design review, with random logic sequences and two
+analog cases run against it that its own benches do not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix taken
+     - Run that covers it
+   * - R4.1
+     - medium
+     - The cal bench fitted the model to its own sweeps but searched on the
+       committed table, so a ring change that moved f0 by 0.5% without a new
+       table passed every row.
+     - The cal bench writes the row it fits into its run folder and searches
+       on that row, which its log prints. The model_table bench fits f0 and
+       alpha to a short code sweep of the whole circuit and holds the
+       committed table to 0.2% and 0.005. The planted ring fault is aimed
+       at that row.
+     - cal at every corner (search row in the log), model_table at every
+       corner (rows model_table_f0 and model_table_alpha), the planted ring
+       fault.
+   * - R4.2
+     - medium
+     - The jitter estimate took the ring's own noise only, while the DAC, the
+       PMOS diode and the NMOS mirror put a comparable white noise current
+       into the rail.
+     - The jitter bench adds the bias path's noise current at the rail from
+       .noise (mirror, temperature share and DAC at the held code), converted
+       with the model's alpha and filtered by the rail's pole. The white part
+       is added to the ring's share in power, and the flicker part is given
+       as a frequency error over one and over 32 ref_clk periods.
+     - jitter at typical (ring share, bias share and their sum, own row).
+   * - R4.3
+     - low
+     - A search that rejects every bit counts code 0 in a seventh step, so
+       with code 0 alone in range cal_done rises 63.75 us after cal_start.
+     - Kept, because it needs a ring about 13% faster than the ff corner.
+       The datasheet states the exception and its reason.
+     - logic (a case on the ff model scaled by 1.15, seventh_step_done_us
+       printed); datasheet, calibration time.
+   * - R4.4
+     - low
+     - The jitter bench copied the ring stage's device sizes.
+     - The bench reads the stage from the ring netlist that sign-off
+       simulates and fails when it finds no odd loop of equal inverters.
+     - jitter; pytest of the stage parser.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the temperature share and for background re-trim was read with
+hand calculations from the kit's model files and the landed figures. The
+findings on the share are kept here. DR13 and DR14 belong to background
+re-trim, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix taken
+     - Run that covers it
+   * - DR12
+     - high
+     - A self-biased Vgs/R source stacks a PMOS diode, an NMOS and a
+       follower, about 1.97 V in moderate inversion, above the 1.62 V supply.
+     - guevo_tcomp is a loop-free share of iref: an NMOS on nbias with a
+       res_high_po in its source, about half of iref at 27 C, with the NMOS
+       mirror at 1:4. It needs no start-up and adds no current.
+     - make tcomp-study (share device's Vds - Vdsat 0.576 V at ss and 0.578 V
+       at ss with res low); tempco at every corner.
+   * - DR15
+     - low
+     - Range rows over 20 mismatch samples at ss and ff would add about
+       4,000 s of CPU time to CI.
+     - The samples run once outside CI.
+     - make range-mismatch (design notes, temperature drift).
+   * - DR16
+     - low
+     - A share of half the diode current falls short of the slope at ff with
+       res high.
+     - The share is sized against the slope at the passives crossings as
+       well as at the corners.
+     - make tcomp-study at ff with res high and ss with res low; make
+       crossings (tempco and range at both).
