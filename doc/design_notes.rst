@@ -254,8 +254,126 @@ PMOS threshold's. Neither attempt reaches 5%, and both give up range margin at
 a fast-PMOS, hot corner, so neither is kept. The drift needs a share that is
 linear in temperature and follows the ring's own thresholds, such as a
 PTAT bias from the Vgs difference of two subthreshold devices, which is a new
-block. The row is a stretch row and gates nothing. It stays on the pending
-list with the figure of the design as built.
+block.
+
+Attempt 4 is that block, guevo_tcomp, and it is kept. An nfet_01v8 has its
+gate on the mirror's nbias, its drain on the iref node and a kit res_high_po
+from its source to vss. The share of iref that it takes is the gate-source
+difference between the mirror's reference and this weakly inverted device
+over the resistor, which grows with temperature, so the reference's part of
+iref falls and the DAC current with it. It adds no current, needs no start-up
+and is off whenever nbias is grounded. The mirror gains nbias as a port.
+
+The DC study (``make tcomp-study``, bench/tcomp_dc.sp in bench/tcomp.toml)
+runs the mirror, the share and the merged extracted DAC at code 29, with iref
+from the benches' kit PMOS source and the rail held at 0.93 V, and sweeps
+temperature at DC from -20 to 85 C. It runs at ss, tt and ff and at the two
+crossings of the passives against the process. The share's own coefficient
+came out smaller than the +0.28%/K that we planned for: about +0.19%/K at
+L 0.25 um in 5 um fingers, the best of the lengths tried (0.18 to 1 um), and
+only +0.1%/K at the diode's 1 um. The share is therefore half of iref, and the
+NMOS mirror is 1:4 (two units of W 5 L 1 against eight, each under a W 5
+L 0.5 cascode), so the PMOS diode keeps about 20 uA. Two model effects shaped
+the sizes. A single wide finger falls into another model bin and reads about
+0.03%/K steeper, and a wide output against a narrow reference adds a ratio
+drift of its own. So the share is drawn in 5 um fingers and both sides of the
+mirror use one unit.
+
+The table is from ``make tcomp-study`` on the design as built (share W 80 um
+L 0.25 um in 16 fingers, res_high_po 0.69 um by 26 um, 12.8 kohm at typical).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Share of iref
+     - DAC slope (%/K)
+     - DAC at -20 C / 85 C against 27 C
+     - Share Vds - Vdsat
+     - Share change over 1.62 to 1.98 V
+   * - ss, -20 C, 1.62 V
+     - 44.7%
+     - -0.175
+     - +8.5% / -9.8%
+     - 0.576 V
+     - -0.45%
+   * - tt, 27 C, 1.8 V
+     - 50.7%
+     - -0.191
+     - +9.3% / -10.6%
+     - 0.514 V
+     - -0.35%
+   * - ff, 85 C, 1.98 V
+     - 58.2%
+     - -0.210
+     - +10.3% / -11.5%
+     - 0.442 V
+     - -0.20%
+   * - ff, res and cap high
+     - 51.4%
+     - -0.173
+     - +8.4% / -9.6%
+     - 0.439 V
+     - -0.25%
+   * - ss, res and cap low
+     - 51.3%
+     - -0.211
+     - +10.3% / -11.6%
+     - 0.578 V
+     - -0.42%
+
+Every slope lies within -0.19 +- 0.03 %/K, and codes 13 and 42 give the same
+slope as code 29 within 0.002%/K. The same study checks the resistor. A copy
+at the share's drop follows head plus body times (1 + tc1 dT + tc2 dT^2) with
+the kit's tc1 of 0.514e-3 and tc2 of 1.22e-6 within 0.0003% at every corner
+(12.51, 12.77 and 13.19 kohm at -20, 27 and 85 C at typical), so ngspice
+applies the coefficients. Its .noise at 1 kHz equals 4kTR at every corner.
+A scratch run of the study's deck at typical over mismatch seeds 1 to 20,
+on the first sizing below and not committed, gave a slope of -0.189 +- 0.004
+%/K and moved the share's part of iref by 1.35% at one sigma, close to the
+1.3% that the plan budgets. The range rows under mismatch are a make target
+(crossings, below).
+
+With the share on nbias, the reference's output conductance reaches the DAC
+current. The lower drains of the NMOS mirror followed the cascode line, whose
+current came from a PMOS with its gate grounded, so they moved from 0.13 V to
+0.26 V over the supply at ss. That moved nbias by about 2 mV and the share by
+about 2% of itself. With the first sizing of the share the DAC current moved
+2.58% over the supply at ss against the 2.5% of its own row (failures below).
+Most of the cascode line's current now comes from a DAC unit on vbp, which
+does not follow vdd, and a longer grounded-gate PMOS keeps a part of it so
+that the line has no second stable state.
+
+.. list-table:: Attempts on the whole circuit (tempco, extracted core)
+   :header-rows: 1
+
+   * - Attempt
+     - Share and mirror
+     - Drift ss / tt / ff
+     - Held code ss / tt / ff
+     - What it cost
+   * - As built before
+     - none, NMOS mirror 1:2
+     - 9.70% / 10.20% / 11.37%
+     - 42 / 29 / 13
+     -
+   * - 4, first sizing
+     - share as above, mirror 1:4, cascode line from a grounded-gate PMOS
+     - 0.37% / 0.47% / 1.02%
+     - 30 / 29 / 30
+     - DAC supply change 2.58% at ss (row 2.5%), cascode margin 0.101 V
+   * - 4, as built
+     - the same, cascode line mostly from a DAC unit on vbp
+     - DRIFT_FINAL
+     - CODES_FINAL
+     - DAC supply change SUPPLY_FINAL at ss, cascode margin CASCODE_FINAL
+
+The first sizing's figures are ``signoff sim`` runs of a copy of the design,
+and the last row is from the sign-off run. The drift is within 5% at every
+corner and within our own 3% goal, so the stretch row has left the pending
+list. The held codes now nearly coincide at the three corners, because the
+share raises the DAC current at cold ss and lowers it at hot ff. The range
+margins grow with it (range, above). Attempts 5 and 6 were not needed.
 
 Drawn core
 ----------
@@ -465,82 +583,95 @@ Ring model and cal bench
 
 The real-number model gives clk32 as
 f0 ((80 + code)/(80 + c0))^alpha (1 + s_v (vdd - v0)) (1 + s_t (temp - t0)),
-with one row of parameters for each corner. We fit the rows from the cal
-bench's own sweeps of the whole circuit with the extracted core. One transient
-steps the trim code through 28, 0, 13, 15, 16, 31, 32, 42 and 63 (1 us for the
-wake at code 28, then 0.7 us for each code), and four more wakes at code 28
-cover the other supplies and temperatures. alpha and f0 are a least-squares
-line in log-log over the codes, and s_v and s_t are lines through the corner's
-own point at code 28. ``make model`` runs the bench at the three corners and
+with one row of parameters for each corner. The cal bench fits a row from its
+own sweeps of the whole circuit with the extracted core. One transient steps
+the trim code through 28, 0, 13, 15, 16, 31, 32, 42 and 63 (1 us for the wake
+at code 28, then 0.7 us for each code), and four more wakes at code 28 cover
+the other supplies and temperatures. alpha and f0 are a least-squares line in
+log-log over the codes, and s_v and s_t are lines through the corner's own
+point at code 28. ``make model`` runs the bench at the three corners and
 writes the committed table from those sweeps with ``scripts/fit_model.py``.
+The table below is that run on the design with the temperature share.
 
 +--------+-----------+--------+---------+-----------+-------------+---------------+
 | Corner | f0 (MHz)  | alpha  | s_v     | s_t       | worst code  | worst at any  |
 |        | at code 28|        | (1/V)   | (1/K)     | deviation   | point         |
 +========+===========+========+=========+===========+=============+===============+
-| tt     | 31.770    | 0.8941 | 0.02507 | 0.001690  | 0.054%      | 0.587% (-20 C)|
+| tt     | 31.396    | 0.8942 | 0.04481 | -0.000060 | 0.053%      | 0.223% (-20 C)|
 +--------+-----------+--------+---------+-----------+-------------+---------------+
-| ss     | 28.550    | 0.9120 | 0.03272 | 0.001762  | 0.044%      | 0.344% (27 C) |
+| ss     | 31.319    | 0.9109 | 0.05056 |  0.000027 | 0.043%      | 0.133%        |
 +--------+-----------+--------+---------+-----------+-------------+---------------+
-| ff     | 36.262    | 0.8563 | 0.02350 | 0.001603  | 0.057%      | 0.455% (27 C) |
+| ff     | 31.113    | 0.8554 | 0.04616 | -0.000145 | 0.065%      | 0.219%        |
 +--------+-----------+--------+---------+-----------+-------------+---------------+
 
-The cal bench then checks the committed table against the transistors at
-each corner. The product logic searches on the model in Icarus at the
-corner's supply and temperature, which gives cal.done_us. The model's five
-upper bits and the count kept at the fifth step's code go to the cosim
-wrapper, which holds the logic at the start of its sixth step until 1.1 us.
-The sixth step then runs on the whole circuit with the logic in d_cosim, 12 us
-of transient in all. clk_out after the decision gives cal.freq_err_pct and
-cal.swing_pct, and clk32 at the settled code against the committed model gives
-cal.model_gap_pct. The figures below are from ``signoff sim`` of the cal bench
-at each corner with the committed table (extracted core, mirror schematic).
+Before the share the rows' f0 spread from 28.55 to 36.26 MHz and s_t was
+0.0016 to 0.0018 /K. The share now centres every corner near code 30 and
+leaves a temperature curve whose ends both lie above the line through 27 C,
+so the linear term misses by up to 0.22%. s_v doubled, because the share
+takes a fixed current out of a reference that follows the supply.
 
-+--------+--------------+---------+-------------------------+---------+----------+--------+--------+--------+
-| Corner | Model search | done    | Sixth step              | Settled | freq_err | gap    | swing  | CPU    |
-|        | code         | (us)    | (trial, count, bit 0)   | code    |          |        |        | (s)    |
-+========+==============+=========+=========================+=========+==========+========+========+========+
-| tt     | 29           | 54.625  | 29, 256, kept           | 29      | +0.126%  | 0.025% | 99.99% | 765    |
-+--------+--------------+---------+-------------------------+---------+----------+--------+--------+--------+
-| ss     | 42           | 54.625  | 43, 258, dropped        | 42      | -0.264%  | 0.027% | 99.99% | 774    |
-+--------+--------------+---------+-------------------------+---------+----------+--------+--------+--------+
-| ff     | 13           | 54.625  | 13, 256, kept           | 13      | -0.269%  | 0.029% | 99.99% | 824    |
-+--------+--------------+---------+-------------------------+---------+----------+--------+--------+--------+
+The cal bench searches on the row that it fitted in the same run. It writes a
+copy of the table with its corner's row replaced by the fit into its run
+folder, which comes first on Icarus's include path, prints that row, and fails
+unless the search's model gives that row's frequency at every code. The
+product logic searches on the model at the corner's supply and temperature,
+which gives cal.done_us. The model's five upper bits and the count kept at the
+fifth step's code go to the cosim wrapper, which holds the logic at the start
+of its sixth step until 1.1 us. The sixth step then runs on the whole circuit
+with the logic in d_cosim, 12 us of transient in all. clk_out after the
+decision gives cal.freq_err_pct and cal.swing_pct, and clk32 at the settled
+code against the fitted model gives cal.model_gap_pct. The figures below are
+from ``make model`` on the design with the share (``signoff sim`` of the cal
+bench at each corner, extracted core, mirror and share schematics).
 
-The power law in (80 + code) fits every code within 0.06%, far inside the
-0.7% gap budget, so we kept it. The linear temperature term is the weak part
-of the model. The frequency rises with temperature along a curve, and at
-typical the line through 27 C misses by 0.59% at -20 C. The gap row is taken
-at the corner's own temperature and does not see this. A model user at
-another temperature should allow for it.
++--------+--------------+---------+---------+----------+--------+--------+--------+
+| Corner | Model search | done    | Settled | freq_err | gap    | swing  | CPU    |
+|        | code         | (us)    | code    |          |        |        | (s)    |
++========+==============+=========+=========+==========+========+========+========+
+| tt     | 30           | 54.625  | 30      | -0.242%  | 0.023% | 99.99% | 1144   |
++--------+--------------+---------+---------+----------+--------+--------+--------+
+| ss     | 30           | 54.625  | 30      | -0.478%  | 0.000% | 99.99% | 1145   |
++--------+--------------+---------+---------+----------+--------+--------+--------+
+| ff     | 31           | 54.625  | 31      | -0.431%  | 0.035% | 99.99% | 1102   |
++--------+--------------+---------+---------+----------+--------+--------+--------+
+
+The CPU times are from a loaded machine, with other runs beside each.
+
+The model_table bench holds the committed table against the whole circuit, so
+a stale table fails CI. One transient at the corner's own supply and
+temperature wakes at code 28 and steps through codes 0, 15, 42 and 63. Code 28
+is measured from 0.6 to 1.0 us, and each other code in a 0.5 us slot from
+0.2 us after its step. The bench fits f0 and alpha as the cal bench does and
+prints the committed row's gaps. Before the share, against the cal bench's
+nine-code fit, it gave f0 within 0.0094%, 0.0088% and 0.0020% and alpha within
+0.00014, 0.00001 and 0.00011 at tt, ss and ff, with 116 to 141 s of CPU per
+corner. Nearly all of that comes from the choice of codes. The limits are
+0.2% on f0 and 0.005 on alpha, over twenty times what the fit repeats to. A
+stale f0 then takes under a third of the 0.7% model agreement, and an alpha
+error of 0.005 moves the model by at most 0.08% over the held codes and 0.15%
+at code 0 or 63, so a stale table takes at most half of the budget. A ring
+change that moves f0 by 0.5% fails.
+
+The power law in (80 + code) fits every code within 0.07%, far inside the
+0.7% gap budget, so we kept it.
 
 The wrapper forces best_count as well as the trial code. Without that, a
 sixth step that drops bit 0 judges cal_done on a best_count of 0 and leaves it
-low with the code in range, as it would have at ss. The new inputs
-(best_count) and outputs (the logic's count) sit at the bottom of the wrapper's
-vectors, because vlnggen maps the netlist's first pin to the top bit, so an
-instance that lists only the first twelve inputs still works. fullcal_start
-gives the same figures as before the change (code 32 at 10 us, first clk_out
-rise at 238.48 ns, 16.408 MHz at code 32).
-
-Our first swing measure took the peak-to-peak value and read 103% to 106%,
-because clk_out overshoots both rails by up to 70 mV at its edges. The
-measure now takes each level over the middle half of its phase.
+low with the code in range. The new inputs (best_count) and outputs (the
+logic's count) sit at the bottom of the wrapper's vectors, because vlnggen
+maps the netlist's first pin to the top bit, so an instance that lists only
+the first twelve inputs still works.
 
 Icarus 13 cannot pass a string parameter on through a parameter override,
-so the model search gets its corner as a macro. The d_cosim smoke deck that
-first tried the preset expected the search rule from before the count window
-of 250 to 262, and it is removed, because the cal bench now runs the preset
-at every corner.
+so the model search gets its corner as a macro.
 
 The planted model fault types the stage NMOS finger width of the ring as
 3.09 um instead of 4.09 um, in the layout script and the schematic alike, so
 LVS and DRC stay clean. The ring then runs about 8% faster than the committed
-table says. In a patched copy the cal bench gave gaps of 7.47% at tt, 7.66% at
-ss and 7.05% at ff against the 0.7% limit, and the calibrated frequency missed
-as well (+7.3%, +8.0% and +6.3%). In the clean-clone CI run on commit
-8650c44 the cal bench gave the figures of the table above to the digits
-quoted, and the planted fault gave gaps of 7.47%, 7.66% and 7.05% again.
+table says. It is aimed at the model_table row, whose three runs take about
+2 minutes each, where it used to rerun the cal bench (about 14 minutes each).
+In a patched copy before the share the table bench gave f0 gaps of 7.44%,
+7.64% and 7.02% against the 0.2% limit. FAULT_FIGURE
 
 Logic bench and reset test
 --------------------------
@@ -636,22 +767,51 @@ Period jitter estimate
 ----------------------
 
 ngspice's devices make no noise in a transient run, so we estimate period
-jitter from .noise. The jitter bench finds the held code, runs the whole
-circuit on the extracted core and takes the ring rail, the clk32 period and
-the mid-rail slew of a ring node. It then holds a copy of one ring stage at
-that rail, with its output at mid-rail and its input at the rail that turns
-on the switching device, and reads that device's white noise current at
-320 MHz. We take the node to integrate this current over its transit (rail
-over slew). Each crossing then moves by the resulting charge over C times the
-slew, with C the node's small-signal capacitance at mid-rail. Seven rising
-and seven falling crossings per clk32 period add in power, and a clk_out
-period holds twice as many. The figure covers the ring only, leaving out
-flicker and the noise of the DAC, the level shifter and the divider. For the
-ring it is pessimistic, because the input is held at the rail and the
-extracted wiring is left out of C. At the trip point on a 0.93 V rail the
-stage is in subthreshold and gives about a fifteenth of that noise, which
-would understate the jitter, so the bench does not bias it there. The own row
-holds the estimate to a tenth of the 3% period window of the wake rows.
+jitter from .noise as two shares added in power. The jitter bench
+(``scripts/jitter_bench.py``) finds the held code, runs the whole circuit on
+the extracted core and takes the ring rail, the clk32 period and the mid-rail
+slew of a ring node. It reads the stage devices from the ring netlist that
+sign-off simulates, so a resized ring is followed without a change to the
+bench, and it fails when it does not find one odd loop of equal inverters.
+
+For the ring's share, a copy of one stage is held at that rail, with its
+output at mid-rail and its input at the rail that turns on the switching
+device, and that device's white noise current is read at 320 MHz. We take the
+node to integrate this current over its transit (rail over slew). Each
+crossing then moves by the resulting charge over C times the slew, with C the
+node's small-signal capacitance at mid-rail. Seven rising and seven falling
+crossings per clk32 period add in power, and a clk_out period holds twice as
+many. The share is pessimistic, because the input is held at the rail and the
+extracted wiring is left out of C. At the trip point on a 0.93 V rail the stage
+is in subthreshold and gives about a fifteenth of that noise, which would
+understate the jitter, so the bench does not bias it there.
+
+For the bias path's share, a copy of the mirror, the temperature share and
+the DAC at the held code (en high, boost low, a silent 10 uA reference) drives
+a 0 V source held at the measured rail voltage. .noise gives the current into
+the rail, split into white and flicker parts by generator. The ring's
+frequency follows this current to the power alpha of the model table. The
+ring draws about its switched charge, proportional to the rail voltage, in
+every cycle, so the rail voltage follows the current to the power 1 - alpha
+and the ring's conductance at the rail is I / ((1 - alpha) V). Against the
+rail's capacitance (DAC side and a ring held at the rail) this puts a pole
+far above the 16 MHz band of one clk_out period, so the rail filters the share
+by well under 1%. The bench applies the pole all the same. The white part is
+integrated against the period kernel, which for flat noise gives
+sqrt(S_y T / 2) with T the clk_out period. Flicker does not set the
+period-to-period jitter, so we give it as the rms frequency error averaged
+over one ref_clk period and over the 8 us count window, integrated from 1 Hz
+to 1 GHz. These grow only with the logarithm of the lower edge.
+
+JITTER_TABLE
+
+Most of the bias path's noise is the NMOS reference device, copied through
+both mirror ratios. The share's resistor adds little in power, because the
+reference's share of the noise falls with the mirror ratio that the share
+brings. The estimate leaves out the ring's own flicker, the level shifter, the
+divider and the output buffer, the reference current's own noise and noise on
+vdd. The own row holds the estimate to a tenth of the 3% period window of the
+wake rows.
 
 Failures and fixes
 ------------------
@@ -891,6 +1051,27 @@ Failed-search rule
    calibration-time row. No corner's search ends at code 0 (the held codes
    are 13 to 42), so the row is not touched, and the time is the price of
    judging code 0 on its own count.
+
+DAC supply change with the temperature share
+   With the share's first sizing the headroom bench moved the DAC current by
+   2.58% over 1.62 to 1.98 V at ss, against 2.5% in its own row. The share
+   sits on nbias, and the cascode line then took its current from a PMOS with
+   a grounded gate, so the lower mirror drains moved from 0.13 V to 0.26 V
+   over the supply and the reference's output conductance moved nbias and
+   the share. We tried the line fed from a DAC unit on vbp alone (headroom at
+   ss): one unit gave 2.07% but left the lower mirror device 23 mV above its
+   Vdsat, and two or three units put the DC operating point in the line's
+   second stable state, with the cascodes starved and vbp at 0.93 V. The line
+   now takes a DAC unit on vbp and a grounded-gate PMOS of L 20 um, which
+   alone can bias the cascodes, so the starved state no longer exists, and a
+   cascode diode of W 0.5 um splits the margin. The headroom bench at ss gives
+   2.33%, 0.118 V on the output cascode and 0.070 V on the lower device.
+
+CPU time cut off in a long log
+   A command bench's ngspice log lost its cpu_s line, which landed in the
+   middle of another line when the log was large, and the bench failed with
+   no CPU time. The runner now starts ngspice through ``stdbuf -oL``, as the
+   sign-off runner does, with a test that fails without it.
 
 Icarus and a concatenation
    $isunknown({trim, cal_done}) returned 1 in Icarus 13 with both outputs

@@ -457,6 +457,14 @@ def datasheet_text(rows, config, run_label, verdict, duties, law, jitter):
         "",
         "![supply](supply.png)",
         "",
+        "## Temperature",
+        "",
+        "A share of iref taken by guevo_tcomp grows with temperature, so the DAC current falls by about "
+        "0.19%/K and makes up for the ring's rail, which falls with its thresholds as it warms. The tempco "
+        "bench holds the code that its own search finds at the corner and runs it at -20, 27 and 85 C.",
+        "",
+        "![drift](drift.png)",
+        "",
         "## Duty cycle",
         "",
         f"The divider gives clk_out a duty of {duty_text} at the held code.",
@@ -512,7 +520,7 @@ def run(args):
         raise SheetError(f"{report_path} gives no verdict or no version")
     verdict = f"The run ended in SIGNOFF {report['verdict']} (sign-off command {report['version']})."
     rows, sources = build_rows(config, run_dir)
-    for bench in ("wake", "trim", "supply", "current"):
+    for bench in ("wake", "trim", "supply", "tempco", "current"):
         if not sources.get(bench):
             raise SheetError(f"no run of the {bench} bench")
     by_name = {row["name"]: row for row in rows}
@@ -527,7 +535,7 @@ def run(args):
     jitter_log = Path(args.jitter) if args.jitter else run_dir / "spec" / "jitter" / "tt" / "command.log"
     jitter_run = args.jitter_run or f"jitter bench at tt in the {args.run}"
     plot_sources = {"wake": sources["wake"], "trim": sources["trim"], "supply": sources["supply"],
-                    "current": sources["current"]}
+                    "tempco": sources["tempco"], "current": sources["current"]}
     jitter = jitter_section(jitter_log, jitter_run)
     readme = ROOT / args.readme
     replace_block(readme, "")

@@ -159,6 +159,39 @@ def plot_supply(spec, corners, benches, out, caption):
     finish(fig, out, caption)
 
 
+# clk32 in MHz at the held code at -20, 27 and 85 C before the temperature
+# share, from the tempco bench of the clean-clone CI run on commit 8650c44.
+DRIFT_BEFORE = {"ss": (31.92, 34.36, 37.70), "tt": (29.67, 32.04, 35.31), "ff": (26.40, 28.66, 31.92)}
+DRIFT_TEMPERATURES = (-20.0, 27.0, 85.0)
+
+
+def drift_points(spec, corner):
+    """clk32 in MHz at -20, 27 and 85 C from the tempco bench's post log."""
+    path = spec / "tempco" / corner["name"] / "post.log"
+    values = figures(path)
+    return tuple(figure(values, name, path) for name in ("tempco_cold_mhz", "nominal_mhz", "tempco_hot_mhz"))
+
+
+def plot_drift(spec, corners, out, caption):
+    fig, axis = plt.subplots(figsize=FIGURE_SIZE)
+    for corner in corners:
+        name = corner["name"]
+        after = drift_points(spec, corner)
+        axis.plot(DRIFT_TEMPERATURES, [(value / after[1] - 1) * 100 for value in after], "o-",
+                  color=color(name), label=f"{name}, with the share")
+        if name in DRIFT_BEFORE:
+            before = DRIFT_BEFORE[name]
+            axis.plot(DRIFT_TEMPERATURES, [(value / before[1] - 1) * 100 for value in before], "o--",
+                      color=color(name), alpha=0.5, label=f"{name}, without")
+    axis.axhspan(-5, 5, color="0.9", zorder=0)
+    axis.axhline(0, color="0.5", lw=0.6)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("clk32 change from 27 C (%)")
+    axis.set_title("Held-code frequency over temperature (shaded: the 5% stretch limit)", fontsize=9)
+    axis.legend(fontsize=7, ncol=2)
+    finish(fig, out, caption)
+
+
 def duty_figures(spec, corners):
     duties = {}
     for corner in corners:
@@ -274,6 +307,9 @@ def make_all(run, corners, benches, currents, svh, doc, run_label, sources):
               f"{tail} Points from the trim and range benches ({sources['trim']}), lines from the model "
               f"parameters in model/guevo_osc_params.svh at each corner's supply and temperature.")
     plot_supply(spec, corners, benches, doc / "supply.png", f"{tail} Supply bench, {sources['supply']}.")
+    plot_drift(spec, corners, doc / "drift.png",
+               f"{tail} Tempco bench, {sources['tempco']}. Dashed: the same bench before the temperature "
+               f"share, clean-clone CI run on commit 8650c44.")
     duties = duty_figures(spec, corners)
     plot_duty(duties, doc / "duty.png",
               f"{tail} Wake bench, {sources['wake']}; duty measured with guevo.measure from its last en window.")

@@ -5,14 +5,16 @@ wearable sensor chip. A PMOS current DAC feeds a current-fed inverter ring at
 32 MHz, a level shifter restores full swing, and a kit toggle flip-flop divides
 to a 50% clk_out. On first start, successive-approximation logic trims the six
 DAC bits against the chip's 4 MHz crystal clock. The code is then held, so every
-later wake is on frequency within 0.3 us.
+later wake is on frequency within 0.3 us. A temperature share takes a part of
+iref that grows with temperature, so the DAC current falls by about 0.19%/K and
+the held code stays on frequency from -20 to 85 C.
 
 ```
- iref ─► mirror ─vbp─► DAC ─rail─► ring ─tap, tap_b─► level shifter ─clk32─┬─► start gate, divider ─► driver ─► clk_out
-           ▲            ▲                                                   │
-           en           │ trim[5:0]                                         │
-                        └──────────────── calibration logic ◄───────────────┘
-                                           ▲                 │
+ iref ─┬─► mirror ─vbp─► DAC ─rail─► ring ─tap, tap_b─► level shifter ─clk32─┬─► start gate, divider ─► driver ─► clk_out
+       │     ▲  │         ▲                                                   │
+       │     en │ nbias   │ trim[5:0]                                         │
+       └─ temperature   └──────────────── calibration logic ◄───────────────┘
+          share ◄┘                         ▲                 │
               ref_clk, cal_start, trim_hold, en, rst_n       └─► cal_done, trim[5:0]
 ```
 
@@ -97,6 +99,17 @@ the Magic scripts in layout/ write:
 | cal_done | out | 1 while the code is the result of a completed search |
 | trim[5:0] | out | the code in use |
 
+## Blocks
+
+| Block | Ports | Content |
+|---|---|---|
+| guevo_mirror | vdd vss iref en boost vbp nbias | NMOS diode at iref, cascoded NMOS mirror 1:4, PMOS diode of DAC units giving vbp; nbias is the NMOS gate line, grounded in power-down |
+| guevo_tcomp | iref nbias vss | NMOS on nbias with a res_high_po in its source, taking about half of iref at 27 C and more as it warms |
+| guevo_dac | vdd vss vbp en t0 to t5 rail | 80 base units and binary legs of 1 to 32 long PMOS units behind switches |
+| guevo_ring | vdd vss rail en tap tap_b | seven current-fed inverters on the rail, a start device and a tap inverter |
+| guevo_ls | vdd vss en tap tap_b clk32 | cross-coupled PMOS level shifter and a 1.8 V inverter |
+| guevo_clkgen | vdd vss iref en rst_n t0 to t5 clk32 clk_out | the blocks above with the kit-cell start and stop gate, divider and driver |
+
 ## Set-up and use
 
 The project needs ngspice 45 with XSPICE and Verilator (for d_cosim), Icarus
@@ -130,7 +143,7 @@ run) and `make layout-png` (the layout pictures in doc/).
 
 | Folder | Content |
 |---|---|
-| spice/ | the analog blocks, one subcircuit a file, and guevo_clkgen with the kit cells |
+| spice/ | the analog blocks and the temperature share, one subcircuit a file, and guevo_clkgen with the kit cells |
 | model/ | the real-number model of clk32 against code, supply and temperature, and its parameter table |
 | flow/ | the OpenROAD flow configuration and constraints of the calibration logic |
 | layout/ | the Magic scripts that draw the ring, the DAC and the level shifter |
