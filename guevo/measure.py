@@ -21,14 +21,14 @@ class MeasureError(Exception):
 
 # WAVEFORM FILES
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Read a file from ngspice's wrdata with wr_vecnames and wr_singlescale set."""
     if not os.path.isfile(path):
         raise MeasureError(f"no waveform file {path}")
     with open(path) as handle:
         header = handle.readline().split()
-        if not header or header[0] != "time":
-            raise MeasureError(f"{path}: first line is not a vector-name header starting with time")
+        if not header or header[0].lower() != scale:
+            raise MeasureError(f"{path}: first line is not a vector-name header starting with {scale}")
         rows = []
         for number, line in enumerate(handle, start=2):
             fields = line.split()
@@ -46,7 +46,7 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a sample is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {scale} runs backwards")
     return {name.lower(): data[:, column] for column, name in enumerate(header)}
 
 

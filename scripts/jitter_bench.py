@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import fit_model  # noqa: E402
 from cal_bench import Failure, deck_head, deck_tail, expand, run_ngspice  # noqa: E402
+from guevo import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "model/guevo_osc_params.svh"
@@ -392,31 +393,10 @@ def need(values, name, where):
 
 def read_spectrum(path):
     """The noise densities written by wrdata from the noise1 plot, frequency first."""
-    path = Path(path)
-    if not path.is_file():
-        raise Failure(f"no noise file {path.name}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header or header[0].lower() != "frequency":
-            raise Failure(f"{path.name}: first line is not a vector-name header starting with frequency")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise Failure(f"{path.name}:{number}: {len(fields)} columns, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise Failure(f"{path.name}:{number}: not a number") from None
-    if len(rows) < 2:
-        raise Failure(f"{path.name}: fewer than two frequencies")
-    data = np.array(rows)
-    spectra = {}
-    for column, name in enumerate(header):
-        spectra.setdefault(name.lower(), data[:, column])
-    return spectra
+    try:
+        return measure.read_wrdata(str(path), scale="frequency")
+    except measure.MeasureError as error:
+        raise Failure(str(error)) from None
 
 
 def split_noise(spectra, block):
