@@ -66,7 +66,7 @@ module tb_guevo_logic;
   localparam int  RingTT = 0, RingSS = 1, RingFF = 2, RingFast = 3, RingSlow = 4, RingZero = 5;
   localparam real FastScale = 1.5;   // code 0 far above 32 MHz
   localparam real SlowScale = 0.6;   // code 63 far below 32 MHz
-  localparam real ZeroScale = 1.15;  // code 0 near 32 MHz at the ff corner
+  localparam real ZeroScale = 1.34;  // code 0 at 32.25 MHz at the ff corner of the committed table
 
   int   ring       = RingTT;
   bit   ring_alive = 1'b1;
@@ -462,7 +462,8 @@ module tb_guevo_logic;
     // cal_done rises about 63.7 us after cal_start. The datasheet gives this
     // as the one exception to the 60 us calibration time. Code 0 is put at
     // 32.4 MHz through the temperature input, where code 1 counts at least
-    // 261 and code 0 itself at most 260.
+    // 261 and code 0 itself at most 260. The scale keeps that temperature
+    // inside -20 to 85 C; a refitted table that moves it out fails the case.
     ring = RingZero;
     vdd  = 1.98;
     temp = 85.0;
@@ -472,6 +473,11 @@ module tb_guevo_logic;
     temp = 86.0 + (32.4e6 - ring_hz(6'd0)) / exact_slope;
     ref_cycles(2);
     expected = expected_search(trim);
+    if (temp < -20.0 || temp > 85.0) begin
+      failures++;
+      $display("FAIL code 0 alone in range: the scale puts code 0 at 32.4 MHz at %0.1f C, outside -20 to 85 C",
+               temp);
+    end
     if (expected != single(6'd0, 1'b1)) begin
       failures++;
       $display("FAIL code 0 alone in range: the scaled model gives %s at %0.3f C, not code 0 in range",

@@ -1048,9 +1048,14 @@ Failed-search rule
    is 250 to 262, which proves clk32 within 3% of 32 MHz whatever the
    window's phase. A search that rejects every bit counts code 0 in a seventh
    step, which takes that search to 63.75 us, above the 60 us of the
-   calibration-time row. No corner's search ends at code 0 (the held codes
-   are 13 to 42), so the row is not touched, and the time is the price of
-   judging code 0 on its own count.
+   calibration-time row. No corner's search ends at code 0 (the cal bench
+   settles on 30 and 31), so the row is not touched at the corners, and the
+   time is the price of judging code 0 on its own count. The datasheet gives
+   it as the one exception to the row, and the logic bench prints it
+   (seventh_step_done_us, 63.71 us on the ff model scaled by 1.34). That
+   scale was 1.15 before the share, when the ff row ran faster. With the
+   refitted table, 1.15 put code 0 at 32.4 MHz only at about -1085 C, so the
+   case now fails when the temperature that it needs leaves -20 to 85 C.
 
 DAC supply change with the temperature share
    With the share's first sizing the headroom bench moved the DAC current by

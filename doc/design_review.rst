@@ -271,9 +271,9 @@ analog cases run against it that its own benches do not run.
      - low
      - A search that rejects every bit counts code 0 in a seventh step, so
        with code 0 alone in range cal_done rises 63.75 us after cal_start.
-     - Kept, because it needs a ring about 13% faster than the ff corner.
+     - Kept, because it needs a ring about 32% faster than the ff corner.
        The datasheet states the exception and its reason.
-     - logic (a case on the ff model scaled by 1.15, seventh_step_done_us
+     - logic (a case on the ff model scaled by 1.34, seventh_step_done_us
        printed); datasheet, calibration time.
    * - R4.4
      - low

@@ -431,9 +431,9 @@ def datasheet_text(rows, config, run_label, verdict, duties, law, jitter):
         "There is one exception to the 60 us calibration time. When every bit is rejected, the sixth step "
         "has counted code 1, not code 0, and the logic counts code 0 in a seventh step before it sets "
         "cal_done. If code 0 is then in range, cal_done rises 255 cycles (63.75 us) after cal_start. This "
-        "needs code 1 above 32 MHz, a ring about 13% faster than at the ff corner, where the range row holds "
-        "code 0 at or below 31.6 MHz. The logic bench runs this case on the ff model scaled by 1.15 and "
-        "holds it to exactly seven steps. We kept the logic as it is, because a change would reopen the "
+        "needs code 1 above 32 MHz, a ring about 32% faster than the ff corner's row of the model table, "
+        "where the range row holds code 0 at or below 31.6 MHz. The logic bench runs this case on the ff "
+        "model scaled by 1.34 and holds it to exactly seven steps. We kept the logic as it is, because a change would reopen the "
         "routed logic, the cosim object and every whole-search figure for a ring outside the corners.",
         "",
         "## Wake",
