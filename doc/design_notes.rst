@@ -127,9 +127,11 @@ code 63 forced, a crossing, moves clk32 by 1.13% over the same range.
 Temperature drift at the held code
 ----------------------------------
 
-The stretch row on temperature drift is not met. The tempco bench finds the
-held code at the corner, then runs it at 27 C, -20 C and 85 C
-(sign-off run, extracted core).
+Before the temperature share, the stretch row on temperature drift was not
+met. The tempco bench finds the held code at the corner, then runs it at
+27 C, -20 C and 85 C. The table is the design without the share
+(clean-clone CI run on commit 8650c44, extracted core); the share's figures
+follow at the end of this section.
 
 .. list-table::
    :header-rows: 1

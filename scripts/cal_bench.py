@@ -359,6 +359,8 @@ def main():
 
 
 if __name__ == "__main__":
+    # Line by line, so that a run stopped by its time-out keeps what it printed.
+    sys.stdout.reconfigure(line_buffering=True)
     try:
         main()
     except (Failure, fit_model.FitError, measure.MeasureError, KeyError, ValueError) as error:
