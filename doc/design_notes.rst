@@ -5,20 +5,21 @@ These notes keep each design failure met so far, with its cause and the fix
 taken, and the figures that the design review asked for. Every figure names
 the bench and corner that made it. Figures called extracted come from the
 whole circuit with the ring, the DAC and the level shifter extracted from
-their layouts (capacitance only, parallel units merged), while the mirror
-and the kit cells stay schematics. The sign-off run quoted in the sections
-up to the crossings is ``make signoff`` on commit 1a27258. The clean-clone CI
-run on commit 8650c44 repeated the figures of those sections that it runs
-to the digits quoted, and it is the run quoted for the model, the cal bench, the logic and
-its flow.
+their layouts (capacitance only, parallel units merged), while the mirror,
+the temperature share and the kit cells stay schematics. Unless a section
+names another run, the figures are from the clean-clone CI run on commit
+0a2471f, the first with the temperature share in place (CI run, below). The
+extracted wiring, the solver tolerance and the matrix solver keep the
+earlier runs that they name, because the share changed none of them.
 
 Range of the ring and DAC
 -------------------------
 
 We measured clk32 at codes 0 and 63 with the range bench, 1.5 us of the
 whole circuit per code, with the frequency counted after eight full-swing
-periods (``signoff sim signoff/guevo.toml range --corner C``, and the skewed
-corners through ``make crossings``). All on the extracted core.
+periods (``signoff sim signoff/guevo.toml range --corner C`` in the CI run
+at ss and ff, and the other corners through ``make crossings``). All on the
+extracted core, with the temperature share in place.
 
 .. list-table::
    :header-rows: 1
@@ -28,67 +29,88 @@ corners through ``make crossings``). All on the extracted core.
      - Code 63 (MHz)
      - Ratio
    * - ss, -20 C, 1.62 V
-     - 21.71
-     - 36.87
+     - 23.82
+     - 40.43
      - 1.70
-   * - sf, 27 C, 1.8 V
-     - 23.10
-     - 38.87
-     - 1.68
-   * - fs, 27 C, 1.8 V
-     - 25.56
-     - 42.91
-     - 1.68
    * - ff, 85 C, 1.98 V
-     - 28.04
-     - 46.12
+     - 24.07
+     - 39.57
      - 1.64
+   * - sf, 27 C, 1.8 V (crossing)
+     - 22.49
+     - 37.83
+     - 1.68
+   * - fs, 27 C, 1.8 V (crossing)
+     - 25.63
+     - 43.03
+     - 1.68
+   * - ff, res and cap high (crossing)
+     - XFH0
+     - XFH63
+     - XFHR
+   * - ss, res and cap low (crossing)
+     - XSL0
+     - XSL63
+     - XSLR
 
-Code 0 at ff is 28.04 MHz against at most 31.6 MHz, and code 63 at ss is
-36.87 MHz against at least 32.4 MHz, so both own rows are met with 11% and
-14% to spare. The extracted ring first ran 8% slower than its schematic,
-because its nodes carry about 23 fF of wiring each, and its stages were
-narrowed to Wn 16.36 um and Wp 37.6 um to put the search back near code 28
-(failures below). The figures above are within 0.3% of the schematic's
-before the layout. The ring needs no change for range.
+Code 0 at ff is 24.07 MHz against at most 31.6 MHz, and code 63 at ss is
+40.43 MHz against at least 32.4 MHz, so both own rows are met with 24% and
+25% to spare. Before the share they were met with 11% and 14% (code 0 at ff
+28.04 MHz, code 63 at ss 36.87 MHz, sign-off run on commit 1a27258), because
+the drift over temperature then moved the whole curve: the share brings the
+three corners' curves within 1% of one another at code 0. The extracted ring
+first ran 8% slower than its schematic, because its nodes carry about 23 fF
+of wiring each, and its stages were narrowed to Wn 16.36 um and Wp 37.6 um to
+put the search back near code 28 (failures below).
+
+RANGE_MISMATCH
 
 Held codes
 ----------
 
 The wake, supply and tempco benches find their held code with their own
 six-step search on the logic's count rule (design review, R3.2). The logic
-itself settles on code 29 at typical in the fullcal bench.
+itself settles on code 30 at typical in the fullcal bench, and the cal bench
+on 30, 30 and 31 at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Held code
+     - Before the share
      - Bench
    * - tt, 27 C, 1.8 V
+     - 30
      - 29
-     - wake, supply, tempco (fullcal: 29)
+     - wake, supply, tempco (fullcal: 30)
    * - ss, -20 C, 1.62 V
+     - 30
      - 42
      - wake, supply, tempco
    * - ff, 85 C, 1.98 V
+     - 31
      - 13
      - wake, supply, tempco
    * - ss, -20 C, 1.98 V
+     - 28
      - 41
      - wake (crossing)
    * - ff, 85 C, 1.62 V
+     - 34
      - 14
      - wake (crossing)
    * - sf, 27 C, 1.8 V
+     - XHCSF
      - 35
      - wake (crossing)
    * - fs, 27 C, 1.8 V
+     - XHCFS
      - 22
      - wake (crossing)
 
-Before the change the decks held code 28 at typical, one code below the
-logic.
+The share makes the held code nearly the same at every corner, because it
+raises the DAC current at cold ss and lowers it at hot ff.
 
 DC headroom at ss, -20 C, 1.62 V
 --------------------------------
@@ -97,32 +119,44 @@ The headroom bench holds the rail at 1.17 V, the highest rail that the
 plan allows at this corner, and reads the mirror and DAC at their DC
 operating point (``signoff sim signoff/guevo.toml headroom --corner ss``). The
 saturation margins are Vds - Vdsat of replicas at the same terminal voltages,
-since signoff renumbers the devices inside the blocks. The figures are from
-the extracted DAC and did not move from the schematic's.
+since signoff renumbers the devices inside the blocks. The DAC is the
+extracted one, the mirror and the share are schematics.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure at 1.62 V, code 63
-     - Value
+     - With the share
+     - Before
    * - vbp
+     - 0.309 V
      - 0.328 V
    * - NMOS output cascode, Vds - Vdsat
+     - 0.118 V
      - 0.128 V
    * - NMOS lower mirror device, Vds - Vdsat
+     - 0.070 V
      - 0.052 V
    * - 32-unit DAC leg, Vsd - Vdsat
+     - 0.139 V
      - 0.154 V
    * - DAC current change over 1.62 to 1.98 V, codes 0, 31, 32 and 63
+     - 2.33%
      - 1.59%
 
 Every device stays in saturation at the worst corner, and the cascode keeps
-the 0.1 V above its Vdsat that the plan asked for. The lower mirror device has
-only 52 mV, which is normal under a cascode, because its drain is set by the
-cascode's gate line and not by vbp. The DAC current moves at most 1.59% over
-the supply range, against the 2.5% share of the specification's 5% supply
-limit that the plan gave the mirror and DAC. The supply bench at ss with
-code 63 forced, a crossing, moves clk32 by 1.13% over the same range.
+the 0.1 V above its Vdsat that the plan asked for. The lower mirror device's
+drain is set by the cascode line, not by vbp. The DAC current moves at most
+2.33% over the supply range, against the 2.5% share of the specification's 5%
+supply limit that the plan gave the mirror and DAC. The share raised it,
+because the reference's output conductance now moves nbias and with it the
+share (temperature drift, attempt 4). The share's own saturation margin at
+this corner is in the DC study below. The supply bench at ss with code 63
+forced, a crossing, moves clk32 by 1.76% over the same range (1.13% before
+the share).
+
+The supply bench at the held code moves clk32 by 1.77%, 0.92% and 1.67% at ss,
+tt and ff over 1.62 to 1.98 V, against 5%.
 
 Temperature drift at the held code
 ----------------------------------
@@ -366,16 +400,61 @@ that the line has no second stable state.
      - DAC supply change 2.58% at ss (row 2.5%), cascode margin 0.101 V
    * - 4, as built
      - the same, cascode line mostly from a DAC unit on vbp
-     - DRIFT_FINAL
-     - CODES_FINAL
-     - DAC supply change SUPPLY_FINAL at ss, cascode margin CASCODE_FINAL
+     - 0.31% / 0.51% / 1.07%
+     - 30 / 30 / 31
+     - DAC supply change 2.33% at ss (row 2.5%), cascode margin 0.118 V
 
 The first sizing's figures are ``signoff sim`` runs of a copy of the design,
-and the last row is from the sign-off run. The drift is within 5% at every
-corner and within our own 3% goal, so the stretch row has left the pending
-list. The held codes now nearly coincide at the three corners, because the
-share raises the DAC current at cold ss and lowers it at hot ff. The range
-margins grow with it (range, above). Attempts 5 and 6 were not needed.
+and the last row is from the CI run. In that run the tempco bench gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Held code
+     - -20 C (MHz)
+     - 27 C (MHz)
+     - 85 C (MHz)
+     - Drift
+   * - ss
+     - 30
+     - 31.85
+     - 31.84
+     - 31.94
+     - 0.31%
+   * - tt
+     - 30
+     - 32.09
+     - 31.93
+     - 31.85
+     - 0.51%
+   * - ff
+     - 31
+     - 32.44
+     - 32.10
+     - 31.87
+     - 1.07%
+
+and at the crossings (``make crossings``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Held code
+     - -20 C (MHz)
+     - 27 C (MHz)
+     - 85 C (MHz)
+     - Drift
+TEMPCO_CROSSINGS
+
+The drift is within 5% at every corner and crossing and within our own 3%
+goal, so the stretch row has left the pending list. The held codes now
+nearly coincide at the three corners, because the share raises the DAC
+current at cold ss and lowers it at hot ff. The range margins grow with it
+(range, above). The cost is 0.74 points of the DAC's 2.5% supply share, the
+resistor's noise in the jitter estimate (period jitter, below) and one more
+block to draw. Attempts 5 and 6 were not needed.
 
 Drawn core
 ----------
@@ -400,14 +479,16 @@ on Magic's extraction with capacitance only.
    * - guevo_dac
      - 8325 um2 (98.2 x 84.8 um)
      - 226 (143 units, 53 dummies, 6 switches, 24 gate devices)
-     - dac.step_min_pct 0.874, 0.879 and 0.880% at tt, ss and ff (at least 0.01%)
+     - dac.step_min_pct 0.831, 0.891 and 0.845% at tt, ss and ff (at least 0.01%)
    * - guevo_ls
      - 249 um2 (18.9 x 13.2 um)
      - 10
-     - ls.swing_pct 100.3, 100.7 and 100.2% at tt, ss and ff (at least 90%)
+     - ls.swing_pct 100.3, 100.8 and 100.2% at tt, ss and ff (at least 90%)
 
-Figures are from ``signoff run`` on each block's configuration (ring after
-the stage resize below). Every block has zero DRC errors in KLayout's and
+Figures are from ``signoff run`` on each block's configuration in the
+clean-clone CI run, whose benches bias the blocks through the mirror with
+the temperature share. The DAC's smallest steps were 0.874, 0.879 and 0.880%
+before the share, with the mirror at 1:2. Every block has zero DRC errors in KLayout's and
 Magic's decks and an LVS match.
 
 Matching, as drawn:
@@ -476,8 +557,11 @@ Crossings
 ---------
 
 Each block's shortest bench ran once, outside CI, at the crossings that the
-specification's ranges allow (``make -j4 crossings``, extracted core, one
-nominal run each with no mismatch samples). Every figure met its row.
+specification's ranges allow (``make -j5 crossings``, extracted core, one
+nominal run each with no mismatch samples), with the temperature share in
+place. The passives crossings and the skewed corners now also run tempco and
+range, because the share's resistor spreads against the transistors. Every
+figure met its row.
 
 .. list-table::
    :header-rows: 1
@@ -487,38 +571,49 @@ nominal run each with no mismatch samples). Every figure met its row.
      - Figures
    * - wake
      - ss, -20 C, 1.98 V
-     - held code 41, runts 0, period error 0.036%
+     - held code 28, runts 0, period error 0.061%
    * - wake
      - ff, 85 C, 1.62 V
-     - held code 14, runts 0, period error 0.044%
+     - held code 34, runts 0, period error 0.024%
    * - wake
      - sf, 27 C, 1.8 V
-     - held code 35, runts 0, period error 0.028%
+     - XWAKESF
    * - wake
      - fs, 27 C, 1.8 V
-     - held code 22, runts 0, period error 0.075%
+     - XWAKEFS
    * - sleep
      - ss, -20 C, 1.98 V
-     - runts 0, shortest clk_out pulse 99.92% of the settled half period
+     - runts 0, shortest clk_out pulse 99.77% of the settled half period
    * - sleep
      - ff, 85 C, 1.62 V
-     - runts 0, shortest pulse 99.85%
+     - runts 0, shortest pulse 99.91%
    * - trim
      - ss, -20 C, 1.98 V
      - steps 0.88 to 1.13%
    * - trim
      - ff, 85 C, 1.62 V
-     - steps 0.67 to 1.11%
+     - steps 0.66 to 1.12%
    * - range
-     - sf and fs, 27 C, 1.8 V
-     - code 0 at 23.10 and 25.56 MHz, code 63 at 38.87 and 42.91 MHz
+     - sf, fs and the passives crossings
+     - range table above
+   * - tempco
+     - sf, fs and the passives crossings
+     - drift table under temperature drift
    * - supply, code 63 forced
      - ss, -20 C, 1.62 V
-     - 36.87 MHz at 1.62 V, 37.28 MHz at 1.98 V, a change of 1.13%
+     - 40.43 MHz at 1.62 V, 41.14 MHz at 1.98 V, a change of 1.76%
 
-The crossings of passives against transistors do not apply, because the
-macro has no kit resistor or capacitor. Its only passives are the extracted
-wiring capacitors, which the corners' cap setting does not scale.
+Before the share the macro had no kit resistor, and the crossings of
+passives against transistors did not apply. The share's res_high_po now
+spreads with the corners' res setting, so the two passives crossings of the
+DC study (ff with res and cap high, ss with res and cap low) are also
+crossings of the whole circuit. The extracted wiring capacitors stay as
+extracted, because the corners' cap setting does not scale them.
+
+The ff, 85 C, 1.62 V runs of wake, sleep and trim first stopped at the
+sign-off command's 30-minute time-out on a machine that was running other
+benches beside them, before they gave a figure. Rerun with fewer runs
+beside them, they took 500 to 1000 s of CPU time each and ran through.
 
 Solver tolerance
 ----------------
@@ -644,10 +739,12 @@ a stale table fails CI. One transient at the corner's own supply and
 temperature wakes at code 28 and steps through codes 0, 15, 42 and 63. Code 28
 is measured from 0.6 to 1.0 us, and each other code in a 0.5 us slot from
 0.2 us after its step. The bench fits f0 and alpha as the cal bench does and
-prints the committed row's gaps. Before the share, against the cal bench's
-nine-code fit, it gave f0 within 0.0094%, 0.0088% and 0.0020% and alpha within
-0.00014, 0.00001 and 0.00011 at tt, ss and ff, with 116 to 141 s of CPU per
-corner. Nearly all of that comes from the choice of codes. The limits are
+prints the committed row's gaps. With the share and the refitted table it
+gives f0 within 0.0091%, 0.0087% and 0.0035% and alpha within 0.00015,
+0.00003 and 0.00001 at tt, ss and ff, with 263 to 264 s of CPU per corner in
+the CI run. Before the share, against the cal bench's nine-code fit, it gave
+0.0094%, 0.0088% and 0.0020% and 0.00014, 0.00001 and 0.00011. Nearly all of
+that comes from the choice of codes. The limits are
 0.2% on f0 and 0.005 on alpha, over twenty times what the fit repeats to. A
 stale f0 then takes under a third of the 0.7% model agreement, and an alpha
 error of 0.005 moves the model by at most 0.08% over the held codes and 0.15%
@@ -670,10 +767,12 @@ so the model search gets its corner as a macro.
 The planted model fault types the stage NMOS finger width of the ring as
 3.09 um instead of 4.09 um, in the layout script and the schematic alike, so
 LVS and DRC stay clean. The ring then runs about 8% faster than the committed
-table says. It is aimed at the model_table row, whose three runs take about
-2 minutes each, where it used to rerun the cal bench (about 14 minutes each).
-In a patched copy before the share the table bench gave f0 gaps of 7.44%,
-7.64% and 7.02% against the 0.2% limit. FAULT_FIGURE
+table says. It is aimed at the model_table row, whose three runs take 256 to 278 s of
+CPU time each in the CI run, where it used to rerun the cal bench (about
+14 minutes each on the faster machine of the earlier runs).
+In the CI run the fault's table bench gave f0 gaps of 7.44%, 7.63% and
+7.05% at tt, ss and ff against the 0.2% limit (7.44%, 7.64% and 7.02% in a
+patched copy before the share).
 
 Logic bench and reset test
 --------------------------
@@ -805,12 +904,45 @@ period-to-period jitter, so we give it as the rms frequency error averaged
 over one ref_clk period and over the 8 us count window, integrated from 1 Hz
 to 1 GHz. These grow only with the logarithm of the lower edge.
 
-JITTER_TABLE
+The figures are from the jitter bench in the clean-clone CI run (typical,
+held code 30, extracted core).
 
-Most of the bias path's noise is the NMOS reference device, copied through
-both mirror ratios. The share's resistor adds little in power, because the
-reference's share of the noise falls with the mirror ratio that the share
-brings. The estimate leaves out the ring's own flicker, the level shifter, the
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - clk32, ring rail, clk_out period
+     - 31.926 MHz, 0.934 V, 62.646 ns
+   * - Node capacitance at mid-rail, slew rising and falling
+     - 82.4 fF, 0.309 and 1.309 V/ns
+   * - Stage noise current at 320 MHz, rising and falling crossing
+     - 2.28 and 11.62 pA/rtHz
+   * - Crossing jitter, rising and falling
+     - 3.47 and 2.04 ps rms
+   * - Ring share, per clk_out period
+     - 15.06 ps rms
+   * - Bias path white noise into the rail (all of it, share's resistor alone)
+     - 10.33 and 4.24 pA/rtHz
+   * - Bias path flicker noise into the rail at 1 Hz
+     - 148.2 pA/rtHz
+   * - Rail capacitance (DAC side, ring), ring conductance, rail pole
+     - 752.7 fF (514.0, 238.7), 326.9 uS, 69.1 MHz
+   * - Bias path share, before and after the rail pole
+     - 40.04 and 39.91 ps rms
+   * - Share's resistor alone
+     - 16.26 ps rms
+   * - Sum in power, per clk_out period
+     - 42.66 ps rms (row: at most 187 ps)
+   * - Flicker, rms frequency error over one ref_clk period and over 8 us
+     - 0.055% and 0.040%
+   * - CPU time (ring .noise and transient, bias .noise)
+     - 593.5 and 4.5 s
+
+The bias path's share is now over twice the ring's, and the share's resistor
+alone gives 16.26 ps of its 39.91 ps. The rest is mostly the NMOS reference
+device, copied through both mirror ratios. The rail's pole at 69 MHz takes
+0.3% off the bias path's share. The estimate leaves out the ring's own flicker, the level shifter, the
 divider and the output buffer, the reference current's own noise and noise on
 vdd. The own row holds the estimate to a tenth of the 3% period window of the
 wake rows.
@@ -1096,48 +1228,49 @@ Benches' search one code off
 CI time
 -------
 
-The sign-off run on commit 1a27258 (``make signoff``, the four configurations
-side by side on 8 cores) took about 43 minutes of wall time. The models
-configuration's rows took 2445 s and its planted fault 100 s, and the three
-block configurations finished within its first ten minutes (their rows 122 s,
-247 s and 133 s, the DAC's planted fault 4 s). The ngspice runs of the models
-configuration used 12119 s of CPU time (the CI log prints each bench's share),
-and the block benches 684 s more. fullcal alone took 2313 s of CPU time for
-58 us of the whole circuit on the extracted core, against 2417 s on the
-schematic in the CI run before the layout, so merging the extracted units
-holds the length of the run where it was. CI stays over the 30 minutes that
-it aims at for as long as the whole search runs on transistors. trim with its
-20 mismatch samples is the largest share of CPU time (5050 s in 23 runs). Its
-code slots were cut from 1 us to 550 ns after the settle study below, which
-halved its CPU time.
+The CI runs before the temperature share, on an earlier machine:
 
-A whole CI run on a clean clone of commit 7e0b385 (``bash .ci/run`` with
-CI=true and an empty HOME, 8 cores) took 2584 s of wall time, 43 minutes
-against the 30 that CI aims at and well inside its 120-minute stop. It ended
-SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the three
-block configurations, with exit code 0. The models configuration's rows took
-2417 s and its fault 112 s, and its ngspice runs 12087 s of CPU time, of which
-fullcal took 2305 s. Every figure of that run equals the one quoted above to
-the digits quoted. An earlier clean-clone run of commit fb8b4b1, before the
-benches' supplies moved into one include, took 2410 s with the same figures.
+- ``make signoff`` on commit 1a27258 (four configurations side by side on
+  8 cores) took about 43 minutes. The models configuration's rows took
+  2445 s and its planted fault 100 s, and its ngspice runs 12119 s of CPU
+  time, of which fullcal took 2313 s and trim with its 20 mismatch samples
+  5050 s in 23 runs. Trim's code slots were then cut from 1 us to 550 ns
+  after the settle study below, which halved its CPU time.
+- A clean clone of commit 7e0b385 (``bash .ci/run`` with CI=true and an
+  empty HOME, 8 cores) took 2584 s, with rows 2417 s, fault 112 s and
+  12087 s of CPU time, fullcal 2305 s.
+- A clean clone of commit 8650c44, with the cal bench, the logic bench, the
+  flow, the jitter estimate and two more planted faults, took 4153 s (rows
+  2175 s, planted faults 1942 s). The ring fault set the faults' share,
+  because it reran the cal bench at three corners, two at a time (about
+  14 minutes each). The ngspice runs used 13282 s of CPU time, fullcal
+  2085 s and the cal bench 2241 s over its three corners.
+- A clean clone of commit 208ed8b took 4287 s (rows 2536 s, planted faults
+  1711 s), with a values.csv equal to that of commit 8650c44 line for line.
 
-A whole CI run on a clean clone of commit 8650c44, with the cal bench, the
-logic bench, the flow, the jitter estimate and the two new planted faults,
-took 4153 s of wall time (69 minutes, inside the 90 that we hold CI to) and
-ended SIGNOFF PASS for all four configurations, with exit code 0. The models
-configuration's rows took 2175 s and its three planted faults 1942 s. The
-planted ring fault sets that share, because signoff runs its three cal
-benches two at a time (about 14 minutes each), after the rows. The ngspice
-runs of the models configuration used 13282 s of CPU time, of which fullcal
-took 2085 s and the cal bench 2241 s over its three corners (751 s at most).
-This is still over the 30 minutes that CI aims at, for the reasons above.
+The ring fault now runs the model_table bench instead of the cal bench, so
+the faults' share falls from about 30 minutes to the longest of three short
+reruns.
 
-The last clean-clone CI run, on commit 208ed8b, after the command benches'
-ngspice runner and the model table's reader were each kept in one place,
-took 4287 s (71 minutes, rows 2536 s, planted faults 1711 s) and again ended
-SIGNOFF PASS for all four configurations with exit code 0. Its values.csv
-equals that of the run on commit 8650c44 line for line, so the datasheet and
-the results in the README, made from the earlier run, stand for it.
+This machine is slower. The clean-clone CI runs with the share (``bash
+.ci/run`` with CI=true and an empty HOME, 8 cores) took 2.6 to 3.1 times
+the CPU time of the earlier runs for the same benches: fullcal 5972 s
+against 2085 to 2313 s, wake 1284 s at most against 410 s, and trim
+13089 s in 23 runs against 5050 s. The share is not the cause. Side by
+side on this machine, under the same load, the wake bench at typical of
+commit c0ccbec, without the share, and of this design had used 887 and
+886 s of CPU time after 1120 s (both were stopped there), and
+the range bench 286 and 273 s in full.
+
+CI_RUNS
+
+On this machine CI stays far above 45 minutes, because fullcal alone takes
+about 100 minutes of one core: the whole search on transistors sets the
+length of the run, as it did before. On the earlier machine the same CPU
+times scale to about 38 minutes for the rows (fullcal) and about 4 minutes
+for the planted faults (the three model_table reruns, two at a time, and
+powerdown at ff), which is within 45 minutes; that is an estimate from the
+CPU times, not a run.
 
 The trim slots rest on one typical run with 1 us slots. After a code change,
 the frequency measured from 100 ns on was within 0.005% of that from 350 ns

@@ -313,7 +313,7 @@ re-trim, which is not built yet.
      - Range rows over 20 mismatch samples at ss and ff would add about
        4,000 s of CPU time to CI.
      - The samples run once outside CI.
-     - make range-mismatch (design notes, temperature drift).
+     - make range-mismatch (design notes, range of the ring and DAC).
    * - DR16
      - low
      - A share of half the diode current falls short of the slope at ff with
