@@ -101,16 +101,22 @@ on 30, 30 and 31 at tt, ss and ff.
      - 14
      - wake (crossing)
    * - sf, 27 C, 1.8 V
-     - XHCSF
+     - 38
      - 35
      - wake (crossing)
    * - fs, 27 C, 1.8 V
-     - XHCFS
+     - 22
      - 22
      - wake (crossing)
 
 The share makes the held code nearly the same at every corner, because it
-raises the DAC current at cold ss and lowers it at hot ff.
+raises the DAC current at cold ss and lowers it at hot ff. At the supply
+crossings the held code now moves further from its corner's (28 at ss and
+1.98 V, 34 at ff and 1.62 V), because the share takes a nearly fixed current
+out of a reference that follows the supply, and clk32 follows the supply
+about twice as much as before (the model's s_v, below). The skewed corners
+still spread as before (38 at sf and 22 at fs, against 35 and 22), which
+the corners' held codes do not show.
 
 DC headroom at ss, -20 C, 1.62 V
 --------------------------------
@@ -577,10 +583,10 @@ figure met its row.
      - held code 34, runts 0, period error 0.024%
    * - wake
      - sf, 27 C, 1.8 V
-     - XWAKESF
+     - held code 38, runts 0, period error 0.018%
    * - wake
      - fs, 27 C, 1.8 V
-     - XWAKEFS
+     - held code 22, runts 0, period error 0.063%
    * - sleep
      - ss, -20 C, 1.98 V
      - runts 0, shortest clk_out pulse 99.77% of the settled half period
