@@ -724,21 +724,25 @@ of its sixth step until 1.1 us. The sixth step then runs on the whole circuit
 with the logic in d_cosim, 12 us of transient in all. clk_out after the
 decision gives cal.freq_err_pct and cal.swing_pct, and clk32 at the settled
 code against the fitted model gives cal.model_gap_pct. The figures below are
-from ``make model`` on the design with the share (``signoff sim`` of the cal
-bench at each corner, extracted core, mirror and share schematics).
+from the cal bench in the CI run, on the design with the share (extracted
+core, mirror and share schematics). ``make model`` gave the same codes and
+figures to the digits quoted when it wrote the table.
 
 +--------+--------------+---------+---------+----------+--------+--------+--------+
 | Corner | Model search | done    | Settled | freq_err | gap    | swing  | CPU    |
 |        | code         | (us)    | code    |          |        |        | (s)    |
 +========+==============+=========+=========+==========+========+========+========+
-| tt     | 30           | 54.625  | 30      | -0.242%  | 0.023% | 99.99% | 1144   |
+| tt     | 30           | 54.625  | 30      | -0.242%  | 0.023% | 99.99% | 2255   |
 +--------+--------------+---------+---------+----------+--------+--------+--------+
-| ss     | 30           | 54.625  | 30      | -0.478%  | 0.000% | 99.99% | 1145   |
+| ss     | 30           | 54.625  | 30      | -0.478%  | 0.000% | 99.99% | 2264   |
 +--------+--------------+---------+---------+----------+--------+--------+--------+
-| ff     | 31           | 54.625  | 31      | -0.431%  | 0.035% | 99.99% | 1102   |
+| ff     | 31           | 54.625  | 31      | -0.431%  | 0.035% | 99.99% | 2290   |
 +--------+--------------+---------+---------+----------+--------+--------+--------+
 
-The CPU times are from a loaded machine, with other runs beside each.
+The sweeps took 925 to 968 s of CPU time and the sixth step 1296 to 1352 s
+(CI time, below, on this machine's speed). In the first CI run with the
+share, on commit a98613c, all three stopped at the bench's former 45-minute
+time-out, inside the sixth step, and the run failed on the four cal rows.
 
 The model_table bench holds the committed table against the whole circuit, so
 a stale table fails CI. One transient at the corner's own supply and
