@@ -8,7 +8,7 @@ whole circuit with the ring, the DAC and the level shifter extracted from
 their layouts (capacitance only, parallel units merged), while the mirror,
 the temperature share and the kit cells stay schematics. Unless a section
 names another run, the figures are from the clean-clone CI run on commit
-0a2471f, the first with the temperature share in place (CI run, below). The
+0a2471f, with the temperature share in place (CI time, below). The
 extracted wiring, the solver tolerance and the matrix solver keep the
 earlier runs that they name, because the share changed none of them.
 
@@ -17,8 +17,8 @@ Range of the ring and DAC
 
 We measured clk32 at codes 0 and 63 with the range bench, 1.5 us of the
 whole circuit per code, with the frequency counted after eight full-swing
-periods (``signoff sim signoff/guevo.toml range --corner C`` in the CI run
-at ss and ff, and the other corners through ``make crossings``). All on the
+periods (the range bench in the CI run at ss and ff, and the other
+corners through ``make crossings``). All on the
 extracted core, with the temperature share in place.
 
 .. list-table::
@@ -45,20 +45,23 @@ extracted core, with the temperature share in place.
      - 43.03
      - 1.68
    * - ff, res and cap high (crossing)
-     - XFH0
-     - XFH63
-     - XFHR
+     - 27.40
+     - 45.08
+     - 1.64
    * - ss, res and cap low (crossing)
-     - XSL0
-     - XSL63
-     - XSLR
+     - 21.24
+     - 36.06
+     - 1.70
 
 Code 0 at ff is 24.07 MHz against at most 31.6 MHz, and code 63 at ss is
 40.43 MHz against at least 32.4 MHz, so both own rows are met with 24% and
 25% to spare. Before the share they were met with 11% and 14% (code 0 at ff
 28.04 MHz, code 63 at ss 36.87 MHz, sign-off run on commit 1a27258), because
 the drift over temperature then moved the whole curve: the share brings the
-three corners' curves within 1% of one another at code 0. The extracted ring
+three corners' curves within 1% of one another at code 0. The passives
+crossings spread it again, because the resistor sets the share: code 0 at
+ff with res high is 27.40 MHz (13% below 31.6 MHz) and code 63 at ss with res
+low is 36.06 MHz (11% above 32.4 MHz), the least margins of the table. The extracted ring
 first ran 8% slower than its schematic, because its nodes carry about 23 fF
 of wiring each, and its stages were narrowed to Wn 16.36 um and Wp 37.6 um to
 put the search back near code 28 (failures below).
@@ -108,6 +111,14 @@ on 30, 30 and 31 at tt, ss and ff.
      - 22
      - 22
      - wake (crossing)
+   * - ff, res and cap high
+     - 16
+     - no resistor
+     - tempco (crossing)
+   * - ss, res and cap low
+     - 45
+     - no resistor
+     - tempco (crossing)
 
 The share makes the held code nearly the same at every corner, because it
 raises the DAC current at cold ss and lowers it at hot ff. At the supply
@@ -116,7 +127,9 @@ crossings the held code now moves further from its corner's (28 at ss and
 out of a reference that follows the supply, and clk32 follows the supply
 about twice as much as before (the model's s_v, below). The skewed corners
 still spread as before (38 at sf and 22 at fs, against 35 and 22), which
-the corners' held codes do not show.
+the corners' held codes do not show. The passives crossings move it most
+(16 at ff with res high, 45 at ss with res low), because the resistor sets
+the share's size; the range margins above cover both.
 
 DC headroom at ss, -20 C, 1.62 V
 --------------------------------
@@ -452,10 +465,36 @@ and at the crossings (``make crossings``):
      - 27 C (MHz)
      - 85 C (MHz)
      - Drift
-TEMPCO_CROSSINGS
+   * - ff, res and cap high
+     - 16
+     - 31.43
+     - 31.60
+     - 32.04
+     - 1.40%
+   * - ss, res and cap low
+     - 45
+     - 31.92
+     - 31.41
+     - 30.94
+     - 1.59%
+   * - sf, 27 C, 1.8 V
+     - 38
+     - 32.11
+     - 31.88
+     - 31.74
+     - 0.74%
+   * - fs, 27 C, 1.8 V
+     - 22
+     - 32.01
+     - 31.89
+     - 31.72
+     - 0.56%
 
 The drift is within 5% at every corner and crossing and within our own 3%
-goal, so the stretch row has left the pending list. The held codes now
+goal, so the stretch row has left the pending list. The passives crossings
+leave the largest residue and show its sign: with res high the share is
+small and clk32 still rises with temperature, with res low it is large and
+clk32 falls. The held codes now
 nearly coincide at the three corners, because the share raises the DAC
 current at cold ss and lowers it at hot ff. The range margins grow with it
 (range, above). The cost is 0.74 points of the DAC's 2.5% supply share, the
