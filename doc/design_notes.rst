@@ -971,9 +971,9 @@ held code 30, extracted core).
      - 3.47 and 2.04 ps rms
    * - Ring share, per clk_out period
      - 15.06 ps rms
-   * - Bias path white noise into the rail (all of it, share's resistor alone)
+   * - Bias path white noise into the rail at 1 kHz (all of it, share's resistor alone)
      - 10.33 and 4.24 pA/rtHz
-   * - Bias path flicker noise into the rail at 1 Hz
+   * - Bias path flicker noise into the rail at 1 kHz
      - 148.2 pA/rtHz
    * - Rail capacitance (DAC side, ring), ring conductance, rail pole
      - 752.7 fF (514.0, 238.7), 326.9 uS, 69.1 MHz

@@ -37,46 +37,48 @@ We simulate at three corners of process, supply and temperature:
 
 ## Results
 
-Every figure below is from the clean-clone CI run (bash .ci/run) on commit 8650c44, 2026-12-25. The run ended in SIGNOFF PASS (sign-off command 1.6c). Extracted core means the ring, the DAC and the level shifter simulated from their extracted layouts (capacitance only, parallel units merged), with the mirror and the kit cells as schematics with junction areas and estimated wire loads. The run's values.csv labels these rows schematic, since the configuration is of kind models. The cells that each bench really simulated are read from its run folder. Mismatch rows give the range over their fixed-seed samples. A row that is not measured has no bench in this run yet and is listed in signoff/pending.
+Every figure below is from the clean-clone CI run on commit 0a2471f. The run ended in SIGNOFF PASS (sign-off command 1.6c). Extracted core means the ring, the DAC and the level shifter simulated from their extracted layouts (capacitance only, parallel units merged), with the mirror, the temperature share and the kit cells as schematics with junction areas and estimated wire loads. The run's values.csv labels these rows schematic, since the configuration is of kind models. The cells that each bench really simulated are read from its run folder. Mismatch rows give the range over their fixed-seed samples. A row that is not measured has no bench in this run yet and is listed in signoff/pending.
 
 | Row | Limit | ss | tt | ff | Worst | Status | Simulated |
 |---|---|---|---|---|---|---|---|
-| Calibrated clk_out error, model search and last step on transistors | within ±3% | -0.2641% | 0.126% | -0.2692% | -0.2692% (ff) | met | extracted core, mirror schematic, first five steps on the model, the last in d_cosim |
+| Calibrated clk_out error, model search and last step on transistors | within ±3% | -0.4783% | -0.2415% | -0.4314% | -0.4783% (ss) | met | extracted core, mirror and temperature share schematic, first five steps on the model, the last in d_cosim |
 | cal_start to cal_done (model) | at most 60 us | 54.62 us | 54.62 us | 54.62 us | 54.62 us (tt) | met | real-number model with the RTL in Icarus |
-| Model against transistors at the settled code | at most 0.7% | 0.0272% | 0.0245% | 0.0294% | 0.0294% (ff) | met | real-number model against the last step on the extracted core |
-| clk_out swing in the last-step run | at least 90% | 100% | 100% | 99.99% | 99.99% (ff) | met | extracted core, mirror schematic, first five steps on the model, the last in d_cosim |
-| Calibrated clk_out error, whole search on transistors | within ±3% |  | 0.1264% |  | 0.1264% (tt) | met | extracted core, mirror schematic, logic in d_cosim |
-| cal_start to cal_done, whole search on transistors | at most 60 us |  | 54.7 us |  | 54.7 us (tt) | met | extracted core, mirror schematic, logic in d_cosim |
-| Wake runts | at most 0 | 0 | 0 | 0 | 0 (tt) | met | extracted core, mirror schematic |
-| Wake period error from 0.3 us | at most 3% | 0.09506% | 0.03622% | 0.03637% | 0.09506% (ss) | met | extracted core, mirror schematic |
-| Supply change at the held code | at most 5% | 1.12% | 0.5528% | 0.9738% | 1.12% (ss) | met | extracted core, mirror schematic |
-| Smallest trim step | at least 0.01% | 0.8862% | 0.766% | 0.6701% | 0.6701% (ff) | met | extracted core, mirror schematic |
-| Largest trim step | at most 1.5% | 1.128% | 1.127% | 1.106% | 1.128% (ss) | met | extracted core, mirror schematic |
-| Smallest trim step, fixed-seed mismatch | at least 0.01% |  | 0.5071 to 0.9473% (20 samples) |  | 0.5071% (tt sample 10) | met | extracted core, mirror schematic |
-| Largest trim step, fixed-seed mismatch | at most 1.5% |  | 1.115 to 1.189% (20 samples) |  | 1.189% (tt sample 2) | met | extracted core, mirror schematic |
-| Enabled current at code 63 | at most 120 uA |  | 84.88 uA |  | 84.88 uA (tt) | met | extracted core, mirror schematic |
-| Power-down current | at most 1 uA |  |  | 0.05813 uA | 0.05813 uA (ff) | met | extracted core, mirror schematic |
-| Held-code drift over -20 to 85 C (stretch) | at most 5% | 9.696% | 10.2% | 11.37% | 11.37% (ff) | not met (stretch) | extracted core, mirror schematic |
+| Model against transistors at the settled code | at most 0.7% | 0.0001% | 0.0226% | 0.0352% | 0.0352% (ff) | met | real-number model fitted in the same run against the last step on the extracted core |
+| clk_out swing in the last-step run | at least 90% | 100% | 100% | 99.99% | 99.99% (ff) | met | extracted core, mirror and temperature share schematic, first five steps on the model, the last in d_cosim |
+| Calibrated clk_out error, whole search on transistors | within ±3% |  | -0.2416% |  | -0.2416% (tt) | met | extracted core, mirror and temperature share schematic, logic in d_cosim |
+| cal_start to cal_done, whole search on transistors | at most 60 us |  | 54.7 us |  | 54.7 us (tt) | met | extracted core, mirror and temperature share schematic, logic in d_cosim |
+| Wake runts | at most 0 | 0 | 0 | 0 | 0 (tt) | met | extracted core, mirror and temperature share schematic |
+| Wake period error from 0.3 us | at most 3% | 0.1444% | 0.05586% | 0.04443% | 0.1444% (ss) | met | extracted core, mirror and temperature share schematic |
+| Supply change at the held code | at most 5% | 1.765% | 0.9166% | 1.67% | 1.765% (ss) | met | extracted core, mirror and temperature share schematic |
+| Smallest trim step | at least 0.01% | 0.8787% | 0.7667% | 0.6615% | 0.6615% (ff) | met | extracted core, mirror and temperature share schematic |
+| Largest trim step | at most 1.5% | 1.131% | 1.127% | 1.105% | 1.131% (ss) | met | extracted core, mirror and temperature share schematic |
+| Smallest trim step, fixed-seed mismatch | at least 0.01% |  | 0.5224 to 0.9159% (20 samples) |  | 0.5224% (tt sample 19) | met | extracted core, mirror and temperature share schematic |
+| Largest trim step, fixed-seed mismatch | at most 1.5% |  | 1.117 to 1.248% (20 samples) |  | 1.248% (tt sample 19) | met | extracted core, mirror and temperature share schematic |
+| Enabled current at code 63 | at most 120 uA |  | 83.58 uA |  | 83.58 uA (tt) | met | extracted core, mirror and temperature share schematic |
+| Power-down current | at most 1 uA |  |  | 0.05891 uA | 0.05891 uA (ff) | met | extracted core, mirror and temperature share schematic |
+| Held-code drift over -20 to 85 C (stretch) | at most 5% | 0.3143% | 0.5081% | 1.068% | 1.068% (ff) | met | extracted core, mirror and temperature share schematic |
 | Logic bench around the model | at most 0 |  | 0 |  | 0 (tt) | met | RTL in Icarus |
 | Unknown outputs after reset | at most 0 |  | 0 |  | 0 (tt) | met | RTL in Icarus |
 | Setup slack of the routed logic | at least 0 ns |  | 13.34 ns |  | 13.34 ns (tt) | met | routed logic |
 | Hold slack of the routed logic | at least 0 ns |  | 0.1857 ns |  | 0.1857 ns (tt) | met | routed logic |
 | Routing violations of the logic | at most 0 |  | 0 |  | 0 (tt) | met | routed logic |
-| clk32 at code 0 | at most 31.6 MHz |  |  | 28.04 MHz | 28.04 MHz (ff) | met | extracted core, mirror schematic |
-| clk32 at code 63 | at least 32.4 MHz | 36.87 MHz |  |  | 36.87 MHz (ss) | met | extracted core, mirror schematic |
-| Sleep entry, short clk_out pulses | at most 0 | 0 | 0 | 0 | 0 (tt) | met | extracted core, mirror schematic |
-| clk_out period jitter (estimate from .noise) | at most 187 ps |  | 14.98 ps |  | 14.98 ps (tt) | met | extracted core, mirror schematic |
+| clk32 at code 0 | at most 31.6 MHz |  |  | 24.07 MHz | 24.07 MHz (ff) | met | extracted core, mirror and temperature share schematic |
+| clk32 at code 63 | at least 32.4 MHz | 40.43 MHz |  |  | 40.43 MHz (ss) | met | extracted core, mirror and temperature share schematic |
+| Committed model table's f0 against a fresh fit | at most 0.2% | 0.0087% | 0.0091% | 0.0035% | 0.0091% (tt) | met | extracted core, mirror and temperature share schematic |
+| Committed model table's alpha against a fresh fit | at most 0.005 | 3e-05 | 0.00015 | 1e-05 | 0.00015 (tt) | met | extracted core, mirror and temperature share schematic |
+| Sleep entry, short clk_out pulses | at most 0 | 0 | 0 | 0 | 0 (tt) | met | extracted core, mirror and temperature share schematic |
+| clk_out period jitter (estimate from .noise) | at most 187 ps |  | 42.66 ps |  | 42.66 ps (tt) | met | extracted core, mirror and temperature share schematic |
 | Logic cases against a behavioural ring | at most 0 |  | 0 |  | 0 (tt) | met | RTL in Icarus |
 | Ring rail at code 28 in the ring-law balance | at most 1 V |  | 0.9304 V |  | 0.9304 V (tt) | met | extracted ring and level shifter, rail fed by a bench current |
-| NMOS output cascode, Vds - Vdsat at code 63 | at least 0.1 V | 0.1282 V |  |  | 0.1282 V (ss) | met | extracted DAC, mirror schematic |
-| 32-unit DAC leg, Vsd - Vdsat at code 63 | at least 0 V | 0.1535 V |  |  | 0.1535 V (ss) | met | extracted DAC, mirror schematic |
-| DAC current over 1.62 to 1.98 V | at most 2.5% | 1.586% |  |  | 1.586% (ss) | met | extracted DAC, mirror schematic |
+| NMOS output cascode, Vds - Vdsat at code 63 | at least 0.1 V | 0.1185 V |  |  | 0.1185 V (ss) | met | extracted DAC, mirror and temperature share schematic |
+| 32-unit DAC leg, Vsd - Vdsat at code 63 | at least 0 V | 0.1386 V |  |  | 0.1386 V (ss) | met | extracted DAC, mirror and temperature share schematic |
+| DAC current over 1.62 to 1.98 V | at most 2.5% | 2.331% |  |  | 2.331% (ss) | met | extracted DAC, mirror and temperature share schematic |
 
 ## Calibration time
 
 A search takes 3 ref_clk cycles to start and 36 for each of its six steps, so cal_done rises 219 cycles (54.75 us) after cal_start, or up to one ref_clk period earlier, depending on the phase of cal_start.
 
-There is one exception to the 60 us calibration time. When every bit is rejected, the sixth step has counted code 1, not code 0, and the logic counts code 0 in a seventh step before it sets cal_done. If code 0 is then in range, cal_done rises 255 cycles (63.75 us) after cal_start. This needs code 1 above 32 MHz, a ring about 13% faster than at the ff corner, where the range row holds code 0 at or below 31.6 MHz. The logic bench runs this case on the ff model scaled by 1.15 and holds it to exactly seven steps. We kept the logic as it is, because a change would reopen the routed logic, the cosim object and every whole-search figure for a ring outside the corners.
+There is one exception to the 60 us calibration time. When every bit is rejected, the sixth step has counted code 1, not code 0, and the logic counts code 0 in a seventh step before it sets cal_done. If code 0 is then in range, cal_done rises 255 cycles (63.75 us) after cal_start. This needs code 1 above 32 MHz, a ring about 32% faster than the ff corner's row of the model table, where the range row holds code 0 at or below 31.6 MHz. The logic bench runs this case on the ff model scaled by 1.34 and holds it to exactly seven steps. We kept the logic as it is, because a change would reopen the routed logic, the cosim object and every whole-search figure for a ring outside the corners.
 
 ## Wake
 
@@ -96,9 +98,15 @@ At the held code the supply reaches the frequency only through the output conduc
 
 ![supply](supply.png)
 
+## Temperature
+
+A share of iref taken by guevo_tcomp grows with temperature, so the DAC current falls by about 0.19%/K and makes up for the ring's rail, which falls with its thresholds as it warms. The tempco bench holds the code that its own search finds at the corner and runs it at -20, 27 and 85 C.
+
+![drift](drift.png)
+
 ## Duty cycle
 
-The divider gives clk_out a duty of 50.05% at ss, 50.03% at tt, 49.95% at ff at the held code.
+The divider gives clk_out a duty of 50.09% at ss, 49.99% at tt, 49.93% at ff at the held code.
 
 ![duty](duty.png)
 
@@ -116,22 +124,36 @@ The ring law f = 1/(k N L²) is fitted to unstarved rings of kit devices on a 1.
 
 ## Period jitter (estimate)
 
-ngspice's devices make no noise in a transient run, and ngspice has no periodic noise analysis, so the jitter is an estimate from .noise. The jitter bench (bench/jitter.sp) runs the whole circuit at typical at its own held code (29). It takes the ring rail, the clk32 period and the slew of a ring node at mid-rail from that run (extracted core, mirror schematic). It then holds one ring stage, with the extracted core's device sizes, at that rail with its output at mid-rail and its input at the rail that turns on the device doing the transition. The white noise current of that device is read from .noise at 320 MHz.
+ngspice's devices make no noise in a transient run, and ngspice has no periodic noise analysis, so the jitter is an estimate from .noise. The jitter bench (scripts/jitter_bench.py) runs the whole circuit at typical at its own held code (30) and takes the ring rail, the clk32 period and the slew of a ring node at mid-rail from that run (extracted core, mirror and temperature share schematic). The estimate adds two shares in power.
 
-We take the node to integrate the noise current over its transit (the rail over the mid-rail slew). The crossing moves by that charge over the node current, C times the slew, where C is the node's small-signal capacitance at mid-rail without the extracted wiring. A clk32 period holds seven rising and seven falling crossings, and a clk_out period twice as many, all taken as independent. The estimate leaves out flicker noise, the noise of the DAC current, the level shifter and the divider, so it covers the ring's own share only. For that share it is pessimistic, because the input is held at the rail and the wiring is left out of C.
+- Ring share. One ring stage, taken from the ring's netlist with its fingers and junctions, is held at that rail with its output at mid-rail and its input at the rail that turns on the device doing the transition, and that device's white noise current is read at 320 MHz. The node integrates it over its transit (the rail over the mid-rail slew), and the crossing moves by that charge over C times the slew, with C the node's small-signal capacitance at mid-rail without the extracted wiring. A clk_out period holds two crossings per stage in each of its two clk32 periods, taken as independent. The share is pessimistic, because the input is held at the rail and the wiring is left out of C.
+- Bias path share. The mirror, the temperature share and the DAC at the held code, with the rail held at the measured rail voltage, give the noise current into the rail from .noise. The ring turns it into frequency noise with the model's exponent alpha (f follows the rail current to the power alpha), filtered by the pole of the rail capacitance against the ring's conductance at the rail. The ring draws about its switched charge, proportional to the rail voltage, in every cycle, so with the model's law the conductance is the current over (1 - alpha) times the rail voltage. The white part is given as period jitter per clk_out period.
 
-Figures from the jitter bench at tt in the clean-clone CI run (bash .ci/run) on commit 8650c44, 2026-12-25:
+The bias path's flicker noise is not in the period jitter. It is given as the rms frequency error averaged over one ref_clk period (250 ns) and over the count window of 32 ref_clk periods (8 us), integrated from 1 Hz to 1 GHz. Left out of the estimate are the ring's own flicker noise, the noise of the level shifter, the divider and the output buffer, the noise of the iref source (ideal in the bench), and noise on vdd.
+
+Figures from the jitter bench at tt in the clean-clone CI run on commit 0a2471f:
 
 | Figure | Value | Unit |
 |---|---|---|
-| clk32 at the held code | 32.04 | MHz |
-| Ring rail | 0.9344 | V |
-| Ring node slew at mid-rail, rising | 0.3106 | V/ns |
-| Ring node slew at mid-rail, falling | 1.316 | V/ns |
-| Ring node capacitance at mid-rail, wiring left out | 82.4 | fF |
-| Stage noise current, pfet on | 2.282 | pA/√Hz |
+| clk32 at the held code | 31.93 | MHz |
+| Ring rail | 0.9341 | V |
+| Ring node slew at mid-rail, rising | 0.3092 | V/ns |
+| Ring node slew at mid-rail, falling | 1.309 | V/ns |
+| Ring node capacitance at mid-rail, wiring left out | 82.39 | fF |
+| Stage noise current, pfet on | 2.277 | pA/√Hz |
 | Stage noise current, nfet on | 11.62 | pA/√Hz |
-| Crossing jitter, rising | 3.458 | ps |
-| Crossing jitter, falling | 2.018 | ps |
-| clk32 period jitter (estimate) | 10.59 | ps rms |
-| clk_out period jitter (estimate) | 14.98 | ps rms |
+| Crossing jitter, rising | 3.474 | ps |
+| Crossing jitter, falling | 2.035 | ps |
+| clk_out period jitter, ring share | 15.06 | ps rms |
+| DAC current into the rail | 32.31 | µA |
+| Bias path white noise into the rail at 1 kHz | 10.33 | pA/√Hz |
+| Temperature share alone, white at 1 kHz | 4.242 | pA/√Hz |
+| Bias path flicker noise into the rail at 1 kHz | 148.2 | pA/√Hz |
+| Rail capacitance | 752.7 | fF |
+| Ring conductance at the rail | 326.9 | µS |
+| Rail pole | 69.13 | MHz |
+| clk_out period jitter, bias path share | 39.91 | ps rms |
+| Temperature share alone | 16.26 | ps rms |
+| clk_out period jitter (estimate) | 42.66 | ps rms |
+| Bias flicker, frequency error over one ref_clk period | 0.05527 | % rms |
+| Bias flicker, frequency error over 32 ref_clk periods | 0.04038 | % rms |
