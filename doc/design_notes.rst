@@ -66,7 +66,16 @@ first ran 8% slower than its schematic, because its nodes carry about 23 fF
 of wiring each, and its stages were narrowed to Wn 16.36 um and Wp 37.6 um to
 put the search back near code 28 (failures below).
 
-RANGE_MISMATCH
+The range rows also ran over 20 fixed-seed mismatch samples at their own
+corners, once, outside CI (``make range-mismatch``, bench/range_mismatch.toml,
+extracted core, every device's mismatch drawn). Code 0 at ff spread from 22.61 to
+25.37 MHz (sigma 0.69 MHz, 2.9%), worst 25.37 MHz against at most 31.6 MHz;
+code 63 at ss from 37.66 to 42.90 MHz (sigma 1.32 MHz, 3.3%), worst
+37.66 MHz against at least 32.4 MHz. Both rows hold with 20% and 16% to
+spare. The spread is over twice the 1.3% that the plan gave the share's
+mismatch alone; each sample also moves the DAC units, the mirror and the
+ring, and the run does not split the shares. It took 176 to 300 s of CPU
+time a sample.
 
 Held codes
 ----------
@@ -1311,15 +1320,34 @@ commit c0ccbec, without the share, and of this design had used 887 and
 886 s of CPU time after 1120 s (both were stopped there), and
 the range bench 286 and 273 s in full.
 
-CI_RUNS
+Two clean-clone CI runs with the share ran on this machine, each alone
+apart from the runs named:
+
+- Commit a98613c took 7351 s (2 h 2 min): rows 6488 s, planted faults 796 s.
+  It failed, because the cal bench stopped at its former 45-minute time-out
+  at all three corners, inside its sixth step. Every other row and all three
+  faults passed. Part of the time the crossings and two comparison runs ran
+  beside it.
+- Commit 0a2471f, with the longer time-outs, took 7261 s (2 h 1 min) and
+  ended SIGNOFF PASS for all four configurations with exit code 0: rows
+  6640 s, planted faults 555 s (the three model_table reruns, powerdown at
+  ff and the logic bench). The ngspice runs of the models configuration
+  used 39383 s of CPU time: fullcal 6002 s, the cal bench 6809 s over its
+  three corners (2290 s at most), trim 12597 s in 23 runs, wake 3365 s and
+  the rest under 3000 s each. The block configurations took 110, 896 and
+  368 s of CPU time. For its first 25 minutes the crossings' last two wakes
+  ran beside it, and for its last 41 minutes the crossings' tempco runs and
+  then the range mismatch run, at a lower priority. Its values.csv equals that of
+  the run on commit a98613c line for line, with the cal rows added.
 
 On this machine CI stays far above 45 minutes, because fullcal alone takes
 about 100 minutes of one core: the whole search on transistors sets the
 length of the run, as it did before. On the earlier machine the same CPU
 times scale to about 38 minutes for the rows (fullcal) and about 4 minutes
-for the planted faults (the three model_table reruns, two at a time, and
-powerdown at ff), which is within 45 minutes; that is an estimate from the
-CPU times, not a run.
+for the planted faults (555 s here over 2.6 to 3.1), which is within
+45 minutes; that is an estimate from the CPU times, not a run. The rows
+then stay over the 30 minutes that the specification aims at, for as long
+as the whole search runs on transistors.
 
 The trim slots rest on one typical run with 1 us slots. After a code change,
 the frequency measured from 100 ns on was within 0.005% of that from 350 ns
