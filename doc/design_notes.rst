@@ -396,7 +396,7 @@ A scratch run of the study's deck at typical over mismatch seeds 1 to 20,
 on the first sizing below and not committed, gave a slope of -0.189 +- 0.004
 %/K and moved the share's part of iref by 1.35% at one sigma, close to the
 1.3% that the plan budgets. The range rows under mismatch are a make target
-(crossings, below).
+(range, above).
 
 With the share on nbias, the reference's output conductance reaches the DAC
 current. The lower drains of the NMOS mirror followed the cascode line, whose
@@ -1123,7 +1123,7 @@ Ring law and the pfet threshold
    (ring slower once drawn, below). The balance runs on the schematic, which
    has no wire loads now, so it picks Wn 19.79 um. The same script runs the
    extracted cell at 32.13 MHz at code 28 with its rail at 0.930 V
-   (sign-off run).
+   (CI run).
 
 Time of the whole search on transistors
    ngspice cuts trtol from 7 to 1 for the whole circuit once an XSPICE device
