@@ -1328,7 +1328,7 @@ apart from the runs named:
   at all three corners, inside its sixth step. Every other row and all three
   faults passed. Part of the time the crossings and two comparison runs ran
   beside it.
-- Commit 0a2471f, with the longer time-outs, took 7261 s (2 h 1 min) and
+- Commit 0a2471f took 7261 s (2 h 1 min) and
   ended SIGNOFF PASS for all four configurations with exit code 0: rows
   6640 s, planted faults 555 s (the three model_table reruns, powerdown at
   ff and the logic bench). The ngspice runs of the models configuration
@@ -1339,6 +1339,12 @@ apart from the runs named:
   ran beside it, and for its last 41 minutes the crossings' tempco runs and
   then the range mismatch run, at a lower priority. Its values.csv equals that of
   the run on commit a98613c line for line, with the cal rows added.
+  That run had the cal bench's time-out at 90 minutes, fullcal's at 180 and
+  the wake, supply, tempco and sleep benches' at 60. The later commit that
+  this section belongs to keeps only the cal bench's 90 minutes, because
+  every other bench finished inside its former time-out in the run on
+  commit a98613c (fullcal in 108 of its 120 minutes, wake in about 25 of
+  30). No clean-clone run was made of that later commit.
 
 On this machine CI stays far above 45 minutes, because fullcal alone takes
 about 100 minutes of one core: the whole search on transistors sets the

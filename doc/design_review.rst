@@ -234,6 +234,9 @@ The landed macro with its drawn core, model, cal bench, logic bench, flow and
 datasheet was read as at a design review, with random logic sequences and two
 analog cases run against it that its own benches do not run.
 
+The benches named in the last column of this table ran in the clean-clone
+CI run on commit 0a2471f (design notes, CI time).
+
 .. list-table::
    :header-rows: 1
    :widths: 6 8 30 30 26
@@ -289,6 +292,10 @@ The plan for the temperature share and for background re-trim was read with
 hand calculations from the kit's model files and the landed figures. The
 findings on the share are kept here. DR13 and DR14 belong to background
 re-trim, which is not built yet.
+
+The make targets named in the last column ran outside CI on the design as
+built (design notes, temperature drift, range and crossings); tempco ran in
+the clean-clone CI run on commit 0a2471f.
 
 .. list-table::
    :header-rows: 1

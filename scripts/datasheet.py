@@ -290,10 +290,10 @@ def results_table(rows, corners):
 
 def source_note():
     return ("Extracted core means the ring, the DAC and the level shifter simulated from their extracted "
-            "layouts (capacitance only, parallel units merged), with the mirror, the temperature share and the kit cells as "
-            "schematics with junction areas and estimated wire loads. The run's values.csv labels these "
-            "rows schematic, since the configuration is of kind models. The cells that each bench really "
-            "simulated are read from its run folder.")
+            "layouts (capacitance only, parallel units merged), with the mirror, the temperature share and "
+            "the kit cells as schematics with junction areas and estimated wire loads. The run's values.csv "
+            "labels these rows schematic, since the configuration is of kind models. The cells that each "
+            "bench really simulated are read from its run folder.")
 
 
 def readme_block(rows, corners, run_label):
