@@ -7,6 +7,9 @@
 * A bit is kept on the logic's rule, a count of at most 256 clk32 cycles in
 * 8 us. The count is the one the logic reads most often at that frequency,
 * f x 8 us rounded, because its window opens at any phase of clk32.
+* A step without a 17th clk32 rise cannot count, and its bit would be kept
+* as if the ring were slow, so the run stops there with exit code 1 and
+* prints no figures (DR21).
 set num_threads=1
 let code = 0
 let weight = 32
@@ -31,8 +34,8 @@ repeat 6
   if tclk > 0
     let fclk = 8 / tclk
   else
-    echo "search step at code $&trial: no clk32"
-    let fclk = 0
+    echo "search step at code $&trial: no 17th clk32 rise, so the step cannot count"
+    quit 1
   end
   let count = floor(fclk * 8e-6 + 0.5)
   echo "search step at code $&trial: clk32 $&fclk Hz, count $&count"
