@@ -240,6 +240,16 @@ def steps_percent(frequencies, pairs):
     return steps
 
 
+def spread_percent(frequencies):
+    """(highest - lowest) / lowest in percent."""
+    if len(frequencies) < 2:
+        raise MeasureError("a spread needs at least two frequencies")
+    values = np.asarray(frequencies, dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("a frequency for the spread is not positive and finite")
+    return float((values.max() - values.min()) / values.min() * 100.0)
+
+
 def worst_magnitude(values):
     """The value of largest magnitude, keeping its sign."""
     if len(values) == 0:
@@ -297,6 +307,7 @@ def bench_change(args, vdd, folder):
     nominal = frequency(time, volts, vdd, start)
     emit("nominal_mhz", nominal / 1e6)
     changes = []
+    frequencies = [nominal]
     for text in args.other:
         data, supply = run_supply(text, vdd)
         time, volts = load(folder, data, args.node)
@@ -304,7 +315,10 @@ def bench_change(args, vdd, folder):
         label = os.path.splitext(os.path.basename(data))[0]
         emit(f"{label}_mhz", hertz / 1e6)
         changes.append((hertz - nominal) / nominal * 100.0)
+        frequencies.append(hertz)
     emit(args.name, abs(worst_magnitude(changes)))
+    if args.spread:
+        emit(args.spread, spread_percent(frequencies))
 
 
 def run_supply(text, vdd):
@@ -417,6 +431,7 @@ def main(argv=None):
     change.add_argument("--other", nargs="+", required=True, metavar="FILE[:VOLTS]")
     change.add_argument("--node", default="clk32")
     change.add_argument("--start-ns", type=float, required=True)
+    change.add_argument("--spread", metavar="NAME", help="also print (highest - lowest) / lowest over every run")
 
     wake = sub.add_parser("wake")
     wake.add_argument("--settled", required=True)

@@ -289,6 +289,36 @@ def test_cli_change_picks_the_larger_move_in_both_orders(tmp_path, low, high):
     assert figures["change_pct"] == pytest.approx(6.25, abs=0.02)
 
 
+@pytest.mark.parametrize("mhz", [(16.5, 15.0, 16.0), (15.0, 16.5, 16.0), (16.0, 16.5, 15.0)])
+def test_cli_change_spread_over_every_run(tmp_path, mhz):
+    for name, value in zip(("nom.dat", "a.dat", "b.dat"), mhz):
+        time, volts = square(1e-6 / value, 0.5e-6 / value)
+        write(tmp_path, name, {"time": time, "v(clk32)": volts})
+    base = ["change", "--name", "drift_pct", "--nominal", "nom.dat", "--other", "a.dat", "b.dat", "--start-ns", "0"]
+    figures = figures_of(run_cli(tmp_path, base + ["--spread", "spread_pct"]))
+    assert figures["spread_pct"] == pytest.approx(10.0, abs=0.02)
+    assert "spread_pct" not in figures_of(run_cli(tmp_path, base))
+
+
+def test_spread_needs_two_good_frequencies():
+    assert measure.spread_percent([20e6, 16e6]) == pytest.approx(25.0)
+    with pytest.raises(MeasureError):
+        measure.spread_percent([16e6])
+    with pytest.raises(MeasureError):
+        measure.spread_percent([16e6, float("nan")])
+    with pytest.raises(MeasureError):
+        measure.spread_percent([16e6, 0.0])
+
+
+def test_cli_change_spread_with_a_missing_run_fails(tmp_path):
+    time, volts = square(1e-6 / 16.0, 0.5e-6 / 16.0)
+    write(tmp_path, "nom.dat", {"time": time, "v(clk32)": volts})
+    result = run_cli(tmp_path, ["change", "--name", "drift_pct", "--nominal", "nom.dat", "--other", "cold.dat",
+                                "--start-ns", "0", "--spread", "spread_pct"])
+    assert result.returncode != 0
+    assert "spread_pct" not in result.stdout
+
+
 def test_cli_change_judges_each_run_at_its_own_supply(tmp_path):
     for name, mhz, swing in (("nom.dat", 16.0, 1.98), ("low.dat", 15.5, 1.62), ("high.dat", 16.2, 1.98)):
         time, volts = square(1e-6 / mhz, 0.5e-6 / mhz)
