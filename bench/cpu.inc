@@ -1,3 +1,3 @@
 .control
-shell sh $ROOT/scripts/ngspice_cpu.sh
+shell sh $ROOT/bench/ngspice_cpu.sh
 .endc

@@ -927,7 +927,7 @@ Period jitter estimate
 
 ngspice's devices make no noise in a transient run, so we estimate period
 jitter from .noise as two shares added in power. The jitter bench
-(``scripts/jitter_bench.py``) finds the held code, runs the whole circuit on
+(``bench/jitter_bench.py``) finds the held code, runs the whole circuit on
 the extracted core and takes the ring rail, the clk32 period and the mid-rail
 slew of a ring node. It reads the stage devices from the ring netlist that
 sign-off simulates, so a resized ring is followed without a change to the

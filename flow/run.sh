@@ -25,4 +25,4 @@ GUEVO_FAST_LIB=$lib/sky130_fd_sc_hd__ff_n40C_1v95.lib \
   openroad -no_init -exit -threads 1 "$root/flow/report.tcl" > checks.log 2>&1 || { tail -20 checks.log; exit 1; }
 
 cd "$root"
-python3 scripts/flow_figures.py "$work"
+python3 bench/flow_figures.py "$work"

@@ -327,7 +327,7 @@ def jitter_section(path, run_label):
         "## Period jitter (estimate)",
         "",
         "ngspice's devices make no noise in a transient run, and ngspice has no periodic noise analysis, "
-        "so the jitter is an estimate from .noise. The jitter bench (scripts/jitter_bench.py) runs the whole "
+        "so the jitter is an estimate from .noise. The jitter bench (bench/jitter_bench.py) runs the whole "
         f"circuit at typical at its own held code ({held:.0f}) and takes the ring rail, the clk32 period and "
         f"the slew of a ring node at mid-rail from that run ({source}). The estimate adds two shares in power.",
         "",
@@ -373,7 +373,7 @@ def datasheet_text(rows, config, run_label, verdict, duties, law, jitter):
                 if worst_plain > 10 else
                 f"The plain law, fitted with k = {law['plain_k']:.4g} ns/um², misses by at most "
                 f"{worst_plain:.1f}% over the sweep. ")
-    law_text += ("The ring was sized from the plain law. scripts/ring_law.py takes L for seven stages from "
+    law_text += ("The ring was sized from the plain law. bench/ring_law.py takes L for seven stages from "
                  "1/(k N L²), scales it to the target rail with the measured supply slope, and then sets the "
                  "final L and W by a current balance on the fed ring, which absorbs what the law misses.")
     sections = [

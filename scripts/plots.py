@@ -317,5 +317,5 @@ def make_all(run, corners, benches, currents, svh, doc, run_label, sources):
                   f"{tail} Current and power-down benches, {sources['current']}.")
     law = fit_laws(law_points(spec / "ring_law" / "tt" / "law.log"), 1.0)
     plot_law(law, doc / "ring_law.png",
-             f"{tail} Ring-law bench (scripts/ring_law.py), unstarved rings of kit devices at tt.")
+             f"{tail} Ring-law bench (bench/ring_law.py), unstarved rings of kit devices at tt.")
     return duties, law

@@ -118,13 +118,13 @@ The enabled current is taken at code 63, the largest DAC current, with the logic
 
 ## Ring law
 
-The ring law f = 1/(k N L²) is fitted to unstarved rings of kit devices on a 1.0 V supply at typical, over odd N from 3 to 21, beta of 1, 2, 2.3 and 3 and several lengths. The plain law, fitted with k = 28.48 ns/um², misses by up to 31.1% over the sweep, mostly at short and long L. Because that is more than 10%, the plot also gives the same law times exp(a/L), a threshold that falls as 1/L, with a = 0.216 um, which misses by up to 9.5%. The ring was sized from the plain law. scripts/ring_law.py takes L for seven stages from 1/(k N L²), scales it to the target rail with the measured supply slope, and then sets the final L and W by a current balance on the fed ring, which absorbs what the law misses.
+The ring law f = 1/(k N L²) is fitted to unstarved rings of kit devices on a 1.0 V supply at typical, over odd N from 3 to 21, beta of 1, 2, 2.3 and 3 and several lengths. The plain law, fitted with k = 28.48 ns/um², misses by up to 31.1% over the sweep, mostly at short and long L. Because that is more than 10%, the plot also gives the same law times exp(a/L), a threshold that falls as 1/L, with a = 0.216 um, which misses by up to 9.5%. The ring was sized from the plain law. bench/ring_law.py takes L for seven stages from 1/(k N L²), scales it to the target rail with the measured supply slope, and then sets the final L and W by a current balance on the fed ring, which absorbs what the law misses.
 
 ![ring law](ring_law.png)
 
 ## Period jitter (estimate)
 
-ngspice's devices make no noise in a transient run, and ngspice has no periodic noise analysis, so the jitter is an estimate from .noise. The jitter bench (scripts/jitter_bench.py) runs the whole circuit at typical at its own held code (30) and takes the ring rail, the clk32 period and the slew of a ring node at mid-rail from that run (extracted core, mirror and temperature share schematic). The estimate adds two shares in power.
+ngspice's devices make no noise in a transient run, and ngspice has no periodic noise analysis, so the jitter is an estimate from .noise. The jitter bench (bench/jitter_bench.py) runs the whole circuit at typical at its own held code (30) and takes the ring rail, the clk32 period and the slew of a ring node at mid-rail from that run (extracted core, mirror and temperature share schematic). The estimate adds two shares in power.
 
 - Ring share. One ring stage, taken from the ring's netlist with its fingers and junctions, is held at that rail with its output at mid-rail and its input at the rail that turns on the device doing the transition, and that device's white noise current is read at 320 MHz. The node integrates it over its transit (the rail over the mid-rail slew), and the crossing moves by that charge over C times the slew, with C the node's small-signal capacitance at mid-rail without the extracted wiring. A clk_out period holds two crossings per stage in each of its two clk32 periods, taken as independent. The share is pessimistic, because the input is held at the rail and the wiring is left out of C.
 - Bias path share. The mirror, the temperature share and the DAC at the held code, with the rail held at the measured rail voltage, give the noise current into the rail from .noise. The ring turns it into frequency noise with the model's exponent alpha (f follows the rail current to the power alpha), filtered by the pole of the rail capacitance against the ring's conductance at the rail. The ring draws about its switched charge, proportional to the rail voltage, in every cycle, so with the model's law the conductance is the current over (1 - alpha) times the rail voltage. The white part is given as period jitter per clk_out period.
