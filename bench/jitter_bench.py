@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import fit_model  # noqa: E402
 from cal_bench import Failure, deck_head, deck_tail, expand, run_ngspice  # noqa: E402
 from guevo import measure  # noqa: E402
+from guevo.netlist import NetlistError, subckt_lines, transistors  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "model/guevo_osc_params.svh"
@@ -41,45 +42,6 @@ NOISE_GENERATORS = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd",
 
 
 # RING STAGE FROM THE NETLIST
-
-def subckt_lines(text, name):
-    """The element lines of one subcircuit, continuation lines joined."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    body = None
-    for line in joined:
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name:
-            if body is not None:
-                raise Failure(f"{name} is defined twice in the netlist")
-            body = [" ".join(fields[2:])]
-        elif body is not None and keyword == ".ends":
-            return body[0].split(), body[1:]
-        elif body is not None and not keyword.startswith("*"):
-            body.append(line.split("$")[0].strip())
-    raise Failure(f"no complete subcircuit {name} in the netlist")
-
-
-def transistors(lines):
-    found = []
-    for line in lines:
-        fields = line.split()
-        if len(fields) < 6 or not fields[0].lower().startswith("x"):
-            continue
-        model = fields[5].lower()
-        if "nfet" in model or "pfet" in model:
-            found.append({"name": fields[0], "drain": fields[1], "gate": fields[2], "source": fields[3],
-                          "body": fields[4], "model": fields[5], "params": fields[6:],
-                          "kind": "nfet" if "nfet" in model else "pfet"})
-    return found
-
 
 def sizes(device):
     """W, L and nf of a device, which every stage must share."""
@@ -553,6 +515,6 @@ if __name__ == "__main__":
     sys.stdout.reconfigure(line_buffering=True)
     try:
         main()
-    except (Failure, fit_model.FitError, KeyError, ValueError, OSError) as error:
+    except (Failure, NetlistError, fit_model.FitError, KeyError, ValueError, OSError) as error:
         print(f"jitter bench failed: {error}", file=sys.stderr)
         sys.exit(1)

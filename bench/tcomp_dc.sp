@@ -1,7 +1,4 @@
 * Guevo temperature share: DC study of the DAC current over temperature
-.include spice/guevo_mirror.spice
-.include spice/guevo_tcomp.spice
-.include spice/guevo_dac.spice
 
 * SUPPLIES AND IREF
 * The same kit PMOS source as the whole-circuit benches, so the share sees a
@@ -38,12 +35,13 @@ Xdac vdd vss vbp en t0 t1 t2 t3 t4 t5 rail guevo_dac
 
 * SATURATION REPLICA
 * signoff renumbers the devices inside the blocks, so Vdsat is read from a copy
-* of XMSHARE placed here at the same terminal voltages. It must follow the size
-* of XMSHARE in spice/guevo_tcomp.spice.
+* of XMSHARE placed here at the same terminal voltages. bench/tcomp_dc.py
+* completes XSHARECOPY with the model and size of XMSHARE in the netlist under
+* sign-off.
 ESHAREDRAIN share_drain 0 share_in 0 1
 ESHAREGATE share_gate 0 nbias 0 1
 ESHARESOURCE share_source 0 xtcomp.src 0 1
-XSHARECOPY share_drain share_gate share_source vss sky130_fd_pr__nfet_01v8 W=80 L=0.25 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
+XSHARECOPY share_drain share_gate share_source vss
 
 * RESISTOR CHECKS
 * A copy of XRSHARE at about its operating drop, for its resistance over

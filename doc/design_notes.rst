@@ -328,8 +328,10 @@ over the resistor, which grows with temperature, so the reference's part of
 iref falls and the DAC current with it. It adds no current, needs no start-up
 and is off whenever nbias is grounded. The mirror gains nbias as a port.
 
-The DC study (``make tcomp-study``, bench/tcomp_dc.sp in bench/tcomp.toml)
-runs the mirror, the share and the merged extracted DAC at code 29, with iref
+The DC study (``make tcomp-study``, bench/tcomp_dc.py in bench/tcomp.toml,
+which copies the share device's size from the netlist under sign-off into the
+replica that reads its Vdsat) runs the mirror, the share and the merged
+extracted DAC at code 29, with iref
 from the benches' kit PMOS source and the rail held at 0.93 V, and sweeps
 temperature at DC from -20 to 85 C. It runs at ss, tt and ff and at the two
 crossings of the passives against the process. The share's own coefficient

@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 import jitter_bench  # noqa: E402
 from cal_bench import Failure  # noqa: E402
+from guevo.netlist import NetlistError  # noqa: E402
 
 NFET = "sky130_fd_pr__nfet_01v8 w=2 l=0.27 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 PFET = "sky130_fd_pr__pfet_01v8 w=4 l=0.27 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
@@ -59,9 +60,9 @@ def test_unequal_stages_fail():
 
 
 def test_missing_ring_fails():
-    with pytest.raises(Failure):
+    with pytest.raises(NetlistError):
         jitter_bench.ring_stage(ring().replace(".ends", ""))
-    with pytest.raises(Failure):
+    with pytest.raises(NetlistError):
         jitter_bench.ring_stage(".subckt guevo_dac vdd vss\n.ends\n")
 
 
