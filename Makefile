@@ -125,10 +125,12 @@ flow:
 	sh flow/run.sh
 
 # DATASHEET
-# RUN names the sign-off run that wrote build/signoff/guevo, for every caption.
+# RUN names the sign-off run that wrote build/signoff/guevo, for every caption,
+# and CROSSINGS_RUN the make crossings run whose tempco folders it reads.
 datasheet:
 	test -n "$(RUN)" || { echo 'set RUN, e.g. make datasheet RUN="sign-off run on commit abc1234"'; exit 1; }
-	$(PYTHON) scripts/datasheet.py --run "$(RUN)"
+	test -n "$(CROSSINGS_RUN)" || { echo 'set CROSSINGS_RUN, e.g. CROSSINGS_RUN="make crossings on commit abc1234"'; exit 1; }
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)" --crossings-run "$(CROSSINGS_RUN)"
 
 # TESTS
 pytest:

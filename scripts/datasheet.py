@@ -312,6 +312,33 @@ def readme_block(rows, corners, run_label):
     return "\n".join(text)
 
 
+def tempco_figures(folder):
+    """Held code, drift and spread of one tempco run folder (spec/tempco/CORNER)."""
+    post = plots.figures(folder / "post.log")
+    run = plots.figures(folder / "run.log")
+    return (plots.figure(run, "held_code", folder / "run.log"),
+            plots.figure(post, "drift_pct", folder / "post.log"),
+            plots.figure(post, "spread_pct", folder / "post.log"))
+
+
+def temperature_table(run_dir, corners, crossings_dir, crossings_run):
+    """Drift against 27 C and spread over -20, 27 and 85 C at the corners and at the crossings."""
+    lines = ["| Condition | Held code | Drift against 27 C | Spread over the range | Run |", "|---|---|---|---|---|"]
+    for corner in corners:
+        folder = run_dir / "spec" / "tempco" / corner["name"]
+        code, drift, spread = tempco_figures(folder)
+        lines.append(f"| {corner['name']}, {corner['vdd']} V | {code:.0f} | {number(drift)}% | {number(spread)}% "
+                     f"| this run |")
+    folders = sorted(crossings_dir.glob("guevo_crossings-tempco_*/spec/tempco/*"))
+    if not folders:
+        raise SheetError(f"no tempco crossing runs under {crossings_dir}")
+    for folder in folders:
+        code, drift, spread = tempco_figures(folder)
+        lines.append(f"| {folder.name} (crossing) | {code:.0f} | {number(drift)}% | {number(spread)}% "
+                     f"| {crossings_run} |")
+    return "\n".join(lines)
+
+
 def jitter_section(path, run_label):
     values = plots.figures(path)
     source = bench_source(path.parent.parent.parent, "jitter")
@@ -358,7 +385,7 @@ def jitter_section(path, run_label):
     ])
 
 
-def datasheet_text(rows, config, run_label, verdict, duties, law, jitter):
+def datasheet_text(rows, config, run_label, verdict, duties, law, jitter, temperature):
     corners = config["corner"]
     corner_lines = ["| Corner | Process | vdd (V) | Temperature (C) |", "|---|---|---|---|"]
     for corner in corners:
@@ -461,7 +488,12 @@ def datasheet_text(rows, config, run_label, verdict, duties, law, jitter):
         "",
         "A share of iref taken by guevo_tcomp grows with temperature, so the DAC current falls by about "
         "0.19%/K and makes up for the ring's rail, which falls with its thresholds as it warms. The tempco "
-        "bench holds the code that its own search finds at the corner and runs it at -20, 27 and 85 C.",
+        "bench holds the code that its own search finds at the corner and runs it at -20, 27 and 85 C. "
+        "The drift is the largest change against 27 C. The spread, (highest - lowest) / lowest over the "
+        "three temperatures, bounds the error of a code found at one temperature of the range and used at "
+        "another, because the search may run at any temperature.",
+        "",
+        temperature,
         "",
         "![drift](drift.png)",
         "",
@@ -541,7 +573,8 @@ def run(args):
     replace_block(readme, "")
     duties, law = plots.make_all(run_dir, config["corner"], benches, currents, ROOT / args.model,
                                  ROOT / args.doc, args.run, plot_sources)
-    sheet = datasheet_text(rows, config, args.run, verdict, duties, law, jitter)
+    temperature = temperature_table(run_dir, config["corner"], ROOT / args.crossings, args.crossings_run)
+    sheet = datasheet_text(rows, config, args.run, verdict, duties, law, jitter, temperature)
     updated = replace_block(readme, readme_block(rows, config["corner"], args.run))
     (ROOT / args.doc / "datasheet.md").write_text(sheet)
     readme.write_text(updated)
@@ -556,6 +589,10 @@ def main():
     parser.add_argument("--model", default="model/guevo_osc_params.svh")
     parser.add_argument("--jitter", help="command.log of the jitter bench (default: the run's spec/jitter/tt)")
     parser.add_argument("--jitter-run", help="the run that made the jitter figures, when not the same run")
+    parser.add_argument("--crossings", default="build/signoff",
+                        help="folder that holds the tempco crossing runs of make crossings")
+    parser.add_argument("--crossings-run", required=True,
+                        help='the run that made the crossing figures, e.g. "make crossings on commit X"')
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--readme", default="README.md")
 
