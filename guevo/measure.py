@@ -248,6 +248,79 @@ def worst_magnitude(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+# PERIOD AVERAGES
+
+SETTLE_BAND = 0.01
+SETTLED_HOLD = 16               # periods inside the band that must close a record
+
+
+def _integral_to(time, values, total, moment):
+    """Trapezoid integral of values from the record's start to moment, interpolating inside a step."""
+    index = int(np.searchsorted(time, moment, side="right"))
+    if index >= len(time):
+        return total[-1]
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = values[index - 1], values[index]
+    share = (moment - t0) / (t1 - t0)
+    return total[index - 1] + (moment - t0) * (v0 + 0.5 * share * (v1 - v0))
+
+
+def period_averages(time, values, rises):
+    """Mean of values over each period between consecutive rising edges, as (starts, stops, means)."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    rises = np.asarray(rises, dtype=float)
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError("time and values must be records of equal length, two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values)) and np.all(np.isfinite(rises))):
+        raise MeasureError("a sample or an edge is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise at every sample")
+    if len(rises) < 2:
+        raise MeasureError("fewer than two rising edges, so no whole period")
+    if np.any(np.diff(rises) <= 0):
+        raise MeasureError("rising edges are not in order")
+    if rises[0] < time[0] or rises[-1] > time[-1]:
+        raise MeasureError("a rising edge lies outside the record")
+    total = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    integrals = np.array([_integral_to(time, values, total, rise) for rise in rises])
+    return rises[:-1], rises[1:], np.diff(integrals) / np.diff(rises)
+
+
+def mean_over_periods(time, values, rises):
+    """Mean of values over the whole periods from the first to the last rising edge."""
+    starts, stops, means = period_averages(time, values, rises)
+    return float(np.sum(means * (stops - starts)) / (stops[-1] - starts[0]))
+
+
+def settle_time(time, values, rises, release, reference, max_tail, band=SETTLE_BAND, hold=SETTLED_HOLD):
+    """Time from release after which every period mean of values stays within band of reference.
+
+    Returns (seconds, settled). The time before the first rising edge after
+    release counts as unsettled, because it holds no period. A record that
+    never settles, whose last hold periods are not all inside the band, or
+    that runs on more than max_tail past its last rising edge (a stopped
+    clock) gives its own length after release and settled False.
+    """
+    if not math.isfinite(reference) or reference <= 0:
+        raise MeasureError(f"reference {reference} must be a positive number")
+    if not math.isfinite(release) or not time[0] <= release < time[-1]:
+        raise MeasureError(f"release at {release} s lies outside the record")
+    if max_tail <= 0 or hold < 1 or not 0 < band < 1:
+        raise MeasureError("max_tail, hold and band must be positive, band below 1")
+    length = float(time[-1] - release)
+    rises = np.asarray(rises, dtype=float)
+    after = rises[rises >= release]
+    if len(after) < 2 or time[-1] - after[-1] > max_tail:
+        return length, False
+    starts, _, means = period_averages(time, values, after)
+    outside = np.nonzero(np.abs(means / reference - 1.0) > band)[0]
+    first = outside[-1] + 1 if len(outside) else 0
+    if len(means) - first < hold:
+        return length, False
+    return float(starts[first] - release), True
+
+
 # BENCH FIGURES
 
 def _supply():

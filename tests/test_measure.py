@@ -342,3 +342,117 @@ def test_cli_fullcal_without_done_fails(tmp_path):
     write(tmp_path, "fullcal.dat", {"time": time, "v(clk_out)": clock, "v(cal_start)": start,
                                     "v(cal_done)": np.zeros_like(time)})
     assert run_cli(tmp_path, ["fullcal", "--data", "fullcal.dat"]).returncode != 0
+
+
+# PERIOD AVERAGES AND SETTLING
+
+PERIOD = 31.25e-9
+REFERENCE = 32e-6
+SAMPLE = 0.05e-9
+
+
+def ring_current(stop=6e-6, first_rise=0.4e-6, last_rise=None, level=REFERENCE, ripple=0.05):
+    """A DAC current with ripple locked to the ring, and the ring's rising edges."""
+    time = np.arange(0.0, stop, SAMPLE)
+    values = level * (1 + ripple * np.sin(2 * np.pi * (time - first_rise) / PERIOD)) * np.ones_like(time)
+    end = stop - SAMPLE if last_rise is None else last_rise
+    rises = np.arange(first_rise, end, PERIOD)
+    return time, values, rises
+
+
+def settle(time, values, rises, **keywords):
+    return measure.settle_time(time, values, rises, 0.0, REFERENCE, max_tail=2 * PERIOD, **keywords)
+
+
+def test_period_average_removes_ring_ripple():
+    time, values, rises = ring_current()
+    _, _, means = measure.period_averages(time, values, rises)
+    assert np.max(np.abs(means / REFERENCE - 1)) < 1e-4
+    assert np.max(np.abs(values / REFERENCE - 1)) > 0.04
+
+
+def test_period_average_of_a_ramp_between_samples():
+    time = np.arange(0.0, 1e-6, 0.1e-9)
+    rises = np.array([0.01234e-6, 0.04567e-6, 0.31e-6])
+    starts, stops, means = measure.period_averages(time, 3.0 * time, rises)
+    assert means == pytest.approx(3.0 * (starts + stops) / 2, rel=1e-9)
+    assert measure.mean_over_periods(time, 3.0 * time, rises) == pytest.approx(1.5 * (rises[0] + rises[-1]))
+
+
+def test_settle_time_of_a_step_is_the_next_rise():
+    time, values, rises = ring_current()
+    step = rises[40] + PERIOD / 2
+    values[time < step] *= 0.9
+    assert settle(time, values, rises) == (pytest.approx(rises[41], abs=1e-12), True)
+
+
+def test_time_before_the_ring_runs_is_not_settled():
+    time, values, rises = ring_current(first_rise=0.4e-6)
+    seconds, settled = settle(time, values, rises)
+    assert settled and seconds == pytest.approx(0.4e-6, abs=1e-12)
+
+
+def test_settle_band_is_one_percent():
+    time, values, rises = ring_current(level=REFERENCE * 0.995)
+    assert settle(time, values, rises)[1]
+    time, values, rises = ring_current(level=REFERENCE * 1.015)
+    assert settle(time, values, rises) == (pytest.approx(time[-1]), False)
+    time, values, rises = ring_current(level=REFERENCE * 0.985)
+    assert settle(time, values, rises) == (pytest.approx(time[-1]), False)
+
+
+@pytest.mark.parametrize("early, late", [(0.8e-6, 3.0e-6), (3.0e-6, 0.8e-6)])
+def test_settle_time_takes_the_last_period_outside(early, late):
+    time, values, rises = ring_current()
+    for moment in (early, late):
+        index = int(np.searchsorted(rises, moment))
+        values[(time > rises[index]) & (time < rises[index + 1])] *= 1.2 if moment == early else 0.7
+    last = int(np.searchsorted(rises, max(early, late)))
+    assert settle(time, values, rises) == (pytest.approx(rises[last + 1], abs=1e-12), True)
+
+
+def test_current_that_never_settles_gives_the_run_length():
+    time, values, rises = ring_current(level=REFERENCE * 0.5)
+    assert settle(time, values, rises) == (pytest.approx(time[-1]), False)
+    time, values, rises = ring_current(level=-REFERENCE)
+    assert settle(time, values, rises) == (pytest.approx(time[-1]), False)
+
+
+def test_settling_in_the_last_periods_is_not_enough():
+    time, values, rises = ring_current()
+    values[time < rises[-measure.SETTLED_HOLD + 2]] *= 0.5
+    assert settle(time, values, rises) == (pytest.approx(time[-1]), False)
+
+
+def test_stopped_ring_is_not_settled():
+    time, values, rises = ring_current(last_rise=2e-6)
+    assert settle(time, values, rises) == (pytest.approx(time[-1]), False)
+    assert settle(time, values, rises[:1]) == (pytest.approx(time[-1]), False)
+
+
+def test_bad_settle_inputs_fail():
+    time, values, rises = ring_current()
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, values, rises, 0.0, -REFERENCE, max_tail=2 * PERIOD)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, values, rises, 0.0, float("nan"), max_tail=2 * PERIOD)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, values, rises, 7e-6, REFERENCE, max_tail=2 * PERIOD)
+    values[100] = float("nan")
+    with pytest.raises(MeasureError):
+        settle(time, values, rises)
+
+
+@pytest.mark.parametrize("rises", [[0.1e-6], [0.2e-6, 0.1e-6], [0.1e-6, 2e-6], [-1e-9, 0.1e-6]])
+def test_bad_edges_fail(rises):
+    time = np.arange(0.0, 1e-6, 0.1e-9)
+    with pytest.raises(MeasureError):
+        measure.period_averages(time, np.ones_like(time), rises)
+
+
+def test_unequal_records_fail():
+    time = np.arange(0.0, 1e-6, 0.1e-9)
+    with pytest.raises(MeasureError):
+        measure.period_averages(time, np.ones(len(time) - 1), [0.1e-6, 0.2e-6])
+    with pytest.raises(MeasureError):
+        measure.period_averages(time[::-1], np.ones_like(time), [0.1e-6, 0.2e-6])
