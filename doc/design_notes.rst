@@ -186,6 +186,130 @@ the share).
 The supply bench at the held code moves clk32 by 1.77%, 0.92% and 1.67% at ss,
 tt and ff over 1.62 to 1.98 V, against 5%.
 
+Bias start-up
+-------------
+
+The mirror's cascode line takes most of its current from one DAC unit on vbp
+(XMCASUNIT), and vbp is set by the mirror itself. With the line at vss the
+output cascodes carry nothing, vbp sits at vdd and the unit is off, so with
+no other source the starved state would hold. The long PMOS from vdd (XMCASSOURCE, W 0.42 um,
+L 20 um) is on whenever en is high and lifts the line out of it. The
+bias_startup row asks that the DAC current come within 1% of its normal value
+no later than 5 us after a release from the starved state (design review, R5.1
+and DR17).
+
+The startup bench (bench/startup.py) runs two decks at code 30 on the
+mirror, the share and the extracted DAC, ring and level shifter, placed as in
+guevo_clkgen with the same estimated wire loads but without the kit cells:
+
+- en and boost are driven from the bench supply through 200 ohm. clk32 carries
+  13 fF for the clock pins of the seven kit flip-flops on it (1.79 fF each in
+  the kit's typical Liberty) beside its 12 fF wire estimate. iref comes from
+  the benches' kit PMOS source, and the trim inputs from the usual 200 ohm
+  drivers.
+- The DAC current is read through a 0 V source between the DAC output and the
+  ring's rail, and is averaged over each clk32 period, which is one ring
+  period. A raw or fixed-time window moves by up to 1% at every ring edge.
+- The wake deck starts from the power-down operating point. en rises at 20 ns
+  through a 0.2 ns edge, and boost is high from en to 125 ns, about where
+  guevo_clkgen drops it at the first clk32 edge. The reference is the mean over
+  whole clk32 periods from 1 to 2 us. The bench fails if the two halves of that
+  window differ by more than 0.2%.
+- The release deck forces the cascode line to vss and vbp to vdd with .ic
+  (without uic), so the transient starts from that operating point with en
+  high and boost low. A .nodeset of clk32 gives the level shifter's latch a
+  state on the dead rail, because without it the operating point fell back to
+  ngspice's transient start under the planted fault below. The bench fails
+  without a figure unless the line is below 50 mV and vbp within 50 mV of vdd
+  at release.
+- startup.settle_us is the start of the first clk32 period after which every
+  period mean stays within 1% of the reference, counted from release. The time
+  before the first clk32 edge is never settled, and at least 16 periods must
+  follow in the band. A run whose current never settles, or whose clk32
+  stops, prints the run's 5.5 us with a line that says so, and fails the row.
+
+Both decks cap the step at 0.2 ns and set trtol to 7. The figures are from
+``signoff sim signoff/guevo.toml startup`` at each corner on commit eb0400c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, -20 C, 1.62 V
+     - tt, 27 C, 1.8 V
+     - ff, 85 C, 1.98 V
+   * - Reference DAC current at code 30
+     - 35.654 uA
+     - 32.187 uA
+     - 27.652 uA
+   * - Cascode line and vbp at release
+     - 0 V, 1.62 V
+     - 0 V, 1.8 V
+     - 0 V, 1.98 V
+   * - Cascode line and vbp 5.5 us after release
+     - 0.840 V, 0.309 V
+     - 0.835 V, 0.565 V
+     - 0.839 V, 0.850 V
+   * - settle_us (at most 5 us)
+     - 0.4618 us
+     - 0.3582 us
+     - 0.3258 us
+   * - CPU time, both decks
+     - 40.3 s
+     - 39.3 s
+     - 39.5 s
+
+At ss the line rises about 0.37 V in the first 100 ns, vbp leaves vdd after
+about 0.2 us, and the first clk32 edge comes at 0.36 us. From there the
+period means approach the reference as after a wake, -13.5%, -3.6% and -1.1%
+over the first three periods. The escape is faster than the review's estimate
+of about 0.9 us, and most of the figure is the rail and the ring starting. The
+row holds with 4.5 us to spare at every corner.
+
+The step was chosen against a 0.05 ns run at typical and at ss, the corner
+with the longest settle time (scratch copies of commit eb0400c with only the
+bench's step cap changed). settle_us falls on a clk32 edge, so a step only
+moves it through the edge times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step cap
+     - settle_us at tt
+     - CPU time at tt
+     - settle_us at ss
+     - CPU time at ss
+   * - 0.05 ns
+     - 0.3584 us
+     - 134.1 s
+     - 0.4621 us
+     - 133.6 s
+   * - 0.1 ns
+     - 0.3584 us
+     - 69.1 s
+     - 0.4620 us
+     - 68.6 s
+   * - 0.2 ns
+     - 0.3582 us
+     - 39.3 s
+     - 0.4618 us
+     - 40.3 s
+
+At 0.2 ns settle_us moves by 0.3 ns against a tenth of its 4.54 us distance to
+the limit, and the reference current stays the same to 0.001 uA, so the bench
+keeps 0.2 ns.
+
+The planted fault (tests/faults/cascode_source_off.patch) ties the gate of
+XMCASSOURCE to vdd. The normal wake still starts, because power-down parks
+the line at vdd and boost holds it there while vbp falls. From the starved
+state the ring never starts within the run, and settle_us reads the run's
+5.5 us at ss, tt and ff (the bench on a patched scratch copy of commit
+eb0400c, 28.2 to 28.9 s of CPU time a corner). 5.5 us after release the line
+sits at 0.5 mV at ss and 2.4 mV at tt, with vbp within 0.3 mV of vdd. At ff
+leakage has lifted the line to 0.33 V and vbp has fallen to 1.77 V, so a
+longer run at ff might leave the stuck state through leakage alone. The
+fault also lowers the reference currents, to 34.715, 31.022 and 26.384 uA.
+
 Temperature drift at the held code
 ----------------------------------
 
