@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/guevo.toml
 
-.PHONY: all deps model flow datasheet cosim layout layout-png merged fullcal crossings range-mismatch reltol tcomp-study test pytest signoff clean
+.PHONY: all deps model flow datasheet cosim layout layout-png merged fullcal crossings range-mismatch reltol tcomp-study step-study test pytest signoff clean
 
 all: cosim merged
 
@@ -116,6 +116,35 @@ tcomp-study: merged $(TCOMP_CORNERS:%=build/tcomp-study/%.log)
 build/tcomp-study/%.log: FORCE
 	mkdir -p $(@D)
 	$(SIGNOFF) sim bench/tcomp.toml tcomp_dc --corner $* --out build/tcomp-study/$* > $@.part 2>&1 || echo FAILED >> $@.part; mv $@.part $@
+
+# TIME-STEP STUDY
+# Variants of the whole-circuit decks at fixed step caps and under error
+# control (bench/step.toml), outside CI, each run in its own folder
+# (make -j4 step-study). The 0.05 ns run of each bench is the reference. The
+# long runs are listed first so that four slots finish together.
+STEP_PLAIN = c050_t7 c100_t7 c200_t7 c100_t1 c200_t1 e500_t7 e500_t1 g200_t7
+STEP_COSIM = c050_t1 c100_t1 c200_t1 c100_t7 c200_t7 e500_t7 e500_t1 g200_t1
+STEP_SIXTH = c050_t1 c100_t1 c200_t1
+STEP_CORNERS = ss tt ff
+STEP_RUNS = step_start.tt.c050_t1 step_sixth.tt.c050_t1 \
+            $(foreach corner,$(STEP_CORNERS),$(STEP_PLAIN:%=step_range.$(corner).%) $(STEP_PLAIN:%=step_search.$(corner).%)) \
+            $(filter-out step_start.tt.c050_t1,$(STEP_COSIM:%=step_start.tt.%)) \
+            $(STEP_SIXTH:%=step_sixth.ss.%) $(STEP_SIXTH:%=step_sixth.ff.%) \
+            $(filter-out step_sixth.tt.c050_t1,$(STEP_SIXTH:%=step_sixth.tt.%))
+
+step-study: cosim merged
+	$(PYTHON) scripts/step_study.py decks $(sort $(STEP_PLAIN) $(STEP_COSIM))
+	$(MAKE) $(STEP_RUNS:%=build/step-study/logs/%.log)
+	$(PYTHON) scripts/step_study.py table build/step-study/runs > build/step-study/table.rst
+
+# The search steps read the held code and the next one up at each corner.
+step_word = $(word $(1),$(subst ., ,$*))
+
+build/step-study/logs/%.log: FORCE
+	mkdir -p $(@D)
+	$(SIGNOFF) sim bench/step.toml $(call step_word,1) --corner $(call step_word,2) --samples 0 \
+	  -D setting=$(call step_word,3) -D held=$(if $(filter ff,$(call step_word,2)),31,30) \
+	  --out build/step-study/runs/$* > $@.part 2>&1 || echo FAILED >> $@.part; mv $@.part $@
 
 FORCE:
 

@@ -95,7 +95,7 @@ def end_points(centre, ends, middle):
     return others if len(others) == 2 else others + [middle]
 
 
-def sweep_deck(codes, supplies, temperatures, first=FIRST_SLOT, slot=SLOT):
+def sweep_deck(codes, supplies, temperatures, first=FIRST_SLOT, slot=SLOT, step="0.1n"):
     vdd = float(os.environ["SIGNOFF_VDD"])
     plan = slots(codes, first, slot)
     lines = deck_head("Guevo clk32 against trim code, supply and temperature")
@@ -107,21 +107,21 @@ def sweep_deck(codes, supplies, temperatures, first=FIRST_SLOT, slot=SLOT):
                   f"Rt{bit} t{bit}_drv t{bit} 200"]
     lines += ["", "Ven en_unit 0 PWL(0 0 20n 0 20.2n 1)", "",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(clk32)",
-              f"tran 0.1n {plan[-1][2] * 1e9:.1f}n", "wrdata sweep_codes.dat v(clk32)"]
+              f"tran {step} {plan[-1][2] * 1e9:.1f}n", "wrdata sweep_codes.dat v(clk32)"]
 
     # Every other run is one wake at the reference code, the first slot's.
     for number, supply in enumerate(supplies):
         lines += [f"alter vdd dc = {supply}", f"alter vbench dc = {supply}",
-                  f"tran 0.1n {first * 1e9:.1f}n", f"wrdata sweep_supply{number}.dat v(clk32)"]
+                  f"tran {step} {first * 1e9:.1f}n", f"wrdata sweep_supply{number}.dat v(clk32)"]
     lines += [f"alter vdd dc = {vdd}", f"alter vbench dc = {vdd}"]
     for number, temperature in enumerate(temperatures):
-        lines += [f"option temp={temperature}", f"tran 0.1n {first * 1e9:.1f}n",
+        lines += [f"option temp={temperature}", f"tran {step} {first * 1e9:.1f}n",
                   f"wrdata sweep_temp{number}.dat v(clk32)"]
     lines += [".endc", *deck_tail()]
     return "\n".join(lines) + "\n"
 
 
-def sixth_deck(bits, best):
+def sixth_deck(bits, best, step="0.1n"):
     lines = deck_head("Guevo sixth search step on transistors, preset from the model search")
     lines += ["",
               "* LOGIC INPUTS",
@@ -155,7 +155,7 @@ def sixth_deck(bits, best):
     vectors = ("v(clk32) v(clk_out) v(cal_done) v(searching) " + " ".join(f"v(t{bit})" for bit in range(6))
                + " " + " ".join(f"v(count{bit})" for bit in range(10)))
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
-              f"tran 0.1n {SIXTH_STOP * 1e9:.1f}n", f"wrdata sixth.dat {vectors}", ".endc", *deck_tail()]
+              f"tran {step} {SIXTH_STOP * 1e9:.1f}n", f"wrdata sixth.dat {vectors}", ".endc", *deck_tail()]
     return "\n".join(lines) + "\n"
 
 
