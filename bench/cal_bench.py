@@ -19,6 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build/cosim/guevo_cal_cosim.so"
 TABLE = ROOT / "model/guevo_osc_params.svh"
 
+STEP = "0.2n"                    # step cap of the sweeps and the sixth step
+
 # SWEEP
 # The reference code sits near the held codes of every corner (13 to 42), and
 # the other codes straddle the search's decisions there and the two carries.
@@ -62,6 +64,7 @@ def expand(path):
 def deck_head(title):
     kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     return [f"* {title}",
+            ".options trtol=7",
             f'.include "{os.environ["SIGNOFF_HEADER"]}"',
             f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
             f'.include "{kit}"',
@@ -96,7 +99,7 @@ def end_points(centre, ends, middle):
     return others if len(others) == 2 else others + [middle]
 
 
-def sweep_deck(codes, supplies, temperatures, first=FIRST_SLOT, slot=SLOT, step="0.1n"):
+def sweep_deck(codes, supplies, temperatures, first=FIRST_SLOT, slot=SLOT, step=STEP):
     vdd = float(os.environ["SIGNOFF_VDD"])
     plan = slots(codes, first, slot)
     lines = deck_head("Guevo clk32 against trim code, supply and temperature")
@@ -122,7 +125,7 @@ def sweep_deck(codes, supplies, temperatures, first=FIRST_SLOT, slot=SLOT, step=
     return "\n".join(lines) + "\n"
 
 
-def sixth_deck(bits, best, step="0.1n"):
+def sixth_deck(bits, best, step=STEP):
     lines = deck_head("Guevo sixth search step on transistors, preset from the model search")
     lines += ["",
               "* LOGIC INPUTS",
@@ -155,7 +158,9 @@ def sixth_deck(bits, best, step="0.1n"):
               "+ [searching " + " ".join(f"count{bit}" for bit in range(9, -1, -1)) + "] from_logic"]
     vectors = ("v(clk32) v(clk_out) v(cal_done) v(searching) " + " ".join(f"v(t{bit})" for bit in range(6))
                + " " + " ".join(f"v(count{bit})" for bit in range(10)))
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
+    # ngspice cuts trtol to 1 in a deck with an XSPICE device; xtrtol restores 7.
+    lines += ["", ".control", "set num_threads=1", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
+              f"save {vectors}",
               f"tran {step} {SIXTH_STOP * 1e9:.1f}n", f"wrdata sixth.dat {vectors}", ".endc", *deck_tail()]
     return "\n".join(lines) + "\n"
 

@@ -1,4 +1,5 @@
 * Guevo enabled current at full-scale code
+.options trtol=7
 .include spice/guevo_clkgen.spice
 .include bench/frame.inc
 .include bench/trim_dc.inc
@@ -14,7 +15,7 @@ alter et2 gain = 1
 alter et3 gain = 1
 alter et4 gain = 1
 alter et5 gain = 1
-tran 0.1n 2u
+tran 0.2n 2u
 meas tran supply_avg avg i(vdd) from=1.2u to=2u
 meas tran pin_avg avg i(viref) from=1.2u to=2u
 let total = (-supply_avg + pin_avg) * 1e6

@@ -1,4 +1,5 @@
 * Guevo DAC current steps at the first code and each major carry
+.options trtol=7
 .include spice/guevo_mirror.spice
 .include spice/guevo_tcomp.spice
 .include spice/guevo_ring.spice

@@ -1,12 +1,16 @@
 * Guevo first search step on transistors, for the tolerance comparison
+.options trtol=7
 .include spice/guevo_clkgen.spice
 .include bench/frame.inc
 .include bench/logic.inc
 
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 in a deck with an XSPICE device, which takes
+* about half again as much CPU at the same step cap, so xtrtol restores 7.
+set xtrtol=7
 save v(vdd) v(clk_out) v(en) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
-tran 0.1n 10u
+tran 0.2n 10u
 let half = v(vdd)[0] / 2
 let last = length(time) - 1
 let code = (v(t0)[last] gt half) + 2 * (v(t1)[last] gt half) + 4 * (v(t2)[last] gt half)

@@ -1,4 +1,5 @@
 * Mirror and DAC headroom over the supply range, rail at 1.17 V
+.options trtol=7
 .include spice/guevo_mirror.spice
 .include spice/guevo_dac.spice
 .include spice/guevo_tcomp.spice

@@ -1,4 +1,5 @@
 * Level shifter swing from the ring at code 0
+.options trtol=7
 .include spice/guevo_mirror.spice
 .include spice/guevo_tcomp.spice
 .include spice/guevo_dac.spice

@@ -1,4 +1,5 @@
 * Guevo ring rail at 32 MHz, extracted ring on the DAC and level shifter
+.options trtol=7
 .include spice/guevo_mirror.spice
 .include spice/guevo_tcomp.spice
 .include spice/guevo_dac.spice

@@ -27,7 +27,7 @@ repeat 6
   alter et1 gain = bits
   let bits = trial - 2 * floor(trial / 2)
   alter et0 gain = bits
-  tran 0.1n 1u
+  tran 0.2n 0.9u
   let half = v(vdd)[0] / 2
   let tclk = -1
   meas tran tclk trig v(clk32) val=$&half rise=9 targ v(clk32) val=$&half rise=17

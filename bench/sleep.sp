@@ -1,4 +1,5 @@
 * Guevo sleep entry at 16 phases of clk_out
+.options trtol=7
 .include spice/guevo_clkgen.spice
 .include bench/frame.inc
 .include bench/trim_dc.inc
@@ -22,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk_out)
 alter et5 gain = 1
-tran 0.1n 12.1u
+tran 0.2n 12.1u
 wrdata sleep.dat v(clk_out)
 .endc
 .include bench/cpu.inc

@@ -1,4 +1,5 @@
 * Guevo frequency at the held code over the supply range
+.options trtol=7
 .include spice/guevo_clkgen.spice
 .include bench/frame.inc
 .include bench/trim_dc.inc

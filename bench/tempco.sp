@@ -1,4 +1,5 @@
 * Guevo frequency at the held code over temperature
+.options trtol=7
 .include spice/guevo_clkgen.spice
 .include bench/frame.inc
 .include bench/trim_dc.inc
@@ -12,13 +13,13 @@ set wr_singlescale
 set wr_vecnames
 save v(clk32)
 option temp=27
-tran 0.1n 1.2u
+tran 0.2n 1.2u
 wrdata tempco_27.dat v(clk32)
 option temp=-20
-tran 0.1n 1.2u
+tran 0.2n 1.2u
 wrdata tempco_cold.dat v(clk32)
 option temp=85
-tran 0.1n 1.2u
+tran 0.2n 1.2u
 wrdata tempco_hot.dat v(clk32)
 .endc
 .include bench/cpu.inc

@@ -1,4 +1,5 @@
 * Guevo trim steps at the first code and each major carry
+.options trtol=7
 .include spice/guevo_clkgen.spice
 .include bench/frame.inc
 
@@ -24,7 +25,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk32)
-tran 0.1n 6.55u
+tran 0.2n 6.55u
 wrdata trim.dat v(clk32)
 .endc
 .include bench/cpu.inc

@@ -1,4 +1,5 @@
 * Guevo wake at the held code, with short en-low pulses
+.options trtol=7
 .include spice/guevo_clkgen.spice
 .include bench/frame.inc
 .include bench/trim_dc.inc
@@ -15,7 +16,7 @@ Ven en_unit 0 PWL(0 0 20n 0 20.2n 1 900n 1 900.2n 0 910n 0 910.2n 1 1900n 1 1900
 set wr_singlescale
 set wr_vecnames
 save v(clk_out)
-tran 0.1n 6.4u
+tran 0.2n 6.4u
 wrdata wake.dat v(clk_out)
 .endc
 .include bench/cpu.inc
