@@ -7,6 +7,8 @@
 * A bit is kept on the logic's rule, a count of at most 256 clk32 cycles in
 * 8 us. The count is the one the logic reads most often at that frequency,
 * f x 8 us rounded, because its window opens at any phase of clk32.
+* Each step runs 0.9 us. The 17th clk32 rise comes at 0.72 us at code 16 and
+* 0.83 us at code 0 at ss, -20 C, 1.62 V, the slowest corner of the sign-off.
 * A step without a 17th clk32 rise cannot count, and its bit would be kept
 * as if the ring were slow, so the run stops there with exit code 1 and
 * prints no figures (DR21).
