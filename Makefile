@@ -124,7 +124,7 @@ build/tcomp-study/%.log: FORCE
 # long runs are listed first so that four slots finish together.
 STEP_PLAIN = c050_t7 c100_t7 c200_t7 c100_t1 c200_t1 e500_t7 e500_t1 g200_t7
 STEP_COSIM = c050_t1 c100_t1 c200_t1 c100_t7 c200_t7 e500_t7 e500_t1 g200_t1
-STEP_SIXTH = c050_t1 c100_t1 c200_t1
+STEP_SIXTH = c050_t1 c100_t1 c200_t1 c200_t7
 STEP_CORNERS = ss tt ff
 STEP_RUNS = step_start.tt.c050_t1 step_sixth.tt.c050_t1 \
             $(foreach corner,$(STEP_CORNERS),$(STEP_PLAIN:%=step_range.$(corner).%) $(STEP_PLAIN:%=step_search.$(corner).%)) \

@@ -1283,6 +1283,282 @@ Benches' search one code off
    now round f x 8 us to the count that the logic reads most often and keep
    the bit while that is at most 256.
 
+Time step
+---------
+
+Every whole-circuit deck asks for ``tran 0.1n``, and ngspice takes the
+print step as the largest internal step as well, so the ring's edges are
+integrated at 0.1 ns or less and the cap sets the CPU time. The time-step
+study (``make -j4 step-study``, bench/step.toml, outside CI) reruns four
+benches with the transient line, trtol and integration method rewritten,
+and sets every figure against the same bench's 0.05 ns run:
+
+- the range bench, clk32 at codes 0 and 63 (1.5 us each);
+- one held-code search step at the held code and at the next code up
+  (bench/search_step.sp), a wake of 1 us each, counted as the held-code
+  search counts, clk32 from rise 9 to rise 17 times 8 us and not rounded.
+  The codes are 30 and 31 at ss and tt and 31 and 32 at ff, the deciding
+  codes nearest a count of 256;
+- the first 10 us of the whole search at tt (the fullcal_start deck, logic
+  in d_cosim), which shows what each setting does to fullcal;
+- the cal bench's sixth step (12 us, logic in d_cosim), preset from the
+  model search on the committed table at the corner's supply and
+  temperature (bench/step_sixth.py). The sweeps are not run.
+
+scripts/step_study.py writes the deck variants under build/step-study and
+gathers the tables below. The study ran on the design of commit c74caf1
+(extracted core, merged units, temperature share in place), four runs at a
+time beside other work on the 8-core machine, so each CPU time carries a
+few percent of load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Transient line
+     - Largest step
+     - Method
+   * - c050
+     - ``tran 0.05n``
+     - 0.05 ns
+     - trapezoidal
+   * - c100
+     - ``tran 0.1n`` (the benches today)
+     - 0.1 ns
+     - trapezoidal
+   * - c200
+     - ``tran 0.2n``
+     - 0.2 ns
+     - trapezoidal
+   * - e500
+     - ``tran 0.1n STOP 0 0.5n`` (output step kept)
+     - 0.5 ns, error control
+     - trapezoidal
+   * - g200
+     - ``tran 0.2n``
+     - 0.2 ns
+     - Gear, order 2
+
+The suffix gives trtol (c200_t7 is a 0.2 ns cap at trtol 7). Each variant
+sets it both with ``.options trtol`` and with ``set xtrtol``, because
+ngspice cuts trtol to 1 in any deck with an XSPICE device and prints
+"Reducing trtol to 1 for xspice 'A' devices", over an ``.options trtol``
+line, and only the xtrtol variable sets another value ("Override trtol to
+7 for xspice 'A' devices" in the log of every trtol 7 variant with
+d_cosim). We checked this on a small RC deck with and without an
+adc_bridge, where ``.options trtol=7`` left the run equal to trtol 1 and
+xtrtol 7 did not, and the fullcal_start deck as signoff writes it, run for
+2 ns without the study's lines, printed the reduction. No log of the range
+or search-step variants mentions trtol. So fullcal, fullcal_start and the cal bench
+(whose sixth step is in d_cosim) run at trtol 1 today, and every other
+whole-circuit bench at ngspice's default of 7. Each bench's reference is
+its 0.05 ns run at its own trtol (7, or 1 for the d_cosim decks), and the
+speed-up is the CPU time of today's setting (0.1 ns at the bench's own
+trtol) over that of the setting.
+
+Results
+~~~~~~~
+
+.. csv-table:: Range bench, clk32 at codes 0 and 63
+   :header: Corner, Setting, Code 0 (MHz), Code 63 (MHz), CPU (s), Speed-up on 0.1 ns
+
+   ss, c050_t7, 23.8185 (+0.000%), 40.4083 (+0.000%), 230, 0.58
+   ss, c100_t1, 23.8248 (+0.026%), 40.4311 (+0.056%), 125, 1.06
+   ss, c100_t7, 23.8249 (+0.027%), 40.4304 (+0.055%), 133, 1.00
+   ss, c200_t1, 23.8311 (+0.053%), 40.3788 (-0.073%), 96, 1.38
+   ss, c200_t7, 23.8494 (+0.130%), 40.5087 (+0.248%), 68, 1.95
+   ss, g200_t7, 23.8459 (+0.115%), 40.4353 (+0.067%), 77, 1.72
+   ss, e500_t1, 23.813 (-0.023%), 40.3784 (-0.074%), 94, 1.42
+   ss, e500_t7, 24.0307 (+0.891%), 40.6769 (+0.665%), 38, 3.48
+   tt, c050_t7, 23.9905 (+0.000%), 40.326 (+0.000%), 172, 0.54
+   tt, c100_t1, 23.9946 (+0.017%), 40.341 (+0.037%), 105, 0.89
+   tt, c100_t7, 23.9946 (+0.017%), 40.3414 (+0.038%), 94, 1.00
+   tt, c200_t1, 24.0113 (+0.087%), 40.3103 (-0.039%), 80, 1.17
+   tt, c200_t7, 24.0103 (+0.083%), 40.3825 (+0.140%), 56, 1.66
+   tt, g200_t7, 24.0069 (+0.068%), 40.3124 (-0.034%), 60, 1.55
+   tt, e500_t1, 23.9526 (-0.158%), 40.2866 (-0.098%), 79, 1.19
+   tt, e500_t7, 24.0183 (+0.116%), 40.4529 (+0.315%), 34, 2.77
+   ff, c050_t7, 24.0635 (+0.000%), 39.5616 (+0.000%), 219, 0.49
+   ff, c100_t1, 24.0654 (+0.008%), 39.568 (+0.016%), 133, 0.81
+   ff, c100_t7, 24.0655 (+0.008%), 39.5682 (+0.017%), 108, 1.00
+   ff, c200_t1, 24.0721 (+0.036%), 39.5745 (+0.033%), 119, 0.91
+   ff, c200_t7, 24.0722 (+0.036%), 39.594 (+0.082%), 62, 1.73
+   ff, g200_t7, 24.0709 (+0.031%), 39.5522 (-0.024%), 79, 1.36
+   ff, e500_t1, 24.0338 (-0.123%), 39.5579 (-0.009%), 102, 1.06
+   ff, e500_t7, 24.4085 (+1.434%), 39.9813 (+1.061%), 42, 2.54
+
+.. csv-table:: One search step at the held code and the next code up
+   :header: Corner, Setting, Held code count, Readings, Next code count, Readings, CPU (s), Speed-up on 0.1 ns
+
+   ss, c050_t7, 254.708 (+0.000), "254 (29%), 255 (71%)", 256.77 (+0.000), "256 (23%), 257 (77%)", 128, 0.60
+   ss, c100_t1, 254.811 (+0.103), "254 (19%), 255 (81%)", 256.872 (+0.102), "256 (13%), 257 (87%)", 74, 1.04
+   ss, c100_t7, 254.808 (+0.100), "254 (19%), 255 (81%)", 256.873 (+0.103), "256 (13%), 257 (87%)", 77, 1.00
+   ss, c200_t1, 254.625 (-0.083), "254 (38%), 255 (62%)", 256.69 (-0.080), "256 (31%), 257 (69%)", 58, 1.34
+   ss, c200_t7, 255.27 (+0.562), "255 (73%), 256 (27%)", 257.347 (+0.577), "257 (65%), 258 (35%)", 39, 1.99
+   ss, g200_t7, 254.887 (+0.179), "254 (11%), 255 (89%)", 257.112 (+0.342), "257 (89%), 258 (11%)", 42, 1.86
+   ss, e500_t1, 254.414 (-0.294), "254 (59%), 255 (41%)", 256.479 (-0.291), "256 (52%), 257 (48%)", 54, 1.42
+   ss, e500_t7, 257.588 (+2.880), "257 (41%), 258 (59%)", 257.506 (+0.736), "257 (49%), 258 (51%)", 25, 3.08
+   tt, c050_t7, 255.364 (+0.000), "255 (64%), 256 (36%)", 257.444 (+0.000), "257 (56%), 258 (44%)", 115, 0.54
+   tt, c100_t1, 255.422 (+0.058), "255 (58%), 256 (42%)", 257.498 (+0.054), "257 (50%), 258 (50%)", 69, 0.89
+   tt, c100_t7, 255.429 (+0.065), "255 (57%), 256 (43%)", 257.51 (+0.066), "257 (49%), 258 (51%)", 61, 1.00
+   tt, c200_t1, 255.404 (+0.040), "255 (60%), 256 (40%)", 257.448 (+0.004), "257 (55%), 258 (45%)", 52, 1.18
+   tt, c200_t7, 255.723 (+0.359), "255 (28%), 256 (72%)", 257.783 (+0.339), "257 (22%), 258 (78%)", 36, 1.69
+   tt, g200_t7, 255.449 (+0.085), "255 (55%), 256 (45%)", 257.563 (+0.119), "257 (44%), 258 (56%)", 41, 1.51
+   tt, e500_t1, 255.051 (-0.313), "255 (95%), 256 (5%)", 257.11 (-0.334), "257 (89%), 258 (11%)", 55, 1.12
+   tt, e500_t7, 256.653 (+1.289), "256 (35%), 257 (65%)", 258.448 (+1.004), "258 (55%), 259 (45%)", 21, 2.90
+   ff, c050_t7, 254.91 (+0.000), "254 (9%), 255 (91%)", 256.614 (+0.000), "256 (39%), 257 (61%)", 132, 0.58
+   ff, c100_t1, 254.939 (+0.029), "254 (6%), 255 (94%)", 256.645 (+0.031), "256 (36%), 257 (64%)", 77, 1.00
+   ff, c100_t7, 254.941 (+0.031), "254 (6%), 255 (94%)", 256.645 (+0.031), "256 (36%), 257 (64%)", 77, 1.00
+   ff, c200_t1, 255.051 (+0.141), "255 (95%), 256 (5%)", 256.767 (+0.153), "256 (23%), 257 (77%)", 50, 1.55
+   ff, c200_t7, 255.06 (+0.150), "255 (94%), 256 (6%)", 256.772 (+0.158), "256 (23%), 257 (77%)", 42, 1.85
+   ff, g200_t7, 254.937 (+0.027), "254 (6%), 255 (94%)", 256.643 (+0.029), "256 (36%), 257 (64%)", 46, 1.67
+   ff, e500_t1, 254.693 (-0.217), "254 (31%), 255 (69%)", 256.412 (-0.202), "256 (59%), 257 (41%)", 50, 1.55
+   ff, e500_t7, 256.496 (+1.586), "256 (50%), 257 (50%)", 266.397 (+9.783), "266 (60%), 267 (40%)", 22, 3.56
+
+.. csv-table:: First 10 us of the whole search at tt
+   :header: Corner, Setting, First clk_out rise (ns), clk_out at code 32 (MHz), Code at 10 us, CPU (s), Speed-up on 0.1 ns
+
+   tt, c050_t1, 249.07 (+0.000), 16.2112 (+0.000%), 32, 747, 0.59
+   tt, c100_t1, 249.109 (+0.039), 16.2152 (+0.025%), 32, 441, 1.00
+   tt, c100_t7, 249.137 (+0.067), 16.2157 (+0.028%), 32, 386, 1.14
+   tt, c200_t1, 249.138 (+0.068), 16.2104 (-0.005%), 32, 330, 1.34
+   tt, c200_t7, 249.038 (-0.032), 16.233 (+0.134%), 32, 219, 2.02
+   tt, g200_t1, 249.12 (+0.050), 16.2107 (-0.003%), 32, 515, 0.86
+   tt, e500_t1, 249.334 (+0.264), 16.1898 (-0.132%), 32, 394, 1.12
+   tt, e500_t7, 248.531 (-0.539), 16.3217 (+0.682%), 32, 140, 3.15
+
+.. csv-table:: Sixth search step of the cal bench
+   :header: Corner, Setting, Trial, Count, Kept, Settled code, clk_out (MHz), clk32 (MHz), CPU (s), Speed-up on 0.1 ns
+
+   ss, c050_t1, 31, 257, 0, 30, 15.9173 (+0.000%), 31.8345 (+0.000%), 969, 0.60
+   ss, c100_t1, 31, 257, 0, 30, 15.9235 (+0.039%), 31.847 (+0.039%), 578, 1.00
+   ss, c200_t1, 31, 257, 0, 30, 15.91 (-0.046%), 31.8202 (-0.045%), 436, 1.33
+   ss, c200_t7, 31, 257, 0, 30, 15.9519 (+0.218%), 31.904 (+0.218%), 283, 2.04
+   tt, c050_t1, 31, 257, 0, 30, 15.9578 (+0.000%), 31.9156 (+0.000%), 870, 0.65
+   tt, c100_t1, 31, 257, 0, 30, 15.9614 (+0.022%), 31.9229 (+0.023%), 565, 1.00
+   tt, c200_t1, 31, 257, 0, 30, 15.9606 (+0.018%), 31.921 (+0.017%), 412, 1.37
+   tt, c200_t7, 31, 258, 0, 30, 15.9782 (+0.128%), 31.9572 (+0.130%), 280, 2.02
+   ff, c050_t1, 31, 255, 1, 31, 15.9288 (+0.000%), 31.8575 (+0.000%), 920, 0.57
+   ff, c100_t1, 31, 255, 1, 31, 15.931 (+0.013%), 31.8618 (+0.014%), 529, 1.00
+   ff, c200_t1, 31, 255, 1, 31, 15.9378 (+0.056%), 31.8754 (+0.056%), 364, 1.45
+   ff, c200_t7, 31, 255, 1, 31, 15.9389 (+0.063%), 31.8757 (+0.057%), 273, 1.94
+
+The logic keeps a trial when the count it reads is at most 256, and its
+8 us window opens at any phase of clk32, so a count of 255.4 reads 256 in
+40% of window phases and 255 in 60%. At 0.05 ns the deciding counts are:
+
+- tt: code 30 reads 255.36 (255 in 64%, 256 in 36%), so it is always
+  kept, and code 31 reads 257.44, so it is always dropped;
+- ss: code 30 reads 254.71 (kept), and code 31 reads 256.77 (256 in 23%,
+  257 in 77%), so the logic keeps code 31 in 23% of window phases. That
+  share is 13% at 0.1 ns, 31% at c200_t1 and 0% at c200_t7;
+- ff: code 31 reads 254.91 (kept), and code 32 reads 256.61, kept in 39% of
+  window phases (36% at 0.1 ns, 23% at 0.2 ns at either trtol).
+
+The held-code search of the plain benches (bench/search.inc in wake,
+supply and tempco) rounds the count and keeps a trial below 256.5. Code 31
+at ss is 0.27 counts and code 32 at ff 0.11 counts above that, and both
+stay dropped at 0.1 and 0.2 ns at either trtol, so those benches hold the
+same codes (30, 30, 31). e500_t1 lowers both counts below 256.5 and would
+raise the held codes at ss and ff.
+
+In the cal bench's sixth step the model search presets trial 31 at every
+corner. The logic drops it at ss and tt (count 257, code 30) and keeps it at
+ff (count 255, code 31) at every setting that ran, and at c200_t7 the tt
+count read 258. Each run is one window phase, so these counts are single
+readings, not shares. clk_out after the decision moved by +0.06 to +0.22%
+at c200_t7 and by at most 0.06% at c200_t1, against 0.01 to 0.04% at
+0.1 ns, and c200_t7 took 1.94 to 2.04 times less CPU time than today.
+
+What we found:
+
+- At a 0.1 ns cap, trtol 1 and 7 agree within 0.003%, so the cap sets
+  today's step. trtol 7 is still up to 1.23 times faster there (1.14 times
+  on fullcal_start), since trtol 1 adds steps of its own. Today's benches
+  are within 0.06% of the 0.05 ns run on the range bench and within 0.03
+  to 0.10 counts (0.04%) on a search step.
+- A 0.2 ns cap at trtol 7 is the useful setting. It takes 1.66 to 1.99
+  times less CPU time on the plain benches and 2.02 times less on
+  fullcal_start (at trtol 1 today), and it moves clk32 by +0.04 to +0.25%
+  and a deciding count by +0.15 to +0.58, most at ss. Every error is
+  positive (the ring runs fast) and nearly equal at neighbouring codes
+  (at most 0.02 counts apart).
+- At trtol 1 the truncation error control binds near 0.2 ns. A 0.2 ns cap
+  is then within 0.09% and 0.15 counts, but it saves only 0.9 to 1.55
+  times, and a 0.5 ns cap at trtol 1 runs about as long as the 0.2 ns cap
+  with larger errors (-0.16% on the range bench at tt, -0.31 counts at tt).
+  Raising the cap under trtol 1 gains nothing.
+- Error control at trtol 7 with a 0.5 ns cap is 2.5 to 3.6 times faster,
+  but its error is not bounded: +0.9% and +1.4% at code 0 at ss and ff,
+  +0.68% at code 32 in fullcal_start, and in the ff search step code 32
+  read 9.8 counts (3.8%) high, while code 30 at ss read above code 31. It
+  is not used for any bench that counts, and the sixth step did not run it.
+- Gear at a 0.2 ns cap is closer than the trapezoidal rule at the same cap
+  on most figures (within 0.12% and 0.34 counts), but slower (1.36 to 1.86
+  times), its error differs by 0.16 counts between codes 30 and 31 at ss,
+  and with the logic in d_cosim at trtol 1 it took longer than today's
+  0.1 ns (0.86 times). The sixth step did not run it.
+
+Choice of step
+~~~~~~~~~~~~~~
+
+A bench takes the largest step whose figures at a fixed code stay within a
+tenth of their distance to the limit, taken from the 0.05 ns run. The
+distances below come from the figures of the clean-clone CI run on commit
+0a2471f (0.1 ns), which are within 0.06% of a 0.05 ns run for every
+frequency. The deciding counts themselves meet that rule at no setting:
+code 32 at ff lies 0.11 counts from the rounding of the plain benches'
+search and code 31 at ss 0.23 counts from the logic's 257, so a tenth is
+about 0.01 counts, and today's 0.1 ns already moves them by 0.03 to 0.10.
+What a count decides is the held code, one trim step (0.7 to 1.1%) apart,
+and the rule is applied to the figures that the benches judge at that
+code.
+
+.. csv-table:: Recommended transient settings
+   :header: Bench, Setting, "Step error against 0.05 ns", "Tenth of the distance to the limit", Speed-up on 0.1 ns
+
+   fullcal, c200_t7, "+0.13% at code 32 (fullcal_start), codes 30 kept and 31 dropped at every phase as before", "0.28% (-0.24% against ±3%)", 2.02 (about 1300 s)
+   cal sixth step, c200_t7, "+0.06 to +0.22% on clk_out, decisions unchanged", "0.25% (-0.48% at ss against ±3%)", 1.94 to 2.04
+   cal sweeps, c200_t7 with the table refitted, "as the range bench, +0.04 to +0.25%", "model agreement 0.07% (0.035% against 0.7%), met only with sweeps and sixth step at one step", about 1.8
+   model_table, the cal sweeps' setting, "f0 moves +0.05 to +0.18% between 0.1 and 0.2 ns", 0.02% (0.009% against 0.2%), about 1.8
+   wake, c200_t7 (deck and search.inc), "clk32 +0.04 to +0.25%, held codes unchanged", "0.29% (0.14% against 3%)", 1.7 to 2.0
+   supply, c200_t7, "about 0.2% at most, the spread of the error over the corners", "0.32% (1.77% against 5%)", 1.7 to 2.0
+   tempco, c200_t7, "about 0.2% at most, the spread of the error over the corners", "0.39% (1.07% against 5%)", 1.7 to 2.0
+   trim, c200_t7, "at most 0.02 counts (0.008%) between neighbouring codes", "0.037% (1.131% against 1.5%)", 1.7 to 2.0
+   current, c200_t7, "not run, an averaged current", "3.6 uA (83.6 against 120 uA)", 1.7 to 2.0
+   powerdown, c200_t7, "not run, leakage after power-down", "0.094 uA (0.059 against 1 uA)", 1.7 to 2.0
+   range, c200_t7, "+0.04 to +0.25%", "2.0% at code 63 (ss), 3.1% at code 0 (ff)", 1.66 to 1.95
+   sleep, c100_t7 (today), "not run", "pulse widths against 97% of the half period", 1
+   search steps, their bench's, "+0.15 to +0.58 counts, held codes 30, 30 and 31 unchanged", "no setting meets it (above)", 1.7 to 2.0
+
+c200_t7 means ``tran 0.2n`` with trtol 7, and in a deck with d_cosim
+(fullcal, the cal bench's sixth step) it also needs ``set xtrtol=7``
+before the transient, since an ``.options trtol`` line is overridden there.
+The wake, supply and tempco benches take their search steps from
+bench/search.inc, whose own transient line moves with them.
+
+- The range rows would also meet the rule under error control at trtol 7
+  with a 0.5 ns cap (+1.43% at code 0 at ff, +0.67% at code 63 at ss), but
+  that setting's error is erratic elsewhere, so the range bench takes the
+  0.2 ns cap.
+- The committed model table was fitted to cal sweeps at 0.1 ns. Moving the
+  cal sweeps or model_table alone to 0.2 ns would shift the fitted f0 by up
+  to 0.18% at ss, nearly the whole 0.2% of the model_table row and over the
+  0.07% tenth of the model agreement. The cal bench, model_table and the
+  table (``make model``) therefore move together, or all keep 0.1 ns.
+- The sleep bench keeps 0.1 ns, because its runt test judges pulse widths
+  to 3% of a 31 ns half period and the study ran nothing like it.
+- The jitter bench, which reads ring slews, is outside the study and keeps
+  0.1 ns.
+
+fullcal at c200_t7 would take about 2630 / 2.02, or 1300 s, within the
+1600 s aimed at. An estimate for the whole CI, not a run: with the CPU
+shares of the clean-clone run on commit 0a2471f scaled to today's
+18,000 s (fullcal 2630 s, cal about 3100 s, trim about 5750 s, wake about
+1540 s, the rest about 5000 s), the settings above give about 10,400 s,
+under the 11,400 s aimed at. With cal and model_table kept at 0.1 ns it
+would be about 11,900 s.
+
 CI time
 -------
 

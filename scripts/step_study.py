@@ -15,6 +15,7 @@ RUNS = ROOT / "build/step-study/runs"
 # device, and only set xtrtol overrides that, so the variants set both.
 BASES = {"range.sp": "bench/range.sp", "search_step_30.sp": "bench/search_step.sp",
          "search_step_31.sp": "bench/search_step.sp", "fullcal_start.sp": "bench/fullcal_start.sp"}
+COSIM = ("step_start", "step_sixth")
 SETTING = re.compile(r"^([ceg])(\d{3})_t(\d+)$")
 TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+)(\S+)\s*$")
 
@@ -130,28 +131,31 @@ def kept_share(count):
 
 def readings(count):
     low, share = math.floor(count), read_fraction(count)
-    return f"{low} {100 * (1 - share):.0f}%, {low + 1} {100 * share:.0f}%"
+    return f"{low} ({100 * (1 - share):.0f}%), {low + 1} ({100 * share:.0f}%)"
 
 
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines += [f"   * - {row[0]}", *[f"     - {cell}" for cell in row[1:]]]
+def csv_table(title, header, rows):
+    def line(row):
+        return ", ".join(f'"{cell}"' if "," in cell else cell for cell in row)
+    lines = [f".. csv-table:: {title}", f"   :header: {line(header)}", ""]
+    lines += [f"   {line(row)}" for row in rows]
     return "\n".join(lines) + "\n"
 
 
-def change(value, reference, percent=True):
-    if reference is None or value is None:
-        return "n/a"
+def change(value, reference, percent):
+    if reference is None:
+        return f"{value:.6g}"
     if percent:
-        return f"{100 * (value / reference - 1):+.3f}%"
-    return f"{value - reference:+.3f}"
+        return f"{value:.6g} ({100 * (value / reference - 1):+.3f}%)"
+    return f"{value:.6g} ({value - reference:+.3f})"
 
 
 def speed(cpu, base):
-    return "n/a" if cpu is None or base is None else f"{base / cpu:.2f}"
+    return "n/a" if base is None else f"{base / cpu:.2f}"
 
 
+# Figure, column title, and how it is set against the 0.05 ns run: as a
+# percentage, as a difference, or not at all.
 TABLES = {
     "step_range": ("Range bench, clk32 at codes 0 and 63",
                    [("code0_mhz", "Code 0 (MHz)", True), ("code63_mhz", "Code 63 (MHz)", True)]),
@@ -175,10 +179,8 @@ def print_tables(runs):
         if not found:
             continue
         header = ["Corner", "Setting"]
-        for key, label, percent in columns:
+        for _, label, _ in columns:
             header.append(label)
-            if percent is not None:
-                header.append("Against 0.05 ns")
             if bench == "step_search":
                 header.append("Readings")
         header += ["CPU (s)", "Speed-up on 0.1 ns"]
@@ -188,9 +190,9 @@ def print_tables(runs):
             names.sort(key=lambda name: (name[0] != "c", int(name[1:4]), name))
             results = {name: run_figures(runs, f"{bench}.{corner}.{name}") for name in names}
             references = [name for name in names if name.startswith("c050") and results[name]]
-            base = [name for name in names if name.startswith("c100") and results[name]]
+            own = "c100_t1" if bench in COSIM else "c100_t7"
             reference = results[references[0]] if references else None
-            base_cpu = results[base[0]].get("cpu_s") if base else None
+            base_cpu = results[own].get("cpu_s") if results.get(own) else None
             for name in names:
                 values = results[name]
                 if values is None:
@@ -199,27 +201,22 @@ def print_tables(runs):
                     continue
                 row = [corner, name]
                 for key, _, percent in columns:
-                    value = values.get(key)
-                    if value is None:
+                    if key not in values:
                         raise StudyError(f"{bench}.{corner}.{name}: no {key}")
-                    row.append(f"{value:.6g}")
-                    if percent is not None:
-                        row.append(change(value, reference and reference.get(key), percent))
+                    value = values[key]
+                    row.append(f"{value:.6g}" if percent is None else change(value, reference and reference.get(key),
+                                                                             percent))
                     if bench == "step_search":
-                        row.append(f"{readings(value)} (kept {100 * kept_share(value):.0f}%)")
-                cpu = values.get("cpu_s")
-                if cpu is None:
+                        row.append(readings(value))
+                if "cpu_s" not in values:
                     raise StudyError(f"{bench}.{corner}.{name}: no cpu_s")
-                row += [f"{cpu:.0f}", speed(cpu, base_cpu)]
+                row += [f"{values['cpu_s']:.0f}", speed(values["cpu_s"], base_cpu)]
                 rows.append(row)
-        print(title)
-        print()
-        print(list_table(header, rows))
+        print(csv_table(title, header, rows))
     if failed:
         print(f"step study: failed runs: {', '.join(failed)}", file=sys.stderr)
         return 1
     return 0
-
 
 # MAIN
 

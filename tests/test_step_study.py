@@ -52,8 +52,8 @@ def test_deck_without_tran_or_with_odd_tran_fails():
 
 
 def test_readings_of_a_count():
-    assert step_study.readings(255.4) == "255 60%, 256 40%"
-    assert step_study.readings(256.9) == "256 10%, 257 90%"
+    assert step_study.readings(255.4) == "255 (60%), 256 (40%)"
+    assert step_study.readings(256.9) == "256 (10%), 257 (90%)"
     assert step_study.kept_share(255.4) == 1.0
     assert step_study.kept_share(256.9) == pytest.approx(0.1)
     assert step_study.kept_share(256.2) == pytest.approx(0.8)
@@ -93,8 +93,6 @@ def test_table_marks_failed_runs_and_compares_with_the_reference(tmp_path, capsy
     write_run(runs, "step_range.ss.c200_t7", "code0_mhz = 20.4\n", "FAILED\n")
     assert step_study.print_tables(runs) == 1
     out = capsys.readouterr().out
-    assert "+1.000%" in out and "-1.000%" in out
-    assert "     - 0.50\n" in out
-    rows = out.split("   * - ")
-    assert rows[-1].split("\n")[:2] == ["ss", "     - c200_t7"]
-    assert rows[-1].count("- failed") == rows[1].count("\n     - ") - 1
+    assert "20.2 (+1.000%)" in out and "39.6 (-1.000%)" in out
+    assert "   ss, c050_t7, 20 (+0.000%), 40 (+0.000%), 200, 0.50\n" in out
+    assert "   ss, c200_t7, failed, failed, failed, failed\n" in out
