@@ -45,6 +45,9 @@ def variant(text, name):
     lines = text.split("\n")
     out, trans, control = [], 0, False
     for number, line in enumerate(lines):
+        # The deck's own trtol settings give way to the setting's.
+        if re.match(r"^\s*(\.options\s+trtol\s*=\s*\S+|set\s+xtrtol\s*=\s*\S+)\s*$", line, re.I):
+            continue
         match = TRAN.match(line)
         if match:
             tail = "" if values["cap"] == values["step"] else f" 0 {values['cap']}"

@@ -35,6 +35,7 @@ def test_fixed_cap_variant():
     assert [line.strip() for line in lines if line.strip().startswith("tran")] == ["tran 0.2n 1.5u", "tran 0.2n 1u"]
     assert lines.count("set xtrtol=1") == 1
     assert lines[lines.index(".control") + 1] == "set xtrtol=1"
+    assert [line for line in lines if "trtol" in line] == [".options trtol=1 method=trap", "set xtrtol=1"]
 
 
 def test_error_control_variant_keeps_output_step():
