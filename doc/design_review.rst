@@ -329,3 +329,107 @@ the clean-clone CI run on commit 0a2471f.
        well as at the corners.
      - make tcomp-study at ff with res high and ss with res low; make
        crossings (tempco and range at both).
+
+Review of the temperature share and of the CI plan
+--------------------------------------------------
+
+The landed temperature share, its review repairs and a clean clone's sign-off
+run were read as at a design review, and a second review read the plan to
+bring CI within 30 minutes. Every finding below is fixed, and the benches
+named in the last column ran in the clean-clone CI run named in the design
+notes (CI time), apart from the make targets, which ran outside CI on the
+design as built (design notes, time step and crossings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix taken
+     - Run that covers it
+   * - R5.1
+     - medium
+     - The mirror's cascode line draws most of its current from a DAC unit
+       on vbp, which the mirror itself sets. Without the long PMOS from vdd
+       the bias has a second stable state (cascodes starved, vbp at vdd),
+       and no bench started the bias from it.
+     - The startup bench releases the bias from that state with en high and
+       boost low and times the DAC current into the running ring against a
+       normal wake at the same code (row bias_startup, at most 5 us).
+     - startup at ss, tt and ff (row bias_startup); the planted fault that
+       turns the long PMOS off.
+   * - R5.2
+     - high
+     - CI lasted as long as fullcal (2303 s of one core on 8 cores, 44.6
+       minutes in all) and took 7261 s on a slower machine, past the two
+       hours in which a landing's CI must end. Every whole-circuit deck
+       capped the step at 0.1 ns, and the cap binds.
+     - A step study against 0.05 ns runs. Every whole-circuit deck now caps
+       the step at 0.2 ns with trtol 7 set in the deck, which moves no figure
+       by more than a tenth of its distance to its limit, and the search
+       steps run 0.9 us.
+     - make step-study (design notes, time step); the CPU report of the
+       clean-clone CI run (design notes, CI time).
+   * - R5.3
+     - low
+     - The drift row is taken against 27 C, while the search can run at any
+       temperature of the range, so a code found at one end and used at the
+       other is off by the spread, which no document gave.
+     - The tempco bench prints the spread, (highest - lowest) / lowest over
+       its temperatures, and the datasheet gives drift and spread at the
+       corners and the crossings. No new row.
+     - tempco at ss, tt and ff; make crossings (tempco at sf, fs and the
+       passives crossings).
+   * - DR17
+     - high
+     - A start-up row judged against its own settled value passes a stuck
+       bias, whose starved state is itself steady. A raw or 200 ns window
+       current moves by up to 1% at every ring edge. In guevo_clkgen boost
+       follows the start gate, which takes any state at a forced operating
+       point.
+     - The reference is a normal wake at the same code in the same run. The
+       current is averaged over each clk32 period. en and boost come from the
+       bench, the run fails unless the cascode line is below 50 mV and vbp
+       within 50 mV of vdd at release, and a current that never settles
+       prints the run's length, which fails the row.
+     - startup at ss, tt and ff; its planted fault (settle_us 5.5 us at every
+       corner).
+   * - DR18
+     - high
+     - The model table rows compare a committed fit with a fresh one, so a
+       changed step moves them by the whole step error.
+     - Both sides run at the bench's own step. The cal bench and the
+       model_table bench share one step (0.2 ns), and the committed table was
+       refitted with make model at that step. The planted ring fault is still
+       caught.
+     - model_table and cal at ss, tt and ff; the planted ring fault.
+   * - DR19
+     - medium
+     - The study as planned ran only decks at trtol 7 at two corners, while
+       the d_cosim decks run at trtol 1 and tt has the least margin (code 30
+       reads 255.4 counts).
+     - The study adds the first 10 us of fullcal at tt and the sixth step at
+       every corner, sets trtol in every deck (xtrtol in the d_cosim decks,
+       where ngspice cuts trtol to 1), records the deciding counts and how
+       often each is read either way, and judges figures at a fixed code.
+     - make step-study (design notes, time step).
+   * - DR20
+     - medium
+     - A uniform 0.2 ns step at the old trtol gave about 9,500 s of CPU time
+       before the start-up bench, and the budgets did not add up to 30
+       minutes.
+     - The d_cosim decks run at trtol 7, which halves fullcal's CPU time,
+       the search steps are 0.9 us, and the startup bench runs without the
+       kit cells in about 40 s a corner.
+     - The CPU report of the clean-clone CI run (design notes, CI time).
+   * - DR21
+     - medium
+     - A search step with no 17th clk32 rise counted 0 and kept its bit, so
+       a dead or slow ring, or a step cut too short, searched to the wrong
+       code with nothing printed.
+     - A step that cannot count ends the run with exit code 1 and no
+       figures, and every searching bench prints its held code.
+     - pytest of the search include (a clk32 too slow to count fails the
+       deck); held_code in the wake, supply, tempco and jitter logs.

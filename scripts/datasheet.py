@@ -50,6 +50,7 @@ TITLES = {
     "headroom_leg32": "32-unit DAC leg, Vsd - Vdsat at code 63",
     "headroom_dac_supply": "DAC current over 1.62 to 1.98 V",
     "period_jitter_estimate": "clk_out period jitter (estimate from .noise)",
+    "bias_startup": "Bias start-up from the starved state, DAC current within 1%",
 }
 
 # What a bench runs beside its cells.

@@ -136,7 +136,9 @@ Both build the layouts from layout/ and their merged extractions first. CI
 runs `bash .ci/run`, which checks the tools and calls `make test`. Runs
 outside CI: `make -j4 crossings` (each block's bench at the crossings of the
 ranges), `make reltol` (wake and the first search step at two solver
-tolerances), `make model` (the model's parameter table from the cal bench's
+tolerances), `make -j4 step-study` (the whole-circuit benches at several time
+steps against a 0.05 ns run), `make -j5 tcomp-study` (the temperature share's
+DC study), `make model` (the model's parameter table from the cal bench's
 sweeps), `make flow` (the logic's OpenROAD flow alone), `make datasheet`
 (doc/datasheet.md, its plots and the results above, from the last sign-off
 run) and `make layout-png` (the layout pictures in doc/).
