@@ -55,7 +55,8 @@ TITLES = {
 
 # What a bench runs beside its cells.
 EXTRA = {"fullcal": "logic in d_cosim", "cal": "first five steps on the model, the last in d_cosim",
-         "ring_law": "rail fed by a bench current"}
+         "ring_law": "rail fed by a bench current",
+         "startup": "en and boost driven by the bench, kit cells stood for by their clock-pin load"}
 
 # Rows of the cal bench that do not come from its transistor run alone.
 ROW_SOURCE = {
