@@ -1672,18 +1672,77 @@ bench/search.inc, whose own transient line moves with them.
   to 0.18% at ss, nearly the whole 0.2% of the model_table row and over the
   0.07% tenth of the model agreement. The cal bench, model_table and the
   table (``make model``) therefore move together, or all keep 0.1 ns.
-- The sleep bench keeps 0.1 ns, because its runt test judges pulse widths
-  to 3% of a 31 ns half period and the study ran nothing like it.
+- The study proposed to keep the sleep bench at 0.1 ns, because its runt
+  test judges pulse widths to 3% of a 31 ns half period and the study ran
+  nothing like it. The runs below show that 0.2 ns meets the rule there too.
 - The jitter bench, which reads ring slews, is outside the study and keeps
   0.1 ns.
 
-fullcal at c200_t7 would take about 2630 / 2.02, or 1300 s, within the
-1600 s aimed at. An estimate for the whole CI, not a run: with the CPU
-shares of the clean-clone run on commit 0a2471f scaled to today's
-18,000 s (fullcal 2630 s, cal about 3100 s, trim about 5750 s, wake about
-1540 s, the rest about 5000 s), the settings above give about 10,400 s,
-under the 11,400 s aimed at. With cal and model_table kept at 0.1 ns it
-would be about 11,900 s.
+Steps taken
+~~~~~~~~~~~
+
+Every whole-circuit bench now runs at c200_t7: ``tran 0.2n`` with
+``.options trtol=7`` in the deck, and ``set xtrtol=7`` in the d_cosim decks
+(fullcal, fullcal_start and the cal bench's sixth step). The sleep bench
+takes the same step. The cal bench's sweeps, its sixth step and the
+model_table bench share one step (STEP in bench/cal_bench.py), and the
+committed table was refitted at it with ``make model``. The jitter bench
+keeps 0.1 ns for its ring run, which reads the slews of a ring node, and
+the block benches of the drawn blocks keep theirs; every deck sets trtol.
+
+Three benches outside the study ran once more to check the choice, each at
+0.05 and 0.2 ns with trtol 7, with the deck's own transient lines rewritten
+by scripts/step_study.py (trim on commit 54550d2, wake and sleep on commit
+a810fed, whose search include runs 0.9 us steps at 0.2 ns in both):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - 0.05 ns
+     - 0.2 ns
+     - Tenth of the distance to the limit
+     - CPU (s), 0.05 and 0.2 ns
+   * - trim at tt, smallest step
+     - 0.765%
+     - 0.793%
+     - 0.076%
+     - 490, 180
+   * - trim at tt, largest step
+     - 1.127%
+     - 1.129%
+     - 0.037%
+     -
+   * - wake at ss, worst period error from 0.3 us (runts 0 at both)
+     - 0.092%
+     - 0.101%
+     - 0.29%
+     - 543, 257
+   * - sleep at ss, shortest clk_out pulse against the half period (runts 0 at both)
+     - 99.83%
+     - 99.72%
+     - 0.28 points (from 97%)
+     - 845, 243
+
+Under error control with a 0.4 or 0.5 ns cap the trim steps of the same run
+came out out of order (code 3 above code 4 at 0.5 ns, and 0.015% from 31 to
+32 at 0.4 ns), so no bench uses error control.
+
+The held-code search steps were also shortened from 1 us to 0.9 us. A step
+counts clk32 from its 9th to its 17th rise, and at ss, -20 C, 1.62 V, the
+slowest corner of the sign-off, the 17th rise comes 0.72 us after the
+step's start at code 16 and 0.83 us at code 0 (one run of each at 0.2 ns),
+so every code of that corner still counts with 70 ns to spare. At the
+passives crossing with res low the held code is 45, and the search's
+lowest trial there is code 32. A step that cannot count ends its run
+(design review, DR21).
+
+``make model`` at 0.2 ns on commit a810fed kept every corner's model code
+and settled code (30, 30 and 31 at tt, ss and ff) and moved f0 by +0.10%,
++0.16% and +0.05% and alpha by at most 0.0015 against the table fitted at
+0.1 ns. The cal bench's calibrated error moved from -0.242%, -0.478% and
+-0.431% to -0.136%, -0.301% and -0.382%, each within a tenth of its distance
+to the 3% limit.
 
 CI time
 -------
