@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from guevo import ngspice  # noqa: E402
 
@@ -47,11 +48,24 @@ def junctions(width):
     return f"ad={{{width}*0.29}} as={{{width}*0.29}} pd={{2*({width}+0.29)}} ps={{2*({width}+0.29)}}"
 
 
+CPU_SECONDS = []                 # one entry a deck, for the bench's cpu_s
+
+
 def run_ngspice(name, deck):
+    # The CPU-time probe of bench/cpu.inc goes in before the deck's .end.
+    body, end = deck.rstrip().rsplit("\n", 1)
+    if end.strip().lower() != ".end":
+        raise Failure(f"the {name} deck does not end in .end")
+    probe = (ROOT / "bench/cpu.inc").read_text().replace("$ROOT", str(ROOT))
     try:
-        return ngspice.run(os.environ["SIGNOFF_DIR"], name, deck)
+        log = ngspice.run(os.environ["SIGNOFF_DIR"], name, f"{body}\n{probe}.end\n")
     except ngspice.NgspiceError as error:
         raise Failure(str(error)) from None
+    cpu = re.findall(r"^cpu_s = (\S+)", log, re.M)
+    if not cpu:
+        raise Failure(f"{name}: no CPU time in the log")
+    CPU_SECONDS.append(float(cpu[-1]))
+    return log
 
 
 def records(log, tag):
@@ -299,6 +313,7 @@ def main():
         print(f"freq_code{code}_mhz = {row['f'] / 1e6:.5g}")
         print(f"current_code{code}_ua = {row['i'] * 1e6:.4g}")
         print(f"ls_current_code{code}_ua = {row['ls'] * 1e6:.4g}")
+    print(f"cpu_s = {sum(CPU_SECONDS):.1f}")
     if rows[1]["rail"] > RAIL_LIMIT:
         raise Failure(f"the rail at code 28 is {rows[1]['rail']:.3f} V, above {RAIL_LIMIT} V")
 

@@ -25,7 +25,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk32)
-tran 0.2n 6.55u
+* At 0.2 ns the ring's period error differs by about 0.09% between codes 31
+* and 32 at ss, a tenth of the least step, so this bench steps at 0.15 ns.
+tran 0.15n 6.55u
 wrdata trim.dat v(clk32)
 .endc
 .include bench/cpu.inc
