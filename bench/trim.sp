@@ -25,8 +25,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk32)
-* At 0.2 ns the ring's period error differs by about 0.09% between codes 31
-* and 32 at ss, a tenth of the least step, so this bench steps at 0.15 ns.
+* At 0.2 ns the 31 to 32 step at ss read 0.09% below a 0.05 ns run, over a
+* tenth of its distance to the limit, so this bench steps at 0.15 ns.
 tran 0.15n 6.55u
 wrdata trim.dat v(clk32)
 .endc
