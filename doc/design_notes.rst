@@ -625,6 +625,57 @@ and at the crossings (``make crossings``):
      - 31.72
      - 0.56%
 
+The drift is taken against 27 C, while the search can run at any
+temperature of the range. A code found at one end and used at the other is
+off by the spread, (highest - lowest) / lowest over the three temperatures,
+which the tempco bench now prints beside the drift (design review, R5.3).
+With every bench at its present step (time step, below) the corners come
+from the clean-clone CI run (CI time, below) and the crossings from ``make
+crossings`` on commit 7e56a29:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Held code
+     - Drift against 27 C
+     - Spread over -20 to 85 C
+   * - ss, -20 C, 1.62 V
+     - 30
+     - 0.27%
+     - 0.27%
+   * - tt, 27 C, 1.8 V
+     - 30
+     - 0.56%
+     - 0.86%
+   * - ff, 85 C, 1.98 V
+     - 31
+     - 1.12%
+     - 1.92%
+   * - sf, 27 C, 1.8 V
+     - 38
+     - 0.78%
+     - 1.27%
+   * - fs, 27 C, 1.8 V
+     - 22
+     - 0.60%
+     - 1.05%
+   * - ff, res and cap high
+     - 16
+     - 1.34%
+     - 1.81%
+   * - ss, res and cap low
+     - 45
+     - 1.69%
+     - 3.29%
+
+The spread is largest with res low at ss, where the share is largest and
+clk32 falls by 3.2% from -20 to 85 C. A code found there at -20 C and used
+at 85 C runs about 3.2% below the frequency that it was found at, which with the
+search's own -2.2% to +1.1% can exceed the 3% of a calibration at the same
+temperature. The specification judges drift only against 27 C, so no row
+covers it, and the datasheet gives the figure.
+
 The drift is within 5% at every corner and crossing and within our own 3%
 goal, so the stretch row has left the pending list. The passives crossings
 leave the largest residue and show its sign: with res high the share is
@@ -1681,10 +1732,11 @@ bench/search.inc, whose own transient line moves with them.
 Steps taken
 ~~~~~~~~~~~
 
-Every whole-circuit bench now runs at c200_t7: ``tran 0.2n`` with
+Every whole-circuit bench but trim now runs at c200_t7: ``tran 0.2n`` with
 ``.options trtol=7`` in the deck, and ``set xtrtol=7`` in the d_cosim decks
 (fullcal, fullcal_start and the cal bench's sixth step). The sleep bench
-takes the same step. The cal bench's sweeps, its sixth step and the
+takes the same step. The trim bench runs at 0.15 ns (c150_t7), for the
+reason in the table below. The cal bench's sweeps, its sixth step and the
 model_table bench share one step (STEP in bench/cal_bench.py), and the
 committed table was refitted at it with ``make model``. The jitter bench
 keeps 0.1 ns for its ring run, which reads the slews of a ring node, and
@@ -1723,6 +1775,66 @@ a810fed, whose search include runs 0.9 us steps at 0.2 ns in both):
      - 99.72%
      - 0.28 points (from 97%)
      - 845, 243
+
+The first clean-clone CI run with these steps (commit 9fa407f, trim at
+0.2 ns) gave the least trim step at ss as 0.790% against 0.879% in the run
+on commit d274464 at 0.1 ns, a change of 0.089 against a tenth of the
+distance to the 0.01% limit of 0.087. The trim bench at ss then ran at
+every setting (commit b2a3025's deck rewritten, trtol 7 unless named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Step 31 to 32
+     - Step 15 to 16
+     - Step 7 to 8
+     - Largest step
+     - CPU (s)
+   * - 0.05 ns
+     - 0.878%
+     - 1.028%
+     - 1.099%
+     - 1.131%
+     - 400
+   * - 0.1 ns
+     - 0.879%
+     - 1.029%
+     - 1.099%
+     - 1.131%
+     - 224
+   * - 0.15 ns
+     - 0.884%
+     - 1.040%
+     - 1.104%
+     - 1.132%
+     - 152
+   * - 0.2 ns, trtol 1
+     - 0.855%
+     - 1.025%
+     - 1.118%
+     - 1.156%
+     - 163
+   * - 0.2 ns
+     - 0.790%
+     - 1.047%
+     - 1.130%
+     - 1.137%
+     - 123
+
+At 0.2 ns the 31 to 32 step reads 0.088% low and the 7 to 8 step 0.032%
+high, against tenths of 0.087% and 0.037%. After that major carry the ring's
+period at 0.2 ns settles to about 0.1% less than at code 31 predicts, while
+codes 0 to 31 carry an error of +0.13 to +0.22% that grows smoothly with
+the code. At 0.15 ns every step is within 0.012% of the 0.05 ns run, for
+1.24 times the CPU time of 0.2 ns, so the trim bench takes 0.15 ns.
+
+The wake bench at 0.2 ns shows the step as a period-to-period scatter of
+about +-0.2% at ff (periods of 62.62 and 62.88 ns alternate in a settled
+run), which sets its worst period error from 0.3 us there: 0.27% in the
+CI run against 0.04% at 0.1 ns. That is 0.23 points against a tenth of the
+distance to the 3% limit of 0.30. At ss the same bench gave 0.101% at
+0.2 ns and 0.092% at 0.05 ns (table above).
 
 Under error control with a 0.4 or 0.5 ns cap the trim steps of the same run
 came out out of order (code 3 above code 4 at 0.5 ns, and 0.015% from 31 to
