@@ -1823,10 +1823,10 @@ every setting (commit b2a3025's deck rewritten, trtol 7 unless named):
      - 123
 
 At 0.2 ns the 31 to 32 step reads 0.088% low and the 7 to 8 step 0.032%
-high, against tenths of 0.087% and 0.037%. After that major carry the ring's
-period at 0.2 ns settles to about 0.1% less than at code 31 predicts, while
-codes 0 to 31 carry an error of +0.13 to +0.22% that grows smoothly with
-the code. At 0.15 ns every step is within 0.012% of the 0.05 ns run, for
+high, against tenths of 0.087% and 0.037%. Against the 0.05 ns run, codes
+0 to 31 read +0.13% to +0.22% at 0.2 ns, growing with the code, and code 32
+reads only +0.13%, so the error is not smooth across that major carry. At
+0.15 ns every step is within 0.012% of the 0.05 ns run, for
 1.24 times the CPU time of 0.2 ns, so the trim bench takes 0.15 ns.
 
 The wake bench at 0.2 ns shows the step as a period-to-period scatter of
