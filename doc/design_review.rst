@@ -367,9 +367,9 @@ design as built (design notes, time step and crossings).
        hours in which a landing's CI must end. Every whole-circuit deck
        capped the step at 0.1 ns, and the cap binds.
      - A step study against 0.05 ns runs. Every whole-circuit deck now caps
-       the step at 0.2 ns with trtol 7 set in the deck, which moves no figure
-       by more than a tenth of its distance to its limit, and the search
-       steps run 0.9 us.
+       the step at 0.2 ns (the trim bench at 0.15 ns) with trtol 7 set in
+       the deck, which keeps every figure at a fixed code within a tenth of
+       its distance to its limit, and the search steps run 0.9 us.
      - make step-study (design notes, time step); the CPU report of the
        clean-clone CI run (design notes, CI time).
    * - R5.3
