@@ -919,23 +919,26 @@ the other supplies and temperatures. alpha and f0 are a least-squares line in
 log-log over the codes, and s_v and s_t are lines through the corner's own
 point at code 28. ``make model`` runs the bench at the three corners and
 writes the committed table from those sweeps with ``scripts/fit_model.py``.
-The table below is that run on the design with the temperature share.
+The table below is that run at the 0.2 ns step of the cal bench (commit
+a810fed, time step, below).
 
 +--------+-----------+--------+---------+-----------+-------------+---------------+
 | Corner | f0 (MHz)  | alpha  | s_v     | s_t       | worst code  | worst at any  |
 |        | at code 28|        | (1/V)   | (1/K)     | deviation   | point         |
 +========+===========+========+=========+===========+=============+===============+
-| tt     | 31.396    | 0.8942 | 0.04481 | -0.000060 | 0.053%      | 0.223% (-20 C)|
+| tt     | 31.427    | 0.8953 | 0.04487 | -0.000070 | 0.058%      | 0.226% (-20 C)|
 +--------+-----------+--------+---------+-----------+-------------+---------------+
-| ss     | 31.319    | 0.9109 | 0.05056 |  0.000027 | 0.043%      | 0.133%        |
+| ss     | 31.369    | 0.9124 | 0.05188 |  0.000019 | 0.052%      | 0.138%        |
 +--------+-----------+--------+---------+-----------+-------------+---------------+
-| ff     | 31.113    | 0.8554 | 0.04616 | -0.000145 | 0.065%      | 0.219%        |
+| ff     | 31.127    | 0.8561 | 0.04622 | -0.000154 | 0.063%      | 0.223%        |
 +--------+-----------+--------+---------+-----------+-------------+---------------+
 
-Before the share the rows' f0 spread from 28.55 to 36.26 MHz and s_t was
+At 0.1 ns the same sweeps gave f0 of 31.396, 31.319 and 31.113 MHz and
+alpha of 0.8942, 0.9109 and 0.8554. Before the share the rows' f0 spread
+from 28.55 to 36.26 MHz and s_t was
 0.0016 to 0.0018 /K. The share now centres every corner near code 30 and
 leaves a temperature curve whose ends both lie above the line through 27 C,
-so the linear term misses by up to 0.22%. s_v doubled, because the share
+so the linear term misses by up to 0.23%. s_v doubled, because the share
 takes a fixed current out of a reference that follows the supply.
 
 The cal bench searches on the row that it fitted in the same run. It writes a
@@ -949,23 +952,25 @@ of its sixth step until 1.1 us. The sixth step then runs on the whole circuit
 with the logic in d_cosim, 12 us of transient in all. clk_out after the
 decision gives cal.freq_err_pct and cal.swing_pct, and clk32 at the settled
 code against the fitted model gives cal.model_gap_pct. The figures below are
-from the cal bench in the CI run, on the design with the share (extracted
-core, mirror and share schematics). ``make model`` gave the same codes and
-figures to the digits quoted when it wrote the table.
+from the cal bench in the clean-clone CI run (CI time, below), with every
+deck at 0.2 ns.
 
 +--------+--------------+---------+---------+----------+--------+--------+--------+
 | Corner | Model search | done    | Settled | freq_err | gap    | swing  | CPU    |
 |        | code         | (us)    | code    |          |        |        | (s)    |
 +========+==============+=========+=========+==========+========+========+========+
-| tt     | 30           | 54.625  | 30      | -0.242%  | 0.023% | 99.99% | 2255   |
+| tt     | 30           | 54.625  | 30      | -0.136%  | 0.029% | 99.97% | CPU_TT |
 +--------+--------------+---------+---------+----------+--------+--------+--------+
-| ss     | 30           | 54.625  | 30      | -0.478%  | 0.000% | 99.99% | 2264   |
+| ss     | 30           | 54.625  | 30      | -0.301%  | 0.018% | 99.98% | CPU_SS |
 +--------+--------------+---------+---------+----------+--------+--------+--------+
-| ff     | 31           | 54.625  | 31      | -0.431%  | 0.035% | 99.99% | 2290   |
+| ff     | 31           | 54.625  | 31      | -0.382%  | 0.032% | 99.97% | CPU_FF |
 +--------+--------------+---------+---------+----------+--------+--------+--------+
 
-The sweeps took 925 to 968 s of CPU time and the sixth step 1296 to 1352 s
-(CI time, below, on this machine's speed). In the first CI run with the
+The sixth step reads count 258 at tt, 257 at ss and 255 at ff, so it drops
+trial 31 at tt and ss and keeps it at ff, as the 0.05 ns runs of the step
+study do. At 0.1 ns the same bench gave -0.242%, -0.478% and -0.431%, with
+the sweeps taking 925 to 968 s and the sixth step 1296 to 1352 s of CPU time
+on the slower machine of the earlier runs. In the first CI run with the
 share, on commit a98613c, all three stopped at the bench's former 45-minute
 time-out, inside the sixth step, and the run failed on the four cal rows.
 

@@ -152,9 +152,9 @@ run) and `make layout-png` (the layout pictures in doc/).
 | flow/ | the OpenROAD flow configuration and constraints of the calibration logic |
 | layout/ | the Magic scripts that draw the ring, the DAC and the level shifter |
 | rtl/ | the calibration logic |
-| bench/ | what sign-off runs: ngspice decks, the command benches (cal, model table, ring law, jitter, temperature share study) and their CPU-time probe, the flow's figures, the cosim wrapper and the logic's testbenches |
-| guevo/ | the frequency, period, duty and runt measurement, and the netlist reader that benches copy devices with |
-| scripts/ | what writes documents and tables: the model fit, the merge of extracted units, the CPU-time report, the datasheet, its plots and the layout pictures |
+| bench/ | what sign-off runs: ngspice decks, the command benches (cal, model table, ring law, jitter, bias start-up, temperature share study, time-step study) and their CPU-time probe, the flow's figures, the cosim wrapper and the logic's testbenches |
+| guevo/ | the frequency, period, duty, runt and period-average measurement, and the netlist reader that benches copy devices with |
+| scripts/ | what writes documents and tables: the model fit, the merge of extracted units, the CPU-time report, the step study's deck variants and table, the datasheet, its plots and the layout pictures |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the datasheet, the design review table and the design notes |
 | tests/ | pytest tests, test cases and planted faults |
