@@ -129,6 +129,12 @@ on 30, 30 and 31 at tt, ss and ff.
      - no resistor
      - tempco (crossing)
 
+The corners' held codes did not move when the benches went from 0.1 ns to
+0.2 ns steps (time step, below). In the clean-clone CI run at 0.2 ns the
+benches' own searches read code 30 at 255 and code 31 at 257 at ss, code
+30 at 256 and code 31 at 258 at tt, and code 31 at 255 and code 32 at 257
+at ff, and the fullcal and cal benches settled on the same codes.
+
 The share makes the held code nearly the same at every corner, because it
 raises the DAC current at cold ss and lowers it at hot ff. At the supply
 crossings the held code now moves further from its corner's (28 at ss and
