@@ -326,11 +326,13 @@ def tempco_figures(folder):
 def temperature_table(run_dir, corners, crossings_dir, crossings_run):
     """Drift against 27 C and spread over -20, 27 and 85 C at the corners and at the crossings."""
     lines = ["| Condition | Held code | Drift against 27 C | Spread over the range | Run |", "|---|---|---|---|---|"]
+    spreads = []
     for corner in corners:
         folder = run_dir / "spec" / "tempco" / corner["name"]
         code, drift, spread = tempco_figures(folder)
-        lines.append(f"| {corner['name']}, {corner['vdd']} V | {code:.0f} | {number(drift)}% | {number(spread)}% "
-                     f"| this run |")
+        lines.append(f"| {corner['name']}, {corner['temp']:g} C, {corner['vdd']} V | {code:.0f} | {number(drift)}% "
+                     f"| {number(spread)}% | this run |")
+        spreads.append((spread, corner["name"]))
     folders = sorted(crossings_dir.glob("guevo_crossings-tempco_*/spec/tempco/*"))
     if not folders:
         raise SheetError(f"no tempco crossing runs under {crossings_dir}")
@@ -338,6 +340,11 @@ def temperature_table(run_dir, corners, crossings_dir, crossings_run):
         code, drift, spread = tempco_figures(folder)
         lines.append(f"| {folder.name} (crossing) | {code:.0f} | {number(drift)}% | {number(spread)}% "
                      f"| {crossings_run} |")
+        spreads.append((spread, f"the {folder.name} crossing"))
+    largest, where = max(spreads)
+    lines += ["", f"The largest spread is {number(largest)}%, at {where}. The specification judges the drift "
+              "against 27 C only, so no row holds the spread, and a code found at one end of the range and used "
+              "at the other is off by up to that figure on top of the search's own error."]
     return "\n".join(lines)
 
 

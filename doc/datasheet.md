@@ -37,37 +37,38 @@ We simulate at three corners of process, supply and temperature:
 
 ## Results
 
-Every figure below is from the clean-clone CI run on commit 0a2471f. The run ended in SIGNOFF PASS (sign-off command 1.6c). Extracted core means the ring, the DAC and the level shifter simulated from their extracted layouts (capacitance only, parallel units merged), with the mirror, the temperature share and the kit cells as schematics with junction areas and estimated wire loads. The run's values.csv labels these rows schematic, since the configuration is of kind models. The cells that each bench really simulated are read from its run folder. Mismatch rows give the range over their fixed-seed samples. A row that is not measured has no bench in this run yet and is listed in signoff/pending.
+Every figure below is from the clean-clone CI run on commit c903832. The run ended in SIGNOFF PASS (sign-off command 1.6c). Extracted core means the ring, the DAC and the level shifter simulated from their extracted layouts (capacitance only, parallel units merged), with the mirror, the temperature share and the kit cells as schematics with junction areas and estimated wire loads. The run's values.csv labels these rows schematic, since the configuration is of kind models. The cells that each bench really simulated are read from its run folder. Mismatch rows give the range over their fixed-seed samples. A row that is not measured has no bench in this run yet and is listed in signoff/pending.
 
 | Row | Limit | ss | tt | ff | Worst | Status | Simulated |
 |---|---|---|---|---|---|---|---|
-| Calibrated clk_out error, model search and last step on transistors | within ±3% | -0.4783% | -0.2415% | -0.4314% | -0.4783% (ss) | met | extracted core, mirror and temperature share schematic, first five steps on the model, the last in d_cosim |
+| Calibrated clk_out error, model search and last step on transistors | within ±3% | -0.3005% | -0.1361% | -0.3819% | -0.3819% (ff) | met | extracted core, mirror and temperature share schematic, first five steps on the model, the last in d_cosim |
 | cal_start to cal_done (model) | at most 60 us | 54.62 us | 54.62 us | 54.62 us | 54.62 us (tt) | met | real-number model with the RTL in Icarus |
-| Model against transistors at the settled code | at most 0.7% | 0.0001% | 0.0226% | 0.0352% | 0.0352% (ff) | met | real-number model fitted in the same run against the last step on the extracted core |
-| clk_out swing in the last-step run | at least 90% | 100% | 100% | 99.99% | 99.99% (ff) | met | extracted core, mirror and temperature share schematic, first five steps on the model, the last in d_cosim |
-| Calibrated clk_out error, whole search on transistors | within ±3% |  | -0.2416% |  | -0.2416% (tt) | met | extracted core, mirror and temperature share schematic, logic in d_cosim |
+| Model against transistors at the settled code | at most 0.7% | 0.0178% | 0.0285% | 0.0315% | 0.0315% (ff) | met | real-number model fitted in the same run against the last step on the extracted core |
+| clk_out swing in the last-step run | at least 90% | 99.98% | 99.97% | 99.97% | 99.97% (ff) | met | extracted core, mirror and temperature share schematic, first five steps on the model, the last in d_cosim |
+| Calibrated clk_out error, whole search on transistors | within ±3% |  | -0.13% |  | -0.13% (tt) | met | extracted core, mirror and temperature share schematic, logic in d_cosim |
 | cal_start to cal_done, whole search on transistors | at most 60 us |  | 54.7 us |  | 54.7 us (tt) | met | extracted core, mirror and temperature share schematic, logic in d_cosim |
 | Wake runts | at most 0 | 0 | 0 | 0 | 0 (tt) | met | extracted core, mirror and temperature share schematic |
-| Wake period error from 0.3 us | at most 3% | 0.1444% | 0.05586% | 0.04443% | 0.1444% (ss) | met | extracted core, mirror and temperature share schematic |
-| Supply change at the held code | at most 5% | 1.765% | 0.9166% | 1.67% | 1.765% (ss) | met | extracted core, mirror and temperature share schematic |
-| Smallest trim step | at least 0.01% | 0.8787% | 0.7667% | 0.6615% | 0.6615% (ff) | met | extracted core, mirror and temperature share schematic |
-| Largest trim step | at most 1.5% | 1.131% | 1.127% | 1.105% | 1.131% (ss) | met | extracted core, mirror and temperature share schematic |
-| Smallest trim step, fixed-seed mismatch | at least 0.01% |  | 0.5224 to 0.9159% (20 samples) |  | 0.5224% (tt sample 19) | met | extracted core, mirror and temperature share schematic |
-| Largest trim step, fixed-seed mismatch | at most 1.5% |  | 1.117 to 1.248% (20 samples) |  | 1.248% (tt sample 19) | met | extracted core, mirror and temperature share schematic |
-| Enabled current at code 63 | at most 120 uA |  | 83.58 uA |  | 83.58 uA (tt) | met | extracted core, mirror and temperature share schematic |
-| Power-down current | at most 1 uA |  |  | 0.05891 uA | 0.05891 uA (ff) | met | extracted core, mirror and temperature share schematic |
-| Held-code drift over -20 to 85 C (stretch) | at most 5% | 0.3143% | 0.5081% | 1.068% | 1.068% (ff) | met | extracted core, mirror and temperature share schematic |
+| Wake period error from 0.3 us | at most 3% | 0.1005% | 0.09763% | 0.2716% | 0.2716% (ff) | met | extracted core, mirror and temperature share schematic |
+| Supply change at the held code | at most 5% | 1.746% | 0.9209% | 1.67% | 1.746% (ss) | met | extracted core, mirror and temperature share schematic |
+| Smallest trim step | at least 0.01% | 0.8842% | 0.7697% | 0.6647% | 0.6647% (ff) | met | extracted core, mirror and temperature share schematic |
+| Largest trim step | at most 1.5% | 1.132% | 1.127% | 1.105% | 1.132% (ss) | met | extracted core, mirror and temperature share schematic |
+| Smallest trim step, fixed-seed mismatch | at least 0.01% |  | 0.5232 to 0.9225% (20 samples) |  | 0.5232% (tt sample 19) | met | extracted core, mirror and temperature share schematic |
+| Largest trim step, fixed-seed mismatch | at most 1.5% |  | 1.117 to 1.25% (20 samples) |  | 1.25% (tt sample 19) | met | extracted core, mirror and temperature share schematic |
+| Bias start-up from the starved state, DAC current within 1% | at most 5 us | 0.4618 us | 0.3582 us | 0.3258 us | 0.4618 us (ss) | met | extracted core, mirror and temperature share schematic, en and boost driven by the bench, kit cells stood for by their clock-pin load |
+| Enabled current at code 63 | at most 120 uA |  | 83.79 uA |  | 83.79 uA (tt) | met | extracted core, mirror and temperature share schematic |
+| Power-down current | at most 1 uA |  |  | 0.05897 uA | 0.05897 uA (ff) | met | extracted core, mirror and temperature share schematic |
+| Held-code drift over -20 to 85 C (stretch) | at most 5% | 0.2673% | 0.5579% | 1.117% | 1.117% (ff) | met | extracted core, mirror and temperature share schematic |
 | Logic bench around the model | at most 0 |  | 0 |  | 0 (tt) | met | RTL in Icarus |
 | Unknown outputs after reset | at most 0 |  | 0 |  | 0 (tt) | met | RTL in Icarus |
 | Setup slack of the routed logic | at least 0 ns |  | 13.34 ns |  | 13.34 ns (tt) | met | routed logic |
 | Hold slack of the routed logic | at least 0 ns |  | 0.1857 ns |  | 0.1857 ns (tt) | met | routed logic |
 | Routing violations of the logic | at most 0 |  | 0 |  | 0 (tt) | met | routed logic |
 | clk32 at code 0 | at most 31.6 MHz |  |  | 24.07 MHz | 24.07 MHz (ff) | met | extracted core, mirror and temperature share schematic |
-| clk32 at code 63 | at least 32.4 MHz | 40.43 MHz |  |  | 40.43 MHz (ss) | met | extracted core, mirror and temperature share schematic |
-| Committed model table's f0 against a fresh fit | at most 0.2% | 0.0087% | 0.0091% | 0.0035% | 0.0091% (tt) | met | extracted core, mirror and temperature share schematic |
-| Committed model table's alpha against a fresh fit | at most 0.005 | 3e-05 | 0.00015 | 1e-05 | 0.00015 (tt) | met | extracted core, mirror and temperature share schematic |
+| clk32 at code 63 | at least 32.4 MHz | 40.51 MHz |  |  | 40.51 MHz (ss) | met | extracted core, mirror and temperature share schematic |
+| Committed model table's f0 against a fresh fit | at most 0.2% | 0.0178% | 0.0048% | 0.0037% | 0.0178% (ss) | met | extracted core, mirror and temperature share schematic |
+| Committed model table's alpha against a fresh fit | at most 0.005 | 0.00033 | 0.00033 | 0.00012 | 0.00033 (tt) | met | extracted core, mirror and temperature share schematic |
 | Sleep entry, short clk_out pulses | at most 0 | 0 | 0 | 0 | 0 (tt) | met | extracted core, mirror and temperature share schematic |
-| clk_out period jitter (estimate from .noise) | at most 187 ps |  | 42.66 ps |  | 42.66 ps (tt) | met | extracted core, mirror and temperature share schematic |
+| clk_out period jitter (estimate from .noise) | at most 187 ps |  | 42.71 ps |  | 42.71 ps (tt) | met | extracted core, mirror and temperature share schematic |
 | Logic cases against a behavioural ring | at most 0 |  | 0 |  | 0 (tt) | met | RTL in Icarus |
 | Ring rail at code 28 in the ring-law balance | at most 1 V |  | 0.9304 V |  | 0.9304 V (tt) | met | extracted ring and level shifter, rail fed by a bench current |
 | NMOS output cascode, Vds - Vdsat at code 63 | at least 0.1 V | 0.1185 V |  |  | 0.1185 V (ss) | met | extracted DAC, mirror and temperature share schematic |
@@ -100,13 +101,25 @@ At the held code the supply reaches the frequency only through the output conduc
 
 ## Temperature
 
-A share of iref taken by guevo_tcomp grows with temperature, so the DAC current falls by about 0.19%/K and makes up for the ring's rail, which falls with its thresholds as it warms. The tempco bench holds the code that its own search finds at the corner and runs it at -20, 27 and 85 C.
+A share of iref taken by guevo_tcomp grows with temperature, so the DAC current falls by about 0.19%/K and makes up for the ring's rail, which falls with its thresholds as it warms. The tempco bench holds the code that its own search finds at the corner and runs it at -20, 27 and 85 C. The drift is the largest change against 27 C. The spread, (highest - lowest) / lowest over the three temperatures, bounds the error of a code found at one temperature of the range and used at another, because the search may run at any temperature.
+
+| Condition | Held code | Drift against 27 C | Spread over the range | Run |
+|---|---|---|---|---|
+| ss, -20 C, 1.62 V | 30 | 0.2673% | 0.2673% | this run |
+| tt, 27 C, 1.8 V | 30 | 0.5579% | 0.8587% | this run |
+| ff, 85 C, 1.98 V | 31 | 1.117% | 1.916% | this run |
+| ff_res_high (crossing) | 16 | 1.341% | 1.807% | make crossings on commit 7e56a29 |
+| fs (crossing) | 22 | 0.6042% | 1.047% | make crossings on commit 7e56a29 |
+| sf (crossing) | 38 | 0.7792% | 1.273% | make crossings on commit 7e56a29 |
+| ss_res_low (crossing) | 45 | 1.695% | 3.293% | make crossings on commit 7e56a29 |
+
+The largest spread is 3.293%, at the ss_res_low crossing. The specification judges the drift against 27 C only, so no row holds the spread, and a code found at one end of the range and used at the other is off by up to that figure on top of the search's own error.
 
 ![drift](drift.png)
 
 ## Duty cycle
 
-The divider gives clk_out a duty of 50.09% at ss, 49.99% at tt, 49.93% at ff at the held code.
+The divider gives clk_out a duty of 50.01% at ss, 50.04% at tt, 50.02% at ff at the held code.
 
 ![duty](duty.png)
 
@@ -131,7 +144,7 @@ ngspice's devices make no noise in a transient run, and ngspice has no periodic 
 
 The bias path's flicker noise is not in the period jitter. It is given as the rms frequency error averaged over one ref_clk period (250 ns) and over the count window of 32 ref_clk periods (8 us), integrated from 1 Hz to 1 GHz. Left out of the estimate are the ring's own flicker noise, the noise of the level shifter, the divider and the output buffer, the noise of the iref source (ideal in the bench), and noise on vdd.
 
-Figures from the jitter bench at tt in the clean-clone CI run on commit 0a2471f:
+Figures from the jitter bench at tt in the clean-clone CI run on commit c903832:
 
 | Figure | Value | Unit |
 |---|---|---|
@@ -150,10 +163,10 @@ Figures from the jitter bench at tt in the clean-clone CI run on commit 0a2471f:
 | Temperature share alone, white at 1 kHz | 4.242 | pA/√Hz |
 | Bias path flicker noise into the rail at 1 kHz | 148.2 | pA/√Hz |
 | Rail capacitance | 752.7 | fF |
-| Ring conductance at the rail | 326.9 | µS |
-| Rail pole | 69.13 | MHz |
-| clk_out period jitter, bias path share | 39.91 | ps rms |
-| Temperature share alone | 16.26 | ps rms |
-| clk_out period jitter (estimate) | 42.66 | ps rms |
-| Bias flicker, frequency error over one ref_clk period | 0.05527 | % rms |
-| Bias flicker, frequency error over 32 ref_clk periods | 0.04038 | % rms |
+| Ring conductance at the rail | 330.4 | µS |
+| Rail pole | 69.86 | MHz |
+| clk_out period jitter, bias path share | 39.97 | ps rms |
+| Temperature share alone | 16.28 | ps rms |
+| clk_out period jitter (estimate) | 42.71 | ps rms |
+| Bias flicker, frequency error over one ref_clk period | 0.05534 | % rms |
+| Bias flicker, frequency error over 32 ref_clk periods | 0.04043 | % rms |
