@@ -965,18 +965,19 @@ deck at 0.2 ns.
 | Corner | Model search | done    | Settled | freq_err | gap    | swing  | CPU    |
 |        | code         | (us)    | code    |          |        |        | (s)    |
 +========+==============+=========+=========+==========+========+========+========+
-| tt     | 30           | 54.625  | 30      | -0.136%  | 0.029% | 99.97% | CPU_TT |
+| tt     | 30           | 54.625  | 30      | -0.136%  | 0.029% | 99.97% | 483    |
 +--------+--------------+---------+---------+----------+--------+--------+--------+
-| ss     | 30           | 54.625  | 30      | -0.301%  | 0.018% | 99.98% | CPU_SS |
+| ss     | 30           | 54.625  | 30      | -0.301%  | 0.018% | 99.98% | 500    |
 +--------+--------------+---------+---------+----------+--------+--------+--------+
-| ff     | 31           | 54.625  | 31      | -0.382%  | 0.032% | 99.97% | CPU_FF |
+| ff     | 31           | 54.625  | 31      | -0.382%  | 0.032% | 99.97% | 482    |
 +--------+--------------+---------+---------+----------+--------+--------+--------+
 
 The sixth step reads count 258 at tt, 257 at ss and 255 at ff, so it drops
 trial 31 at tt and ss and keeps it at ff, as the 0.05 ns runs of the step
 study do. At 0.1 ns the same bench gave -0.242%, -0.478% and -0.431%, with
 the sweeps taking 925 to 968 s and the sixth step 1296 to 1352 s of CPU time
-on the slower machine of the earlier runs. In the first CI run with the
+on the slower machine of the earlier runs. In the CI run at 0.2 ns the sweeps
+took 234 to 247 s and the sixth step 245 to 253 s. In the first CI run with the
 share, on commit a98613c, all three stopped at the bench's former 45-minute
 time-out, inside the sixth step, and the run failed on the four cal rows.
 
@@ -985,10 +986,11 @@ a stale table fails CI. One transient at the corner's own supply and
 temperature wakes at code 28 and steps through codes 0, 15, 42 and 63. Code 28
 is measured from 0.6 to 1.0 us, and each other code in a 0.5 us slot from
 0.2 us after its step. The bench fits f0 and alpha as the cal bench does and
-prints the committed row's gaps. With the share and the refitted table it
-gives f0 within 0.0091%, 0.0087% and 0.0035% and alpha within 0.00015,
-0.00003 and 0.00001 at tt, ss and ff, with 263 to 264 s of CPU per corner in
-the CI run. Before the share, against the cal bench's nine-code fit, it gave
+prints the committed row's gaps. With the share and the table refitted at
+0.2 ns it gives f0 within 0.0048%, 0.0178% and 0.0037% and alpha within
+0.00033, 0.00033 and 0.00012 at tt, ss and ff, with 55 to 57 s of CPU per
+corner in the clean-clone CI run on commit c903832 (0.0091%, 0.0087% and
+0.0035% and 0.00015, 0.00003 and 0.00001 at 0.1 ns). Before the share, against the cal bench's nine-code fit, it gave
 0.0094%, 0.0088% and 0.0020% and 0.00014, 0.00001 and 0.00011. Nearly all of
 that comes from the choice of codes. The limits are
 0.2% on f0 and 0.005 on alpha, over twenty times what the fit repeats to. A
@@ -1013,12 +1015,12 @@ so the model search gets its corner as a macro.
 The planted model fault types the stage NMOS finger width of the ring as
 3.09 um instead of 4.09 um, in the layout script and the schematic alike, so
 LVS and DRC stay clean. The ring then runs about 8% faster than the committed
-table says. It is aimed at the model_table row, whose three runs take 256 to 278 s of
-CPU time each in the CI run, where it used to rerun the cal bench (about
-14 minutes each on the faster machine of the earlier runs).
-In the CI run the fault's table bench gave f0 gaps of 7.44%, 7.63% and
-7.05% at tt, ss and ff against the 0.2% limit (7.44%, 7.64% and 7.02% in a
-patched copy before the share).
+table says. It is aimed at the model_table row, whose three runs take 55 to
+57 s of CPU time each at 0.2 ns, where it used to rerun the cal bench (about
+14 minutes each on the faster machine of the earlier runs). In the
+clean-clone CI run on commit c903832 the fault's table bench gave f0 gaps of
+7.04% to 7.62% over tt, ss and ff against the 0.2% limit (7.05% to 7.63% at
+0.1 ns, and 7.02% to 7.64% in a patched copy before the share).
 
 Logic bench and reset test
 --------------------------
@@ -1869,6 +1871,63 @@ to the 3% limit.
 
 CI time
 -------
+
+With every bench at its present step (time step, above), a clean clone of
+commit c903832 (``bash .ci/run`` with CI=true and an empty HOME, 8 cores)
+ran in 26 min 17 s and ended SIGNOFF PASS for all four configurations with
+exit code 0. The models configuration's rows took 1410 s and its four
+planted faults 113 s, the DAC configuration's fault 5 s, and pytest, the
+layouts and the merged extractions about 2 minutes before them. fullcal
+sets the length of the run, as before.
+
+The architecture budgets CI at the speed of the machine that took
+2303 s for fullcal at 0.1 ns. On that machine the range bench at ss of
+commit d274464 takes 93.5 s of CPU time, and here it took 107.0 s and
+100.3 s in two runs alone on the machine, so this machine is 1.07 to 1.14
+times slower. The CPU times below are as the run's report prints them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Budget at that speed
+     - This run
+     - At that speed (over 1.07 to 1.14)
+   * - fullcal, one core
+     - at most 1400 s
+     - 1244 s
+     - 1090 to 1160 s
+   * - every ngspice run of CI
+     - at most 10,000 s
+     - 10,465 s
+     - 9,150 to 9,760 s
+   * - planted faults, wall time
+     - at most 300 s
+     - 118 s
+     - 103 to 110 s
+   * - bash .ci/run
+     - at most 30 minutes
+     - 26.3 minutes
+     - 23.0 to 24.5 minutes
+
+The ngspice total is 9777 s for the models configuration (52 runs) and
+688 s for the three block configurations (ring 62 s, DAC 431 s, level
+shifter 195 s). Of the models configuration, trim takes 3745 s in 23 runs
+at 0.15 ns, cal 1465 s, fullcal 1244 s, wake 772 s, sleep 649 s, supply
+546 s, tempco 515 s, ring_law 190 s, model_table 167 s, jitter 163 s,
+startup 121 s, range 111 s, powerdown 50 s, current 39 s and headroom 1 s.
+The logic and flow benches run no ngspice. Before this run the ring law
+printed no CPU time, so the totals of earlier runs leave it out. The same
+run on commit 9fa407f, with trim at 0.2 ns, took 26 min 55 s and 10,085 s
+of ngspice CPU time without the ring law.
+
+Against the clean clone of commit d274464 (44.6 minutes, 15,738 s of
+ngspice CPU time, fullcal 2303 s) fullcal fell by 1.85 times and the total
+by 1.5 times. Every figure of the README's table moved by less than a
+tenth of its distance to its limit. The largest moves against that tenth
+are the wake period error at ff (0.044% to 0.272%, against 0.296), which is
+the step's period scatter (time step, above), and the calibrated error at ss
+(-0.478% to -0.301%, against 0.252).
 
 The CI runs before the temperature share, on an earlier machine:
 
