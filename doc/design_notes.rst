@@ -1921,10 +1921,12 @@ printed no CPU time, so the totals of earlier runs leave it out. The same
 run on commit 9fa407f, with trim at 0.2 ns, took 26 min 55 s and 10,085 s
 of ngspice CPU time without the ring law.
 
-Against the clean clone of commit d274464 (44.6 minutes, 15,738 s of
-ngspice CPU time, fullcal 2303 s) fullcal fell by 1.85 times and the total
-by 1.5 times. Every figure of the README's table moved by less than a
-tenth of its distance to its limit. The largest moves against that tenth
+Against the clean clone of commit d274464 on the budget's machine (44.6
+minutes, 15,738 s of ngspice CPU time, fullcal 2303 s), at equal speed
+fullcal fell by 2.0 to 2.1 times and the total by 1.6 to 1.7 times. Every
+figure of the README's table moved by less than a tenth of its distance to
+its limit from the previous table (the clean-clone CI run on commit
+0a2471f, whose figures the run on d274464 repeated). The largest moves against that tenth
 are the wake period error at ff (0.044% to 0.272%, against 0.296), which is
 the step's period scatter (time step, above), and the calibrated error at ss
 (-0.478% to -0.301%, against 0.252).
