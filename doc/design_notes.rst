@@ -8,9 +8,13 @@ whole circuit with the ring, the DAC and the level shifter extracted from
 their layouts (capacitance only, parallel units merged), while the mirror,
 the temperature share and the kit cells stay schematics. Unless a section
 names another run, the figures are from the clean-clone CI run on commit
-0a2471f, with the temperature share in place (CI time, below). The
-extracted wiring, the solver tolerance and the matrix solver keep the
-earlier runs that they name, because the share changed none of them.
+0a2471f, with the temperature share in place and every bench at a 0.1 ns
+step (CI time, below). The benches now run at 0.2 ns (trim at 0.15 ns),
+and the sections that give figures at those steps name the clean-clone CI
+run on commit c903832, which moved no figure by a tenth of its distance to
+its limit. The extracted wiring, the solver tolerance and the matrix solver
+keep the earlier runs that they name, because the share changed none of
+them.
 
 Range of the ring and DAC
 -------------------------
