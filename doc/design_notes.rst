@@ -1480,7 +1480,7 @@ Benches' search one code off
 Time step
 ---------
 
-Every whole-circuit deck asks for ``tran 0.1n``, and ngspice takes the
+Every whole-circuit deck asked for ``tran 0.1n``, and ngspice takes the
 print step as the largest internal step as well, so the ring's edges are
 integrated at 0.1 ns or less and the cap sets the CPU time. The time-step
 study (``make -j4 step-study``, bench/step.toml, outside CI) reruns four
@@ -1517,7 +1517,7 @@ few percent of load.
      - 0.05 ns
      - trapezoidal
    * - c100
-     - ``tran 0.1n`` (the benches today)
+     - ``tran 0.1n`` (the benches before the study)
      - 0.1 ns
      - trapezoidal
    * - c200
@@ -1544,10 +1544,10 @@ adc_bridge, where ``.options trtol=7`` left the run equal to trtol 1 and
 xtrtol 7 did not, and the fullcal_start deck as signoff writes it, run for
 2 ns without the study's lines, printed the reduction. No log of the range
 or search-step variants mentions trtol. So fullcal, fullcal_start and the cal bench
-(whose sixth step is in d_cosim) run at trtol 1 today, and every other
+(whose sixth step is in d_cosim) ran at trtol 1 before the study, and every other
 whole-circuit bench at ngspice's default of 7. Each bench's reference is
 its 0.05 ns run at its own trtol (7, or 1 for the d_cosim decks), and the
-speed-up is the CPU time of today's setting (0.1 ns at the bench's own
+speed-up is the CPU time of the former setting (0.1 ns at the bench's own
 trtol) over that of the setting.
 
 Results
@@ -1662,18 +1662,18 @@ ff (count 255, code 31) at every setting that ran, and at c200_t7 the tt
 count read 258. Each run is one window phase, so these counts are single
 readings, not shares. clk_out after the decision moved by +0.06 to +0.22%
 at c200_t7 and by at most 0.06% at c200_t1, against 0.01 to 0.04% at
-0.1 ns, and c200_t7 took 1.94 to 2.04 times less CPU time than today.
+0.1 ns, and c200_t7 took 1.94 to 2.04 times less CPU time than 0.1 ns at trtol 1.
 
 What we found:
 
 - At a 0.1 ns cap, trtol 1 and 7 agree within 0.003%, so the cap sets
-  today's step. trtol 7 is still up to 1.23 times faster there (1.14 times
-  on fullcal_start), since trtol 1 adds steps of its own. Today's benches
+  the former step. trtol 7 is still up to 1.23 times faster there (1.14 times
+  on fullcal_start), since trtol 1 adds steps of its own. The former benches
   are within 0.06% of the 0.05 ns run on the range bench and within 0.03
   to 0.10 counts (0.04%) on a search step.
 - A 0.2 ns cap at trtol 7 is the useful setting. It takes 1.66 to 1.99
   times less CPU time on the plain benches and 2.02 times less on
-  fullcal_start (at trtol 1 today), and it moves clk32 by +0.04 to +0.25%
+  fullcal_start (against 0.1 ns at trtol 1), and it moves clk32 by +0.04 to +0.25%
   and a deciding count by +0.15 to +0.58, most at ss. Every error is
   positive (the ring runs fast) and nearly equal at neighbouring codes
   (at most 0.02 counts apart).
@@ -1690,7 +1690,7 @@ What we found:
 - Gear at a 0.2 ns cap is closer than the trapezoidal rule at the same cap
   on most figures (within 0.12% and 0.34 counts), but slower (1.36 to 1.86
   times), its error differs by 0.16 counts between codes 30 and 31 at ss,
-  and with the logic in d_cosim at trtol 1 it took longer than today's
+  and with the logic in d_cosim at trtol 1 it took longer than the former
   0.1 ns (0.86 times). The sixth step did not run it.
 
 Choice of step
@@ -1703,7 +1703,7 @@ distances below come from the figures of the clean-clone CI run on commit
 frequency. The deciding counts themselves meet that rule at no setting:
 code 32 at ff lies 0.11 counts from the rounding of the plain benches'
 search and code 31 at ss 0.23 counts from the logic's 257, so a tenth is
-about 0.01 counts, and today's 0.1 ns already moves them by 0.03 to 0.10.
+about 0.01 counts, and the former 0.1 ns already moves them by 0.03 to 0.10.
 What a count decides is the held code, one trim step (0.7 to 1.1%) apart,
 and the rule is applied to the figures that the benches judge at that
 code.
@@ -1722,7 +1722,7 @@ code.
    current, c200_t7, "not run, an averaged current", "3.6 uA (83.6 against 120 uA)", 1.7 to 2.0
    powerdown, c200_t7, "not run, leakage after power-down", "0.094 uA (0.059 against 1 uA)", 1.7 to 2.0
    range, c200_t7, "+0.04 to +0.25%", "2.0% at code 63 (ss), 3.1% at code 0 (ff)", 1.66 to 1.95
-   sleep, c100_t7 (today), "not run", "pulse widths against 97% of the half period", 1
+   sleep, c100_t7 (unchanged), "not run", "pulse widths against 97% of the half period", 1
    search steps, their bench's, "+0.15 to +0.58 counts, held codes 30, 30 and 31 unchanged", "no setting meets it (above)", 1.7 to 2.0
 
 c200_t7 means ``tran 0.2n`` with trtol 7, and in a deck with d_cosim
