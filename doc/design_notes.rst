@@ -1760,9 +1760,11 @@ keeps 0.1 ns for its ring run, which reads the slews of a ring node, and
 the block benches of the drawn blocks keep theirs; every deck sets trtol.
 
 Three benches outside the study ran once more to check the choice, each at
-0.05 and 0.2 ns with trtol 7, with the deck's own transient lines rewritten
-by scripts/step_study.py (trim on commit 54550d2, wake and sleep on commit
-a810fed, whose search include runs 0.9 us steps at 0.2 ns in both):
+0.05 and 0.2 ns with trtol 7. These runs were started by hand through
+``signoff sim`` on deck variants that scripts/step_study.py wrote, and
+``make step-study`` does not repeat them (trim on commit 54550d2, wake and
+sleep on commit a810fed, whose search include runs 0.9 us steps at 0.2 ns
+in both):
 
 .. list-table::
    :header-rows: 1
@@ -1796,8 +1798,9 @@ a810fed, whose search include runs 0.9 us steps at 0.2 ns in both):
 The first clean-clone CI run with these steps (commit 9fa407f, trim at
 0.2 ns) gave the least trim step at ss as 0.790% against 0.879% in the run
 on commit d274464 at 0.1 ns, a change of 0.089 against a tenth of the
-distance to the 0.01% limit of 0.087. The trim bench at ss then ran at
-every setting (commit b2a3025's deck rewritten, trtol 7 unless named):
+distance to the 0.01% limit of 0.087. The trim bench at ss then ran by
+hand at the settings below (the decks of commits 54550d2 and b2a3025
+rewritten by scripts/step_study.py, trtol 7 unless named):
 
 .. list-table::
    :header-rows: 1
