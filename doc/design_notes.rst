@@ -1799,7 +1799,7 @@ The first clean-clone CI run with these steps (commit 9fa407f, trim at
 0.2 ns) gave the least trim step at ss as 0.790% against 0.879% in the run
 on commit d274464 at 0.1 ns, a change of 0.089 against a tenth of the
 distance to the 0.01% limit of 0.087. The trim bench at ss then ran by
-hand at the settings below (the decks of commits 54550d2 and b2a3025
+hand at the settings below (the decks of commits 54550d2 and 7e56a29
 rewritten by scripts/step_study.py, trtol 7 unless named):
 
 .. list-table::
