@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import fit_model  # noqa: E402
 from guevo import measure, ngspice  # noqa: E402
+from guevo.ngspice import expand  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build/cosim/guevo_cal_cosim.so"
@@ -48,18 +49,6 @@ class Failure(Exception):
 
 
 # DECKS
-
-def expand(path):
-    """A project file with its relative includes written out and $ROOT set, as signoff does for plain decks."""
-    lines = []
-    for line in (ROOT / path).read_text().splitlines():
-        match = re.match(r"(?i)\s*\.include\s+(\S+)\s*$", line)
-        if match and not os.path.isabs(match[1]):
-            lines += expand(match[1])
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return lines
-
 
 def deck_head(title):
     kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -173,13 +162,9 @@ def folder():
 
 def run_ngspice(name, deck):
     try:
-        log = ngspice.run(folder(), name, deck)
+        return ngspice.run_timed(folder(), name, deck)
     except ngspice.NgspiceError as error:
         raise Failure(str(error)) from None
-    cpu = re.findall(r"^cpu_s = (\S+)", log, re.M)
-    if not cpu:
-        raise Failure(f"{name}: no CPU time in the log")
-    return log, float(cpu[-1])
 
 
 def load(name):

@@ -334,15 +334,10 @@ def bias_deck(code, rail, vdd):
 
 def figures(log):
     """The name = number lines of an ngspice log, later lines winning."""
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise Failure(f"{line.strip()} is not a number") from None
-    return found
+    try:
+        return measure.read_figures(log, "ngspice log")
+    except measure.MeasureError as error:
+        raise Failure(str(error)) from None
 
 
 def need(values, name, where):

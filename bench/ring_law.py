@@ -7,8 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from guevo import ngspice  # noqa: E402
 
@@ -56,15 +55,12 @@ def run_ngspice(name, deck):
     body, end = deck.rstrip().rsplit("\n", 1)
     if end.strip().lower() != ".end":
         raise Failure(f"the {name} deck does not end in .end")
-    probe = (ROOT / "bench/cpu.inc").read_text().replace("$ROOT", str(ROOT))
     try:
-        log = ngspice.run(os.environ["SIGNOFF_DIR"], name, f"{body}\n{probe}.end\n")
+        log, cpu = ngspice.run_timed(os.environ["SIGNOFF_DIR"], name,
+                                     "\n".join([body, *ngspice.expand("bench/cpu.inc"), ".end"]) + "\n")
     except ngspice.NgspiceError as error:
         raise Failure(str(error)) from None
-    cpu = re.findall(r"^cpu_s = (\S+)", log, re.M)
-    if not cpu:
-        raise Failure(f"{name}: no CPU time in the log")
-    CPU_SECONDS.append(float(cpu[-1]))
+    CPU_SECONDS.append(cpu)
     return log
 
 

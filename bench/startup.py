@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from guevo import measure, ngspice  # noqa: E402
+from guevo.ngspice import expand  # noqa: E402
 
 CODE = 30
 STEP = 0.2e-9
@@ -29,11 +30,6 @@ class Failure(Exception):
 
 
 # DECKS
-
-def expand(path):
-    """A project file with $ROOT written out, as signoff does for plain decks."""
-    return [line.replace("$ROOT", str(ROOT)) for line in (ROOT / path).read_text().splitlines()]
-
 
 def deck(title, en_source, boost_source, extra, name, stop):
     code_bits = [f"alter et{bit} gain = {(CODE >> bit) & 1}" for bit in range(6)]
@@ -132,10 +128,9 @@ def folder():
 
 def run(name, text):
     try:
-        log = ngspice.run(folder(), name, text)
+        return ngspice.run_timed(folder(), name, text)
     except ngspice.NgspiceError as error:
         raise Failure(str(error)) from None
-    return log
 
 
 def field(log, name):
@@ -180,8 +175,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # REFERENCE
-    log = run("wake", wake_deck())
-    wake_cpu = field(log, "cpu_s")
+    log, wake_cpu = run("wake", wake_deck())
     wake_code = end_code(log, vdd)
     time, current, rises = load("wake", vdd)
     window = rises[rises >= REFERENCE_FROM]
@@ -200,8 +194,7 @@ def main():
         raise Failure(f"the wake's DAC current still moves by {drift:.3f}% across its reference window")
 
     # RELEASE
-    log = run("release", release_deck(vdd))
-    release_cpu = field(log, "cpu_s")
+    log, release_cpu = run("release", release_deck(vdd))
     cascode, vbp = field(log, "cascode_start_v"), field(log, "vbp_start_v")
     print(f"release_cascode_v = {cascode:.5f}")
     print(f"release_vbp_v = {vbp:.5f}")

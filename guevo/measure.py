@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -355,6 +356,22 @@ def emit(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"figure {name} is not a number")
     print(f"{name} = {value:.6g}")
+
+
+def read_figures(text, where):
+    """The name = number lines that emit and the benches' echo lines print, later lines winning."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                value = float(match[2])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise MeasureError(f"{where}: {line.strip()} is not a number")
+            found[match[1]] = value
+    return found
 
 
 def load(folder, name, node):

@@ -1,6 +1,10 @@
+import os
 import re
 import subprocess
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CPU_LINE = re.compile(r"^cpu_s = (\S+)", re.M)
 
 # Lines that void a run: an error, a measure that failed or fell outside its
 # interval, a step failure, the transient operating-point fallback, and a
@@ -29,3 +33,24 @@ def run(folder, name, deck):
         raise NgspiceError(f"{name}: ngspice {'; '.join(bad[:3]) or f'exit code {done.returncode}'} "
                            f"(see {path.with_suffix('.log').name})")
     return log
+
+
+def run_timed(folder, name, deck):
+    """run(), also returning the CPU time that the deck's bench/cpu.inc probe printed."""
+    log = run(folder, name, deck)
+    found = CPU_LINE.findall(log)
+    if not found:
+        raise NgspiceError(f"{name}: no CPU time in the log")
+    return log, float(found[-1])
+
+
+def expand(path):
+    """A project file with its relative includes written out and $ROOT set, as signoff does for plain decks."""
+    lines = []
+    for line in (ROOT / path).read_text().splitlines():
+        match = re.match(r"(?i)\s*\.include\s+(\S+)\s*$", line)
+        if match and not os.path.isabs(match[1]):
+            lines += expand(match[1])
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines

@@ -42,15 +42,10 @@ def need(path):
 
 def figures(path):
     """The name = number lines of a bench log."""
-    found = {}
-    for line in need(path).read_text(errors="replace").splitlines():
-        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise DataError(f"{path}: {line.strip()} is not a number") from None
-    return found
+    try:
+        return measure.read_figures(need(path).read_text(errors="replace"), path)
+    except measure.MeasureError as error:
+        raise DataError(str(error)) from None
 
 
 def figure(values, name, path):

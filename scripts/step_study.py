@@ -7,6 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from guevo import measure  # noqa: E402
+
 DECKS = ROOT / "build/step-study/decks"
 RUNS = ROOT / "build/step-study/runs"
 
@@ -89,20 +93,6 @@ def read_fraction(count):
     return count - math.floor(count)
 
 
-def figures(run):
-    """Figures that a run printed, from its values.csv."""
-    path = Path(run) / "spec/values.csv"
-    if not path.is_file():
-        raise StudyError(f"{path}: missing")
-    values = {}
-    with path.open() as handle:
-        for row in csv.DictReader(handle):
-            values[row["figure"]] = float(row["value"])
-    if not values:
-        raise StudyError(f"{path}: no figures")
-    return values
-
-
 def run_figures(runs, stem):
     """Figures that one run printed (name = number lines of its logs), or None if it failed or runs."""
     bench, corner, _ = stem.split(".")
@@ -113,13 +103,10 @@ def run_figures(runs, stem):
         return None
     values = {}
     for log in logs:
-        for line in log.read_text(errors="replace").split("\n"):
-            match = re.match(r"^\s*(\w+) = (\S+)\s*$", line)
-            if match:
-                try:
-                    values[match[1]] = float(match[2])
-                except ValueError:
-                    raise StudyError(f"{log}: unparsed figure line {line.strip()!r}") from None
+        try:
+            values.update(measure.read_figures(log.read_text(errors="replace"), log))
+        except measure.MeasureError as error:
+            raise StudyError(str(error)) from None
     return values
 
 

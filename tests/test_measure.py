@@ -486,3 +486,16 @@ def test_unequal_records_fail():
         measure.period_averages(time, np.ones(len(time) - 1), [0.1e-6, 0.2e-6])
     with pytest.raises(MeasureError):
         measure.period_averages(time[::-1], np.ones_like(time), [0.1e-6, 0.2e-6])
+
+
+# FIGURE LINES
+
+def test_figure_lines_are_read_and_later_lines_win():
+    text = "held_code = 30\nsearch step at code 31: count 257\n  tclk  =  2.4e-07 targ= 4.9e-07\nheld_code = 31\ncpu_s = 12.5\n"
+    assert measure.read_figures(text, "log") == {"held_code": 31.0, "cpu_s": 12.5}
+
+
+@pytest.mark.parametrize("line", ["held_count = nan-ish", "drift_pct = nan", "cpu_s = inf"])
+def test_garbled_figure_line_fails(line):
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(f"code = 30\n{line}\n", "log")
