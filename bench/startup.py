@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -134,16 +132,13 @@ def run(name, text):
 
 
 def field(log, name):
-    found = re.findall(rf"^{name} = (\S+)", log, re.M)
-    if not found:
-        raise Failure(f"no {name} in the log")
     try:
-        value = float(found[-1])
-    except ValueError:
-        value = float("nan")
-    if not math.isfinite(value):
-        raise Failure(f"{name} = {found[-1]} is not a number")
-    return value
+        values = measure.read_figures(log, "ngspice log")
+    except measure.MeasureError as error:
+        raise Failure(str(error)) from None
+    if name not in values:
+        raise Failure(f"no {name} in the log")
+    return values[name]
 
 
 def end_code(log, vdd):
