@@ -1917,7 +1917,15 @@ times slower. The CPU times below are as the run's report prints them.
      - 26.3 minutes
      - 23.0 to 24.5 minutes
 
-The ngspice total is 9777 s for the models configuration (52 runs) and
+The last clean clone, of commit 662e16c, which differs from c903832 in
+the benches' shared ngspice runner and figure reader only, ran in
+25 min 55 s, ended SIGNOFF PASS for all four configurations and wrote a
+values.csv equal to that of c903832 line for line. Its rows took 1375 s,
+its planted faults 130 s and 5 s, fullcal 1244 s, and every ngspice run
+10,252 s (9,601 s in the models configuration), or 8,960 to 9,570 s at the
+budget's speed.
+
+The ngspice total of the run on c903832 is 9777 s for the models configuration (52 runs) and
 688 s for the three block configurations (ring 62 s, DAC 431 s, level
 shifter 195 s). Of the models configuration, trim takes 3745 s in 23 runs
 at 0.15 ns, cal 1465 s, fullcal 1244 s, wake 772 s, sleep 649 s, supply
