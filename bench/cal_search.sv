@@ -42,6 +42,7 @@ module cal_search;
     .en       (en),
     .cal_start(cal_start),
     .trim_hold(trim_hold),
+    .track    (1'b0),
     .trim     (trim),
     .cal_done (cal_done)
   );

@@ -24,6 +24,7 @@ module guevo_cal_cosim (
     .en       (din[13]),
     .cal_start(din[14]),
     .trim_hold(din[15]),
+    .track    (1'b0),
     .trim     (dout[15:10]),
     .cal_done (dout[16])
   );

@@ -22,6 +22,7 @@ module tb_guevo_cal;
     .en       (en),
     .cal_start(cal_start),
     .trim_hold(trim_hold),
+    .track    (1'b0),
     .trim     (trim),
     .cal_done (cal_done)
   );

@@ -50,6 +50,7 @@ module guevo_reset_test;
       .en       (en[index]),
       .cal_start(cal_start[index]),
       .trim_hold(1'b0),
+      .track    (1'b0),
       .trim     (trim),
       .cal_done (cal_done)
     );

@@ -44,9 +44,16 @@ set_false_path -hold -from [get_clocks clk32] -to [get_clocks ref_clk]
 # The window enters clk32 through a two-flop synchroniser, and count_clear
 # clears the counter asynchronously. count_clear is released one ref_clk
 # period before the window opens, while the counter holds zero, so a late
-# release cannot change it. Both keep a bound of one clk32 period.
+# release cannot change it. The flag that marks a window counted whole
+# samples window directly and is read half a ref_clk period later. All keep
+# a bound of one clk32 period.
 set_max_delay -ignore_clock_latency $ring_period -from [all_registers -clock ref_clk] -to [get_clocks clk32]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks clk32]
+
+# The watchdog samples the ref_clk port itself through a two-flop synchroniser
+# in the clk32 domain. Without this bound STA times the clock as data against
+# the nearest clk32 edge, 5 ns away, as if the two clocks were related.
+set_max_delay -ignore_clock_latency $ring_period -from [get_ports ref_clk] -to [get_clocks clk32]
 
 # rst_n also resets the window synchroniser, whose input is low from reset
 # until the first search, so its release there has nothing to resolve.

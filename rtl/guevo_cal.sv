@@ -1,4 +1,4 @@
-// Successive-approximation trim search for the Guevo ring oscillator.
+// Successive-approximation trim search and background re-trim for the Guevo ring oscillator.
 
 `default_nettype none
 
@@ -9,6 +9,7 @@ module guevo_cal (
   input  logic       en,
   input  logic       cal_start,
   input  logic       trim_hold,
+  input  logic       track,
   output logic [5:0] trim,
   output logic       cal_done
 );
@@ -25,6 +26,15 @@ module guevo_cal (
   // within 3% of 32 MHz (31.125 to 32.875 MHz).
   localparam logic [9:0] CountLow    = 10'd250;
   localparam logic [9:0] CountHigh   = 10'd262;
+
+  // Tracking keeps the held code while its count lies in 254 to 258. A trim
+  // step is at most 3.84 counts, so a steady ring cannot toggle between two
+  // codes.
+  localparam logic [9:0] BandLow     = 10'd254;
+  localparam logic [9:0] BandHigh    = 10'd258;
+
+  // clk32 cycles without a ref_clk change that flag a window
+  localparam logic [3:0] StallLimit  = 4'd15;
 
   function automatic logic [9:0] binary_to_gray(input logic [9:0] value);
     return value ^ (value >> 1);
@@ -44,11 +54,14 @@ module guevo_cal (
   logic       en_meta, en_sync, commit;
   logic       start_meta, start_sync, start_last;
   logic       hold_meta, hold_sync;
+  logic       track_meta, track_sync;
   logic [9:0] gray_meta, gray_sync;
   logic       active_meta, active_sync;
+  logic       whole_meta, whole_sync;
 
   logic       request,     request_next;
   logic       searching,   searching_next;
+  logic       tracking,    tracking_next;
   logic       busy,        busy_next;
   logic [5:0] tick,        tick_next;
   logic [5:0] probe,       probe_next;
@@ -66,6 +79,10 @@ module guevo_cal (
   logic [9:0] count32,  count32_next;
   logic [9:0] gray32,   gray32_next;
   logic       active32, active32_next;
+  logic       whole32,  whole32_next;
+  logic       ref_meta, ref_sync, ref_last;
+  logic [3:0] quiet32,  quiet32_next;
+  logic       stall32,  stall32_next;
 
   // INPUT SYNCHRONISERS
 
@@ -91,9 +108,11 @@ module guevo_cal (
     if (!rst_n) begin
       {start_last, start_sync, start_meta} <= 3'b000;
       {hold_sync, hold_meta}               <= 2'b00;
+      {track_sync, track_meta}             <= 2'b00;
     end else begin
       {start_last, start_sync, start_meta} <= {start_sync, start_meta, cal_start};
       {hold_sync, hold_meta}               <= {hold_meta, trim_hold};
+      {track_sync, track_meta}             <= {track_meta, track};
     end
   end
 
@@ -106,9 +125,11 @@ module guevo_cal (
     if (!rst_n) begin
       gray_meta   <= '0;
       active_meta <= 1'b0;
+      whole_meta  <= 1'b0;
     end else begin
       gray_meta   <= gray32;
       active_meta <= active32;
+      whole_meta  <= whole32;
     end
   end
 
@@ -116,9 +137,11 @@ module guevo_cal (
     if (!rst_n) begin
       gray_sync   <= '0;
       active_sync <= 1'b0;
+      whole_sync  <= 1'b0;
     end else begin
       gray_sync   <= gray_meta;
       active_sync <= active_meta;
+      whole_sync  <= whole_meta;
     end
   end
 
@@ -141,9 +164,28 @@ module guevo_cal (
   assign keep       = count <= CountTarget;
   assign decided    = keep ? trial : trial & ~probe;
   assign finish     = decide & (bottom | (probe[0] & decided != '0));
-  assign code_count = (keep | bottom) ? count : best_count;
+  assign code_count = (keep | bottom | tracking) ? count : best_count;
   assign dead_ring  = dead | ~active_sync;
   assign in_range   = code_count >= CountLow && code_count <= CountHigh;
+
+  // TRACKING DECISIONS
+
+  logic follow, resume, leave, judge, faster, slower, step_down, step_up, lost;
+
+  // trim_hold and en reach every write through hold_sync and commit, both
+  // registered on ref_clk, so a move is written whole or not at all. The
+  // third ref_clk edge after trim_hold rises, and the second after en falls,
+  // are the first that cannot write. whole_sync low (a flagged, cut or dead
+  // window) moves nothing.
+  assign follow    = done & commit & track_sync & ~hold_sync;
+  assign resume    = follow & ~searching & ~tracking & ~serve;
+  assign leave     = tracking & ~follow;
+  assign judge     = tracking & follow & ~serve & (tick == StepLength) & whole_sync;
+  assign faster    = count > BandHigh;
+  assign slower    = count < BandLow;
+  assign step_down = judge & faster & (held != '0);
+  assign step_up   = judge & slower & (held != '1);
+  assign lost      = judge & ~in_range & ((faster & held == '0) | (slower & held == '1));
 
   // START REQUEST
 
@@ -159,6 +201,7 @@ module guevo_cal (
 
   always_comb begin
     searching_next   = searching;
+    tracking_next    = tracking;
     tick_next        = tick;
     probe_next       = probe;
     trial_next       = trial;
@@ -173,6 +216,7 @@ module guevo_cal (
       count_clear_next = 1'b1;
     end else if (serve) begin
       searching_next   = 1'b1;
+      tracking_next    = 1'b0;
       tick_next        = 6'd1;
       probe_next       = FirstProbe;
       trial_next       = FirstProbe;
@@ -180,6 +224,15 @@ module guevo_cal (
       count_clear_next = 1'b1;
       dead_next        = 1'b0;
       best_count_next  = '0;
+    end else if (leave) begin
+      tracking_next    = 1'b0;
+      window_next      = 1'b0;
+      count_clear_next = 1'b1;
+    end else if (resume) begin
+      tracking_next    = 1'b1;
+      tick_next        = 6'd1;
+      window_next      = 1'b0;
+      count_clear_next = 1'b1;
     end else if (decide) begin
       tick_next        = 6'd1;
       count_clear_next = 1'b1;
@@ -192,7 +245,10 @@ module guevo_cal (
         probe_next = probe >> 1;
         trial_next = decided | (probe >> 1);
       end
-    end else if (searching) begin
+    end else if (tracking & (tick == StepLength)) begin
+      tick_next        = 6'd1;
+      count_clear_next = 1'b1;
+    end else if (searching | tracking) begin
       tick_next = tick + 6'd1;
       if (tick == 6'd1)        count_clear_next = 1'b0;
       if (tick == WindowOpen)  window_next      = 1'b1;
@@ -203,6 +259,7 @@ module guevo_cal (
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       searching   <= 1'b0;
+      tracking    <= 1'b0;
       tick        <= '0;
       probe       <= '0;
       trial       <= '0;
@@ -212,6 +269,7 @@ module guevo_cal (
       best_count  <= '0;
     end else begin
       searching   <= searching_next;
+      tracking    <= tracking_next;
       tick        <= tick_next;
       probe       <= probe_next;
       trial       <= trial_next;
@@ -237,13 +295,18 @@ module guevo_cal (
 
   // A ring out of range at either end still stores its end code, the best it
   // can do, with cal_done low. Only a ring that never toggled keeps the old
-  // code.
+  // code. Tracking moves the code by one a window, and drops cal_done only
+  // where an end code stops the move.
   always_comb begin
     held_next = held;
     done_next = done;
     if (finish) begin
       if (!dead_ring) held_next = decided;
       done_next = ~dead_ring & in_range;
+    end else if (step_down | step_up) begin
+      held_next = held + {{5{step_down}}, 1'b1};
+    end else if (lost) begin
+      done_next = 1'b0;
     end
   end
 
@@ -274,10 +337,30 @@ module guevo_cal (
     else        {window_sync, window_meta} <= {window_meta, window};
   end
 
+  // REF_CLK WATCHDOG
+
+  // A ref_clk level held for 16 clk32 cycles inside the window sets stall32
+  // until the next clear. ref_clk changes every four cycles at 32 MHz.
+  always_ff @(posedge clk32 or negedge rst_n) begin
+    if (!rst_n) {ref_last, ref_sync, ref_meta} <= 3'b000;
+    else        {ref_last, ref_sync, ref_meta} <= {ref_sync, ref_meta, ref_clk};
+  end
+
+  // COUNTER NEXT STATE
+
+  // whole32 rises at the first clk32 edge after the window closes, unless
+  // the watchdog flagged the window, so a ring that stops inside the window
+  // never sets it. It samples window without a synchroniser, to be set
+  // within one ring period, because the ref_clk domain reads it half a
+  // period after the close. A metastable sample settles long before that,
+  // and the flag is sticky, so the next edge sets it.
   always_comb begin
     count32_next  = count32;
     gray32_next   = gray32;
     active32_next = active32;
+    whole32_next  = whole32 | (active32 & ~window & ~stall32);
+    quiet32_next  = (ref_sync != ref_last) ? '0 : quiet32 + {3'b000, quiet32 != StallLimit};
+    stall32_next  = stall32 | (window_sync & ref_sync == ref_last & quiet32 == StallLimit);
     if (window_sync) begin
       active32_next = 1'b1;
       if (count32 != '1) begin
@@ -295,10 +378,16 @@ module guevo_cal (
       count32  <= '0;
       gray32   <= '0;
       active32 <= 1'b0;
+      whole32  <= 1'b0;
+      quiet32  <= '0;
+      stall32  <= 1'b0;
     end else begin
       count32  <= count32_next;
       gray32   <= gray32_next;
       active32 <= active32_next;
+      whole32  <= whole32_next;
+      quiet32  <= quiet32_next;
+      stall32  <= stall32_next;
     end
   end
 
