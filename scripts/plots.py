@@ -290,6 +290,46 @@ def plot_law(law, out, caption):
     finish(fig, out, caption)
 
 
+def ramp_records(path):
+    """Rows of the logic bench's tracking record, grouped by ramp and corner."""
+    lines = need(path).read_text().splitlines()
+    header = "ramp,corner,time_us,temp_c,vdd_v,count,code,error_pct"
+    if not lines or lines[0] != header:
+        raise DataError(f"{path}: header is not {header}")
+    records = {}
+    for number, line in enumerate(lines[1:], start=2):
+        cells = line.split(",")
+        try:
+            ramp, corner = cells[0], cells[1]
+            time_us, temp, supply, count, code, error = (float(cell) for cell in cells[2:])
+        except ValueError:
+            raise DataError(f"{path}:{number}: unreadable row {line!r}") from None
+        if not all(math.isfinite(value) for value in (time_us, temp, supply, error)):
+            raise DataError(f"{path}:{number}: value not finite")
+        records.setdefault((ramp, corner), []).append((time_us, temp, supply, count, code, error))
+    if not records:
+        raise DataError(f"{path}: no rows")
+    return {key: np.array(rows) for key, rows in records.items()}
+
+
+def plot_tracking(records, out, caption):
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
+    for (ramp, corner), rows in sorted(records.items()):
+        if ramp != "temperature":
+            continue
+        time_ms = rows[:, 0] / 1000
+        top.step(time_ms, rows[:, 4], where="post", color=color(corner), lw=0.9, label=corner)
+        bottom.plot(time_ms, rows[:, 5], color=color(corner), lw=0.6, label=corner)
+    for limit in (-1.5, 1.5):
+        bottom.axhline(limit, color="0.5", ls="--", lw=0.8)
+    top.set_ylabel("held code")
+    top.set_title("Tracking a temperature ramp, -20 to 85 C in 10 ms and back (model)", fontsize=9)
+    top.legend(fontsize=7, loc="best")
+    bottom.set_ylabel("clk32 error after\neach window (%)")
+    bottom.set_xlabel("time from the first window (ms)")
+    finish(fig, out, caption)
+
+
 # ALL PLOTS
 
 def make_all(run, corners, benches, currents, svh, doc, run_label, sources):
