@@ -198,15 +198,19 @@ def runts(time, volts, vdd, start, half_period, stop=None):
     every partial excursion. The phase still open at the end of the record is
     not judged.
     """
+    return len(runt_times(time, volts, vdd, start, half_period, stop))
+
+
+def runt_times(time, volts, vdd, start, half_period, stop=None):
+    """Start times of the runts that runts counts, in order."""
     rises, falls, partials = edges(time, volts, vdd)
     end = time[-1] if stop is None else stop
-    marks = sorted([(t, "rise") for t in rises if start <= t <= end]
-                   + [(t, "fall") for t in falls if start <= t <= end])
-    count = int(np.sum((partials >= start) & (partials <= end)))
-    for (t0, _), (t1, _) in zip(marks, marks[1:]):
+    marks = sorted([t for t in rises if start <= t <= end] + [t for t in falls if start <= t <= end])
+    found = [float(t) for t in partials if start <= t <= end]
+    for t0, t1 in zip(marks, marks[1:]):
         if t1 - t0 < RUNT_SHARE * half_period:
-            count += 1
-    return count
+            found.append(float(t0))
+    return sorted(found)
 
 
 def wake_period_error(rises, en_time, check_from, period, stop=None):
@@ -330,6 +334,104 @@ def settle_time(time, values, rises, release, reference, max_tail, band=SETTLE_B
     if len(means) - first < hold:
         return length, False
     return float(starts[first] - release), True
+
+
+# CODE MOVES
+
+MOVE_MARGIN = 0.005             # beyond the settled step, as a share of the settled period
+MOVE_GAP = 2e-9                 # bit crossings this close make one move
+
+
+def trim_code(bits, vdd, index):
+    """Trim code at one sample, bit k weighing 2**k and set above half supply."""
+    return sum(1 << k for k, volts in enumerate(bits) if volts[index] > 0.5 * vdd)
+
+
+def code_moves(time, bits, vdd, gap=MOVE_GAP):
+    """Changes of the trim code as (time, code before, code after), in order.
+
+    bits lists the waveforms of t0 upwards. Crossings of half supply that lie
+    within gap of the first crossing of a group make one move, timed at their
+    mean, so bits that switch on one edge give one move and no passing code.
+    """
+    if vdd <= 0:
+        raise MeasureError("supply must be positive")
+    if not bits:
+        raise MeasureError("no trim bits")
+    mid = 0.5 * vdd
+    crossings = []
+    for volts in bits:
+        if len(volts) != len(time):
+            raise MeasureError("a trim bit and time differ in length")
+        above = volts > mid
+        for index in np.nonzero(above[1:] != above[:-1])[0] + 1:
+            crossings.append(_crossing(time, volts, index, mid))
+    crossings.sort()
+    moves = []
+    group = []
+    for moment in crossings + [math.inf]:
+        if group and moment - group[0] > gap:
+            before = trim_code(bits, vdd, int(np.searchsorted(time, group[0])) - 1)
+            after = trim_code(bits, vdd, int(np.searchsorted(time, group[-1], side="right")))
+            if before == after:
+                raise MeasureError(f"trim bits cross at {group[0] * 1e9:.2f} ns but the code stays {before}")
+            moves.append((float(np.mean(group)), before, after))
+            group = []
+        group.append(moment)
+    return moves
+
+
+def judge_move(rises, moment, begin, end, settle, count, margin=MOVE_MARGIN):
+    """Judge the clk_out periods around one code move at moment.
+
+    The settled period before the move is the mean of the last count whole
+    periods between begin and the move, and the one after it the mean of the
+    first count whole periods that start settle after the move and end by
+    end. Every period from the last settled one before to the first settled
+    one after is judged against the band from the smaller settled period less
+    margin of it to the larger plus margin of it. Returns a dict of the
+    settled periods, the step and the worst period change against the period
+    before (percent, signed), the worst excess beyond the band (percent of
+    the band's nearer settled period, 0 inside), the move's phase in clk_out
+    periods after the last rising edge, and the span of the settled periods.
+    """
+    rises = np.asarray(rises, dtype=float)
+    starts, stops = rises[:-1], rises[1:]
+    before = np.nonzero((starts >= begin) & (stops <= moment))[0]
+    after = np.nonzero((starts >= moment + settle) & (stops <= end))[0]
+    where = f"move at {moment * 1e9:.1f} ns"
+    if len(before) < count:
+        raise MeasureError(f"{where}: {len(before)} settled periods before it, need {count}")
+    if len(after) < count:
+        raise MeasureError(f"{where}: {len(after)} settled periods after it, need {count}")
+    before, after = before[-count:], after[:count]
+    periods = stops - starts
+    settled_before = float(np.mean(periods[before]))
+    settled_after = float(np.mean(periods[after]))
+    judged = periods[before[-1]:after[0] + 1]
+    shortest, longest = min(settled_before, settled_after), max(settled_before, settled_after)
+    over = judged / longest - 1.0 - margin
+    under = 1.0 - margin - judged / shortest
+    changes = (judged / settled_before - 1.0) * 100.0
+    last = rises[rises <= moment]
+    if len(last) == 0:
+        raise MeasureError(f"{where}: no rising edge before it")
+    return {
+        "before": settled_before,
+        "after": settled_after,
+        "step_pct": (settled_after / settled_before - 1.0) * 100.0,
+        "change_pct": worst_magnitude(changes),
+        "excess_pct": max(0.0, float(np.max(over)) * 100.0, float(np.max(under)) * 100.0),
+        "phase": float((moment - last[-1]) / settled_before),
+        "span": (float(starts[before[0]]), float(stops[after[-1]])),
+    }
+
+
+def required_moves(held):
+    """Moves by one that a run at held code h must judge: h up and down and back, 31 to 32 and back, 15 to 16."""
+    if not 1 <= held <= 62:
+        raise MeasureError(f"held code {held} cannot move both ways")
+    return {(held, held + 1), (held + 1, held), (held, held - 1), (held - 1, held), (31, 32), (32, 31), (15, 16)}
 
 
 # BENCH FIGURES
@@ -504,6 +606,46 @@ def bench_fullcal(args, vdd, folder):
     emit("freq_err_pct", (hertz / args.target_mhz / 1e6 - 1.0) * 100.0)
 
 
+def bench_moves(args, vdd, folder):
+    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
+        held = read_figures(handle.read(), "run.log").get("held_code")
+    if held is None or held != int(held):
+        raise MeasureError("run.log gives no whole held_code")
+    waves = read_wrdata(os.path.join(folder, args.data))
+    time, clock = vector(waves, "time"), vector(waves, args.node)
+    bits = [vector(waves, f"t{k}") for k in range(6)]
+    rises, _, _ = edges(time, clock, vdd)
+    moves = code_moves(time, bits, vdd)
+    missing = required_moves(int(held)) - {(a, b) for _, a, b in moves}
+    if missing:
+        raise MeasureError(f"no move {', '.join(f'{a} to {b}' for a, b in sorted(missing))} in {args.data}")
+    if args.periods < 1:
+        raise MeasureError("a settled mean needs at least one period")
+    settle = args.settle_ns * 1e-9
+    begins = [args.start_ns * 1e-9] + [moment + settle for moment, _, _ in moves[:-1]]
+    ends = [moment for moment, _, _ in moves[1:]] + [time[-1]]
+    found = set()
+    excess = []
+    number = 0
+    for (moment, a, b), begin, end in zip(moves, begins, ends):
+        if abs(b - a) != 1:
+            continue
+        number += 1
+        result = judge_move(rises, moment, begin, end, settle, args.periods)
+        first, last = result["span"]
+        times = runt_times(time, clock, vdd, first, min(result["before"], result["after"]) / 2, stop=last)
+        found.update(times)
+        label = f"move{number}_{a}_{b}"
+        emit(f"{label}_phase", result["phase"])
+        emit(f"{label}_step_pct", result["step_pct"])
+        emit(f"{label}_change_pct", result["change_pct"])
+        emit(f"{label}_excess_pct", result["excess_pct"])
+        emit(f"{label}_runts", len(times))
+        excess.append(result["excess_pct"])
+    emit("runts", len(found))
+    emit("period_excess_pct", max(excess))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m guevo.measure")
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -543,6 +685,13 @@ def main(argv=None):
     trim.add_argument("--slot-ns", type=float, required=True)
     trim.add_argument("--settle-ns", type=float, required=True)
 
+    moves = sub.add_parser("moves")
+    moves.add_argument("--data", required=True)
+    moves.add_argument("--node", default="clk_out")
+    moves.add_argument("--start-ns", type=float, required=True, help="first settled period after the wake")
+    moves.add_argument("--settle-ns", type=float, required=True, help="from a move to its first settled period")
+    moves.add_argument("--periods", type=int, required=True, help="periods in each settled mean")
+
     fullcal = sub.add_parser("fullcal")
     fullcal.add_argument("--data", required=True)
     fullcal.add_argument("--node", default="clk_out")
@@ -553,7 +702,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     benches = {"check": bench_check, "freq": bench_freq, "change": bench_change, "wake": bench_wake,
-               "sleep": bench_sleep, "trim": bench_trim, "fullcal": bench_fullcal}
+               "sleep": bench_sleep, "trim": bench_trim, "moves": bench_moves,
+               "fullcal": bench_fullcal}
     try:
         vdd = _supply()
         check_log(folder)

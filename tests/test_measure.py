@@ -499,3 +499,212 @@ def test_figure_lines_are_read_and_later_lines_win():
 def test_garbled_figure_line_fails(line):
     with pytest.raises(measure.MeasureError):
         measure.read_figures(f"code = 30\n{line}\n", "log")
+
+
+# CODE MOVES
+
+MOVE_STEP = 0.05e-9
+FIRST_MOVE = 0.95e-6
+SLOT = 0.6e-6
+SEQUENCE = [30, 31, 30, 29, 30, 31, 32, 31, 32, 31, 15, 16]
+
+
+def code_period(code):
+    """A clk_out period that falls as the DAC current rises, 62.5 ns at code 30."""
+    return 62.5e-9 * ((80 + 30) / (80 + code)) ** 0.9
+
+
+def moving_clock(moments, codes, stop, disturb=None, first=50e-9):
+    """A 50% clock at each segment's period; disturb maps a move's index to a factor on the period holding it."""
+    disturb = disturb or {}
+    rises = [first]
+    while rises[-1] < stop:
+        segment = int(np.searchsorted(moments, rises[-1], side="right"))
+        period = code_period(codes[segment])
+        for index, moment in enumerate(moments):
+            if rises[-1] <= moment < rises[-1] + period and index in disturb:
+                period *= disturb[index]
+        rises.append(rises[-1] + period)
+    rises = np.array(rises)
+    time = np.arange(0.0, stop, MOVE_STEP)
+    marks, levels = [0.0], [0.0]
+    for rise, following in zip(rises[:-1], rises[1:]):
+        fall = (rise + following) / 2
+        marks += [rise - 0.05e-9, rise + 0.05e-9, fall - 0.05e-9, fall + 0.05e-9]
+        levels += [0.0, VDD, VDD, 0.0]
+    return time, np.interp(time, marks, levels), rises[rises < stop]
+
+
+def trim_bits(time, moments, codes, skew=None):
+    """Trim bit waveforms t0 to t5 stepping through codes at moments, each edge 0.2 ns; skew delays one bit."""
+    bits = []
+    for bit in range(6):
+        delay = skew[1] if skew and skew[0] == bit else 0.0
+        marks, levels = [0.0], [VDD * ((codes[0] >> bit) & 1)]
+        for moment, code in zip(moments, codes[1:]):
+            marks += [moment + delay, moment + delay + 0.2e-9]
+            levels += [levels[-1], VDD * ((code >> bit) & 1)]
+        bits.append(np.interp(time, marks, levels))
+    return bits
+
+
+def sequence_moments(codes=SEQUENCE):
+    return FIRST_MOVE + SLOT * np.arange(len(codes) - 1)
+
+
+def test_code_moves_group_bits_on_one_edge():
+    moments = [1e-6, 2e-6]
+    time = np.arange(0.0, 3e-6, MOVE_STEP)
+    bits = trim_bits(time, moments, [30, 31, 32], skew=(3, 0.4e-9))
+    moves = measure.code_moves(time, bits, VDD)
+    assert [(a, b) for _, a, b in moves] == [(30, 31), (31, 32)]
+    assert moves[1][0] == pytest.approx(2e-6 + 0.1e-9 + 0.4e-9 / 6, abs=0.02e-9)
+
+
+def test_code_moves_keep_their_direction():
+    time = np.arange(0.0, 3e-6, MOVE_STEP)
+    moves = measure.code_moves(time, trim_bits(time, [1e-6, 2e-6], [32, 31, 15]), VDD)
+    assert [(a, b) for _, a, b in moves] == [(32, 31), (31, 15)]
+
+
+def test_code_moves_fail_on_a_bit_glitch():
+    time = np.arange(0.0, 3e-6, MOVE_STEP)
+    bits = trim_bits(time, [1e-6], [30, 31])
+    bits[4][(time > 2e-6) & (time < 2.0005e-6)] = 0.0
+    with pytest.raises(MeasureError):
+        measure.code_moves(time, bits, VDD)
+
+
+def judge(disturb=None, codes=(30, 31)):
+    moment = 1.5e-6
+    _, _, rises = moving_clock([moment], list(codes), 3e-6, {0: disturb} if disturb else None)
+    return measure.judge_move(rises, moment, 0.6e-6, 3e-6, 200e-9, 4)
+
+
+def test_clean_move_is_inside_the_band():
+    result = judge()
+    step = (code_period(31) / code_period(30) - 1) * 100
+    assert result["step_pct"] == pytest.approx(step, abs=1e-6)
+    assert result["change_pct"] == pytest.approx(step, abs=1e-6)
+    assert result["excess_pct"] == 0
+
+
+@pytest.mark.parametrize("codes", [(30, 31), (31, 30)])
+def test_long_period_is_judged_against_the_longer_settled_one(codes):
+    result = judge(1.02, codes)
+    longest = max(code_period(code) for code in codes)
+    held = code_period(codes[0]) * 1.02
+    assert result["excess_pct"] == pytest.approx((held / longest - 1.005) * 100, abs=1e-6)
+
+
+@pytest.mark.parametrize("codes", [(30, 31), (31, 30)])
+def test_short_period_is_judged_against_the_shorter_settled_one(codes):
+    result = judge(0.84, codes)
+    shortest = min(code_period(code) for code in codes)
+    held = code_period(codes[0]) * 0.84
+    assert result["excess_pct"] == pytest.approx((0.995 - held / shortest) * 100, abs=1e-6)
+    assert result["change_pct"] == pytest.approx(-16.0, abs=1e-6)
+
+
+def test_period_just_inside_the_band_passes():
+    assert judge(0.996 * code_period(31) / code_period(30))["excess_pct"] == 0
+    assert judge(0.994 * code_period(31) / code_period(30))["excess_pct"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_first_settled_period_after_the_move_is_judged():
+    periods = [62.5e-9] * 10 + [62.0e-9] * 10
+    periods[13] *= 1.03
+    rises = 0.1e-6 + np.concatenate(([0.0], np.cumsum(periods)))
+    moment = rises[10] + 1e-9
+    result = measure.judge_move(rises, moment, 0.0, rises[-1], rises[13] - moment - 1e-12, 4)
+    assert result["after"] == pytest.approx(62.0e-9 * 1.0075)
+    assert result["excess_pct"] == pytest.approx((62.0 * 1.03 / 62.5 - 1.005) * 100, abs=1e-6)
+
+
+def test_move_without_settled_periods_fails():
+    _, _, rises = moving_clock([1.5e-6], [30, 31], 1.8e-6)
+    with pytest.raises(MeasureError):
+        measure.judge_move(rises, 1.5e-6, 0.6e-6, 1.8e-6, 200e-9, 4)
+    with pytest.raises(MeasureError):
+        measure.judge_move(rises, 1.5e-6, 1.3e-6, 1.8e-6, 0.0, 4)
+
+
+def write_moves(tmp_path, codes=SEQUENCE, disturb=None, moments=None):
+    moments = sequence_moments(codes) if moments is None else moments
+    stop = moments[-1] + SLOT
+    time, clock, _ = moving_clock(moments, codes, stop, disturb)
+    columns = {"time": time, "v(clk_out)": clock}
+    for bit, volts in enumerate(trim_bits(time, moments, codes)):
+        columns[f"v(t{bit})"] = volts
+    write(tmp_path, "code_move.dat", columns)
+
+
+def run_moves(tmp_path, held=30):
+    return run_cli(tmp_path, ["moves", "--data", "code_move.dat", "--start-ns", "600", "--settle-ns", "200",
+                              "--periods", "4"], log=f"held_code = {held}\ncpu_s = 200\n")
+
+
+def test_cli_clean_moves_pass(tmp_path):
+    write_moves(tmp_path)
+    figures = figures_of(run_moves(tmp_path))
+    assert figures["runts"] == 0
+    assert figures["period_excess_pct"] == 0
+    assert "move9_32_31_change_pct" in figures
+    assert "move10_15_16_change_pct" in figures
+    assert not any("_31_15_" in name for name in figures)
+
+
+@pytest.mark.parametrize("short, long", [(6, 2), (2, 6)])
+def test_cli_picks_the_worst_move_in_both_orders(tmp_path, short, long):
+    write_moves(tmp_path, disturb={short: 0.9, long: 1.05})
+    figures = figures_of(run_moves(tmp_path))
+    assert figures["period_excess_pct"] == pytest.approx(
+        (0.995 - 0.9 * code_period(SEQUENCE[short]) / min(code_period(SEQUENCE[short]),
+                                                          code_period(SEQUENCE[short + 1]))) * 100, abs=1e-3)
+    assert figures["runts"] >= 1
+
+
+def test_cli_counts_a_runt_at_a_move(tmp_path):
+    write_moves(tmp_path, disturb={10: 0.95})
+    figures = figures_of(run_moves(tmp_path))
+    assert figures["move10_15_16_runts"] == 2
+    assert figures["runts"] == 2
+    assert figures["move10_15_16_excess_pct"] > 0
+
+
+def test_cli_unjudged_jump_is_not_judged(tmp_path):
+    write_moves(tmp_path, disturb={9: 0.5})
+    figures = figures_of(run_moves(tmp_path))
+    assert figures["runts"] == 0
+    assert figures["period_excess_pct"] == 0
+
+
+def test_cli_held_code_at_31_merges_two_segments(tmp_path):
+    write_moves(tmp_path, codes=[31, 32, 31, 30, 31, 31, 32, 31, 32, 31, 15, 16])
+    figures = figures_of(run_moves(tmp_path, held=31))
+    assert [name for name in figures if name.endswith("_excess_pct") and name.startswith("move")] == [
+        "move1_31_32_excess_pct", "move2_32_31_excess_pct", "move3_31_30_excess_pct", "move4_30_31_excess_pct",
+        "move5_31_32_excess_pct", "move6_32_31_excess_pct", "move7_31_32_excess_pct", "move8_32_31_excess_pct",
+        "move9_15_16_excess_pct"]
+
+
+@pytest.mark.parametrize("log", ["cpu_s = 200\n", "held_code = 30.5\n", "held_code = 20\n", "held_code = 63\n"])
+def test_cli_moves_without_the_held_code_moves_fail(tmp_path, log):
+    write_moves(tmp_path)
+    result = run_cli(tmp_path, ["moves", "--data", "code_move.dat", "--start-ns", "600", "--settle-ns", "200",
+                                "--periods", "4"], log=log)
+    assert result.returncode != 0
+    assert "period_excess_pct" not in result.stdout
+
+
+def test_cli_moves_with_short_slots_fail(tmp_path):
+    write_moves(tmp_path, moments=FIRST_MOVE + 0.4e-6 * np.arange(len(SEQUENCE) - 1))
+    result = run_moves(tmp_path)
+    assert result.returncode != 0
+    assert "settled periods" in result.stderr
+
+
+def test_cli_moves_without_trim_bits_fail(tmp_path):
+    time, clock, _ = moving_clock([1e-6], [30, 31], 2e-6)
+    write(tmp_path, "code_move.dat", {"time": time, "v(clk_out)": clock})
+    assert run_moves(tmp_path).returncode != 0
