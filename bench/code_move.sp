@@ -85,6 +85,7 @@ repeat 6
 end
 
 * MOVES
+* The run ends one slot after m11.
 set wr_singlescale
 set wr_vecnames
 save v(clk_out) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
