@@ -30,6 +30,8 @@ build/cosim/guevo_cal_cosim.so: rtl/guevo_cal.sv bench/guevo_cal_cosim.sv
 
 # LAYOUT
 # Each block's Magic script runs in build/layout and writes its GDS there.
+# The block's .mag files from an earlier run are removed first, because the
+# script's load would read them back and keep their shapes under the new ones.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS = guevo_ring guevo_dac guevo_ls
 
@@ -37,7 +39,7 @@ layout: $(BLOCKS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	rm -f $@
+	rm -f $@ build/layout/$*.mag build/layout/$*_*.mag
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	test -s $@ || { cat build/layout/$*.log; exit 1; }
 

@@ -51,6 +51,22 @@ proc tap {kind x1 x2 y xstrap} {
     mcon $xstrap $y
 }
 
+# tap stripe with its contact anywhere along it
+proc well_tap {kind x1 x2 y xstrap} {
+    set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
+    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {min($x1 + 0.04, $xstrap - 0.085)}] [expr {$y - 0.085}] [expr {max($x2 - 0.04, $xstrap + 0.085)}] [expr {$y + 0.085}]
+    mcon $xstrap $y
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc place {cell x y} {
     box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
@@ -88,6 +104,13 @@ set switch_widths {0.42 0.84 1.68 3.36 6.72 13.44}
 for {set k 0} {$k < 6} {incr k} {
     set switch($k) [device guevo_dac_switch$k pfet_01v8 [list w [lindex $switch_widths $k] l 0.15 nf 1 guard 0 topc 0 botc 1]]
 }
+set casbias [device guevo_dac_casbias pfet_01v8 {w 0.42 l 8 nf 1 guard 0 topc 1 botc 0}]
+set cascode [device guevo_dac_cascode pfet_01v8 {w 4 l 1 nf 1 guard 0 topc 1 botc 0}]
+set nshort [device guevo_dac_nshort nfet_01v8 {w 1 l 2 nf 1 guard 0 topc 0 botc 1}]
+set nlong [device guevo_dac_nlong nfet_01v8 {w 1 l 4 nf 1 guard 0 topc 0 botc 1}]
+set sink [device guevo_dac_sink nfet_01v8 {w 4 l 1 nf 1 guard 0 topc 0 botc 1}]
+load guevo_dac_miller
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 11 l 11}]
 
 load guevo_dac
 
@@ -178,39 +201,50 @@ set array_top [expr {$gate_y + 0.6}]
 set array_bottom [expr {-$pitch_y * 13 + $dy1 - 0.525 - 0.6}]
 rect nwell [expr {$dx1 - 0.6}] [expr {$array_top - 0.2}] [expr {$right_edge + 0.6}] $array_bottom
 
-# LEG SWITCHES
-# Each switch sits in its bit's column below the array, drain up to the rail track and
-# source up to its leg's track; the gate leaves at the bottom towards its NAND2.
+# LEG AND DUMP SWITCHES
+# Each bit has a column in two blocks of six, its leg switch to the rail on the right and the
+# copy to dump on the left. A switch's drain and source go up to their tracks, and its gate
+# leaves at the bottom towards its NAND2.
 
 set logic_x 62.0
+set dump_x 37.0
 set column 4.0
 set switch_track_y -58.0
 set switch_top -62.1
-set switch_tracks {rail leg0 leg1 leg2 leg3 leg4 leg5}
+set switch_tracks {rail leg0 leg1 leg2 leg3 leg4 leg5 dump}
 foreach net $switch_tracks {
     set switch_track($net) [expr {$switch_track_y - 0.42 * [lsearch $switch_tracks $net]}]
-    track $switch_track($net) [expr {$logic_x + 0.3}] [expr {$strap($net) + 0.16}]
+}
+track $switch_track(rail) [expr {$logic_x + 0.3}] [expr {$strap(rail) + 0.16}]
+via1 $strap(rail) $switch_track(rail)
+foreach net {leg0 leg1 leg2 leg3 leg4 leg5} {
+    track $switch_track($net) [expr {$dump_x + 0.3}] [expr {$strap($net) + 0.16}]
     via1 $strap($net) $switch_track($net)
 }
-tap n [expr {$logic_x + 0.2}] [expr {$logic_x + 6 * $column - 0.2}] [expr {$switch_top + 0.7}] $strap(vdd)
+set logic_end [expr {$logic_x + 6 * $column}]
+tap n [expr {$dump_x + 0.2}] [expr {$logic_end - 0.2}] [expr {$switch_top + 0.7}] $strap(vdd)
 
-for {set k 0} {$k < 6} {incr k} {
-    set base [expr {$logic_x + $column * $k}]
-    set x [expr {$base + 0.8}]
-    set box $switch($k)
-    set y [expr {$switch_top - [lindex $box 3]}]
-    place guevo_dac_switch$k $x $y
-    stub [expr {$x + [lindex $box 0] + 0.145}] $switch_top $switch_track(rail)
-    stub [expr {$x + [lindex $box 2] - 0.145}] $switch_top $switch_track(leg$k)
-    set gate_pad($k) [expr {$y + [lindex $box 1] - 0.32}]
-    via1 $x $gate_pad($k)
-    track $gate_pad($k) [expr {$x - 0.16}] [expr {$base + 3.3 + 0.185}]
-    via2 [expr {$base + 3.3}] $gate_pad($k)
+foreach {block drain_net} [list $logic_x rail $dump_x dump] {
+    for {set k 0} {$k < 6} {incr k} {
+        set base [expr {$block + $column * $k}]
+        set x [expr {$base + 0.8}]
+        set box $switch($k)
+        set y [expr {$switch_top - [lindex $box 3]}]
+        place guevo_dac_switch$k $x $y
+        set drain_stub [expr {$x + [lindex $box 0] + 0.145}]
+        stub $drain_stub $switch_top $switch_track($drain_net)
+        stub [expr {$x + [lindex $box 2] - 0.145}] $switch_top $switch_track(leg$k)
+        set gate_pad($block,$k) [expr {$y + [lindex $box 1] - 0.32}]
+        via1 $x $gate_pad($block,$k)
+        track $gate_pad($block,$k) [expr {$x - 0.16}] [expr {$base + 3.3 + 0.185}]
+        via2 [expr {$base + 3.3}] $gate_pad($block,$k)
+    }
 }
 
 # SWITCH DRIVE
-# One NAND2 per bit under its switch. Pull-up pair A (en) and B (trim bit) on vdd;
-# pull-down stack A (trim bit, on the output) over B (en, on vss).
+# One NAND2 per switch under it. Pull-up pair A (en) and B (input) on vdd; pull-down stack
+# A (input, on the output) over B (en, on vss). A leg switch's NAND2 takes its trim bit, and
+# the dump switch's takes the leg switch's gate, which reaches it on a track under the rows.
 
 set en_upper -77.0
 set trim_upper -77.42
@@ -221,6 +255,7 @@ set trim_lower -80.52
 set output_lower -82.15
 set stack -82.57
 set vss_logic -82.99
+set gate_track_y -85.0
 
 set p_top [expr {$trim_upper - 0.5 - 0.32}]
 set n_top [expr {$trim_lower - 0.5 - 0.275}]
@@ -230,80 +265,204 @@ set p_left [lindex $logicp 0]
 set p_right [lindex $logicp 2]
 set n_left [lindex $logicn 0]
 set n_right [lindex $logicn 2]
-set logic_end [expr {$logic_x + 6 * $column}]
 
-track $en_upper [expr {$logic_x - 1.2}] [expr {$logic_end - 0.5}]
-track $en_lower [expr {$logic_x - 1.2}] [expr {$logic_end - 0.5}]
-via2 [expr {$logic_x - 1.0}] $en_upper
-via2 [expr {$logic_x - 1.0}] $en_lower
-vertical m3 [expr {$logic_x - 1.0}] $en_upper $en_lower
-label_on en m3 [expr {$logic_x - 1.15}] [expr {$en_lower + 0.2}] [expr {$logic_x - 0.85}] [expr {$en_upper - 0.2}]
+track $en_upper [expr {$dump_x - 1.2}] [expr {$logic_end - 0.5}]
+track $en_lower [expr {$dump_x - 1.2}] [expr {$logic_end - 0.5}]
+via2 [expr {$dump_x - 1.0}] $en_upper
+via2 [expr {$dump_x - 1.0}] $en_lower
+vertical m3 [expr {$dump_x - 1.0}] $en_upper $en_lower
+label_on en m3 [expr {$dump_x - 1.15}] [expr {$en_lower + 0.2}] [expr {$dump_x - 0.85}] [expr {$en_upper - 0.2}]
 
-track $vdd_logic [expr {$logic_x + 0.3}] [expr {$strap(vdd) + 0.16}]
+track $vdd_logic [expr {$dump_x + 0.3}] [expr {$strap(vdd) + 0.16}]
 via1 $strap(vdd) $vdd_logic
-track $vss_logic [expr {$logic_x + 0.3}] [expr {$strap(vss) + 0.16}]
+track $vss_logic [expr {$dump_x + 0.3}] [expr {$strap(vss) + 0.16}]
 via1 $strap(vss) $vss_logic
-tap n [expr {$logic_x + 0.2}] [expr {$logic_end - 0.2}] -76.445 $strap(vdd)
-tap p [expr {$logic_x + 0.2}] [expr {$logic_end - 0.2}] -83.695 $strap(vss)
-rect nwell [expr {$logic_x - 0.4}] [expr {$array_bottom + 0.1}] [expr {$logic_end + 0.4}] -79.8
+tap n [expr {$dump_x + 0.2}] [expr {$logic_end - 0.2}] -76.445 $strap(vdd)
+tap p [expr {$dump_x + 0.2}] [expr {$logic_end - 0.2}] -83.695 $strap(vss)
+rect nwell [expr {$dump_x - 0.4}] [expr {$array_bottom + 0.1}] [expr {$logic_end + 0.4}] -79.8
 
+foreach block [list $logic_x $dump_x] {
+    for {set k 0} {$k < 6} {incr k} {
+        set base [expr {$block + $column * $k}]
+        set xa [expr {$base + 0.8}]
+        set xb [expr {$base + 2.2}]
+        set xt [expr {$base + 1.5}]
+        set xg [expr {$base + 3.3}]
+        set gate_track [expr {$gate_track_y - 0.42 * $k}]
+
+        # pull-up pair
+        place guevo_dac_logicp $xa $p_y
+        place guevo_dac_logicp $xb $p_y
+        foreach {x gate} [list $xa $en_upper $xb $trim_upper] {
+            vertical m1 $x [expr {$p_top + 0.32}] $gate 0.29
+            via1 $x $gate
+            stub [expr {$x + $p_left + 0.145}] $p_top $output_upper
+            stub [expr {$x + $p_right - 0.145}] $p_top $vdd_logic
+        }
+        track $trim_upper [expr {$xt - 0.2}] [expr {$xb + 0.16}]
+        track $output_upper [expr {$xa + $p_left - 0.02}] [expr {$xg + 0.185}]
+
+        # pull-down stack
+        place guevo_dac_logicn $xa $n_y
+        place guevo_dac_logicn $xb $n_y
+        foreach {x gate} [list $xa $en_lower $xb $trim_lower] {
+            vertical m1 $x [expr {$n_top + 0.275}] $gate 0.29
+            via1 $x $gate
+        }
+        stub [expr {$xb + $n_left + 0.145}] $n_top $output_lower
+        stub [expr {$xb + $n_right - 0.145}] $n_top $stack
+        stub [expr {$xa + $n_left + 0.145}] $n_top $stack
+        stub [expr {$xa + $n_right - 0.145}] $n_top $vss_logic
+        track $trim_lower [expr {$xt - 0.2}] [expr {$xb + 0.16}]
+        track $output_lower [expr {$xb + $n_left - 0.02}] [expr {$xg + 0.185}]
+        track $stack [expr {$xa + $n_left - 0.02}] [expr {$xb + $n_right + 0.02}]
+
+        # input and switch gate lines
+        via2 $xt $trim_upper
+        via2 $xt $trim_lower
+        via2 $xg $output_upper
+        via2 $xg $output_lower
+        if {$block == $logic_x} {
+            vertical m3 $xt $trim_upper $trim_lower
+            label_on t$k m3 [expr {$xt - 0.15}] [expr {$trim_lower + 0.2}] [expr {$xt + 0.15}] [expr {$trim_upper - 0.2}]
+            vertical m3 $xg $gate_pad($block,$k) $gate_track
+            via2 $xg $gate_track
+            label_on gate$k m3 [expr {$xg - 0.15}] [expr {$output_lower + 0.2}] [expr {$xg + 0.15}] [expr {$output_upper - 0.2}]
+            set gate_end($k) [expr {$xg + 0.185}]
+        } else {
+            vertical m3 $xt $trim_upper $gate_track
+            via2 $xt $gate_track
+            vertical m3 $xg $gate_pad($block,$k) $output_lower
+            label_on steer$k m3 [expr {$xg - 0.15}] [expr {$output_lower + 0.2}] [expr {$xg + 0.15}] [expr {$output_upper - 0.2}]
+            set gate_start($k) [expr {$xt - 0.185}]
+        }
+    }
+}
 for {set k 0} {$k < 6} {incr k} {
-    set base [expr {$logic_x + $column * $k}]
-    set xa [expr {$base + 0.8}]
-    set xb [expr {$base + 2.2}]
-    set xt [expr {$base + 1.5}]
-    set xg [expr {$base + 3.3}]
+    track [expr {$gate_track_y - 0.42 * $k}] $gate_start($k) $gate_end($k)
+}
 
-    # pull-up pair
-    place guevo_dac_logicp $xa $p_y
-    place guevo_dac_logicp $xb $p_y
-    foreach {x gate} [list $xa $en_upper $xb $trim_upper] {
-        vertical m1 $x [expr {$p_top + 0.32}] $gate 0.29
-        via1 $x $gate
-        stub [expr {$x + $p_left + 0.145}] $p_top $output_upper
-        stub [expr {$x + $p_right - 0.145}] $p_top $vdd_logic
+# DUMP FOLLOWER
+# One PMOS row over a bus of one track a net, and one NMOS row under it. Drains and sources
+# go straight to the bus; a gate contact sits on the far side of its device, and its line
+# crosses the channel to the bus. Dump reaches the bus and the Miller capacitor on a
+# third-metal line from the dump switches' track, kept 1.34 um clear of the capacitor.
+
+set bus_nets {vdd vbp tail_bias fold_rail fold_dump cascode out mirror dump tail rail vss}
+foreach net $bus_nets {
+    set bus($net) [expr {-90.0 - 0.42 * [lsearch $bus_nets $net]}]
+    set bus_end($net) -2.9
+}
+foreach net {vdd vbp rail vss} {
+    set bus_end($net) [expr {$strap($net) + 0.16}]
+}
+set pmos_bottom -89.0
+set nmos_top -95.4
+
+proc reach {net x} {
+    global bus_end
+    set bus_end($net) [expr {max($bus_end($net), $x + 0.2)}]
+}
+
+# one device: drain on its left contact, source on its right
+proc follower_device {cell box x side drain gate source} {
+    global bus pmos_bottom nmos_top
+    lassign $box x1 y1 x2 y2
+    if {$side eq "p"} {
+        set y [expr {$pmos_bottom - $y1}]
+        set contact_end [expr {$y + $y1 + 0.2}]
+        set pad [expr {$y + $y2 + 0.32}]
+    } else {
+        set y [expr {$nmos_top - $y2}]
+        set contact_end [expr {$y + $y2 - 0.2}]
+        set pad [expr {$y + $y1 - 0.32}]
     }
-    track $trim_upper [expr {$xt - 0.2}] [expr {$xb + 0.16}]
-    track $output_upper [expr {$xa + $p_left - 0.02}] [expr {$xg + 0.185}]
-
-    # pull-down stack
-    place guevo_dac_logicn $xa $n_y
-    place guevo_dac_logicn $xb $n_y
-    foreach {x gate} [list $xa $en_lower $xb $trim_lower] {
-        vertical m1 $x [expr {$n_top + 0.275}] $gate 0.29
-        via1 $x $gate
+    place $cell $x $y
+    foreach {pin net} [list [expr {$x + $x1 + 0.145}] $drain [expr {$x + $x2 - 0.145}] $source] {
+        stub $pin $contact_end $bus($net)
+        reach $net $pin
     }
-    stub [expr {$xb + $n_left + 0.145}] $n_top $output_lower
-    stub [expr {$xb + $n_right - 0.145}] $n_top $stack
-    stub [expr {$xa + $n_left + 0.145}] $n_top $stack
-    stub [expr {$xa + $n_right - 0.145}] $n_top $vss_logic
-    track $trim_lower [expr {$xt - 0.2}] [expr {$xb + 0.16}]
-    track $output_lower [expr {$xb + $n_left - 0.02}] [expr {$xg + 0.185}]
-    track $stack [expr {$xa + $n_left - 0.02}] [expr {$xb + $n_right + 0.02}]
+    vertical m1 $x $pad $bus($gate) 0.23
+    via1 $x $bus($gate)
+    reach $gate $x
+    return [expr {$x + $x2}]
+}
 
-    # trim input and switch gate lines
-    via2 $xt $trim_upper
-    via2 $xt $trim_lower
-    vertical m3 $xt $trim_upper $trim_lower
-    label_on t$k m3 [expr {$xt - 0.15}] [expr {$trim_lower + 0.2}] [expr {$xt + 0.15}] [expr {$trim_upper - 0.2}]
-    via2 $xg $output_upper
-    via2 $xg $output_lower
-    vertical m3 $xg $gate_pad($k) $output_lower
-    label_on gate$k m3 [expr {$xg - 0.15}] [expr {$output_lower + 0.2}] [expr {$xg + 0.15}] [expr {$output_upper - 0.2}]
+# PMOS row: fold sources as a common-centroid quad, then tail, keep and the cascode line
+set unit_half [expr {([lindex $unit 2] - [lindex $unit 0]) / 2.0}]
+set x 1.0
+foreach net {fold_rail fold_dump fold_dump fold_rail tail_bias tail_bias dump dump dump dump} {
+    set right [follower_device guevo_dac_unit $unit $x p $net vbp vdd]
+    set x [expr {$x + $pitch_x}]
+}
+set tap_end [expr {$right + 0.6 + [lindex $casbias 2] - [lindex $casbias 0] + 0.1}]
+set right [follower_device guevo_dac_casbias $casbias [expr {$right + 0.6 - [lindex $casbias 0]}] p cascode cascode vdd]
+set right [follower_device guevo_dac_cascode $cascode [expr {$right + 0.6 - [lindex $cascode 0]}] p out cascode fold_rail]
+set right [follower_device guevo_dac_cascode $cascode [expr {$right + 0.6 - [lindex $cascode 0]}] p mirror cascode fold_dump]
+set pmos_end $right
+well_tap n -2.9 $tap_end -87.4 -2.6
+vertical m1 -2.6 -87.4 $bus(vdd) 0.23
+via1 -2.6 $bus(vdd)
+rect nwell -3.3 [expr {$pmos_bottom - 0.25}] [expr {$pmos_end + 0.3}] -84.7
+
+# NMOS row
+set right -1.5
+foreach {cell drain gate source} {
+    nshort tail_bias tail_bias vss
+    nshort cascode tail_bias vss
+    nshort tail tail_bias vss
+    nlong fold_rail rail tail
+    nlong fold_dump dump tail
+    nlong mirror mirror vss
+    nlong out mirror vss
+} {
+    set box [set $cell]
+    set right [follower_device guevo_dac_$cell $box [expr {$right + 0.6 - [lindex $box 0]}] n $drain $gate $source]
+}
+well_tap p -2.9 [expr {$right + 0.1}] -97.6 -2.6
+vertical m1 -2.6 -97.6 $bus(vss) 0.23
+via1 -2.6 $bus(vss)
+follower_device guevo_dac_sink $sink [expr {$right + 0.6 - [lindex $sink 0]}] n dump out vss
+
+# Miller capacitor, top plate on dump and bottom plate on out
+set miller_x 14.0
+set miller_y -72.0
+place guevo_dac_miller $miller_x $miller_y
+set dump_x3 [expr {$miller_x - 8.0}]
+rect m4 [expr {$dump_x3 - 0.25}] [expr {$miller_y - 0.5}] [expr {$miller_x - 5.7}] [expr {$miller_y + 0.5}]
+via3 $dump_x3 $miller_y
+set out_x3 [expr {$miller_x + 5.4}]
+vertical m3 $out_x3 [expr {$miller_y - 5.4}] $bus(out)
+via2 $out_x3 $bus(out)
+reach out $out_x3
+
+# dump between the switches, the capacitor and the bus
+track $switch_track(dump) [expr {$dump_x3 - 0.185}] [expr {$drain_stub + 0.16}]
+via2 $dump_x3 $switch_track(dump)
+vertical m3 $dump_x3 $switch_track(dump) $bus(dump)
+via2 $dump_x3 $bus(dump)
+label_on dump m3 [expr {$dump_x3 - 0.1}] [expr {$switch_track(dump) - 1.0}] [expr {$dump_x3 + 0.1}] [expr {$switch_track(dump) - 0.8}]
+
+foreach net $bus_nets {
+    set start -2.9
+    if {$net eq "dump"} {set start [expr {$dump_x3 - 0.185}]}
+    if {$net eq "out"} {set start [expr {$out_x3 - 0.185}]}
+    track $bus($net) [expr {min($start, $bus_end($net) - 0.4)}] $bus_end($net)
 }
 
 # STRAPS AND PORTS
+# vdd, vbp, the rail and vss run on down to the follower's bus.
 
 set top_y [expr {$gate_y + 0.3}]
 foreach net $straps {
-    switch $net {
-        vdd {set low [expr {$vdd_logic - 0.3}]}
-        vbp {set low [expr {-$pitch_y * 12 + $gate_y - 0.2}]}
-        default {set low [expr {$switch_track_y - 2.8}]}
+    if {[info exists bus($net)]} {
+        set low [expr {$bus($net) - 0.2}]
+        via1 $strap($net) $bus($net)
+    } else {
+        set low [expr {$switch_track_y - 2.8}]
     }
     if {$net eq "vss"} {
         set high [expr {$vss_logic + 0.2}]
-        set low [expr {$vss_logic - 0.9}]
     } else {
         set high $top_y
     }
