@@ -403,7 +403,7 @@ set pmos_end $right
 well_tap n -2.9 $tap_end -87.4 -2.6
 vertical m1 -2.6 -87.4 $bus(vdd) 0.23
 via1 -2.6 $bus(vdd)
-rect nwell -3.3 [expr {$pmos_bottom - 0.25}] [expr {$pmos_end + 0.3}] -84.7
+rect nwell -3.3 [expr {$pmos_bottom - 0.5}] [expr {$pmos_end + 0.3}] -84.4
 
 # NMOS row
 set right -1.5
