@@ -62,3 +62,12 @@ def test_merged_or_garbled_device_fails(tmp_path):
     done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "merge_units.py"), str(empty),
                            str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert done.returncode != 0 and "no subcircuit" in done.stderr
+
+
+def test_capacitor_device_passes_unmerged_beside_merged_units():
+    mim = "X5 dump out sky130_fd_pr__cap_mim_m3_1 l=11 w=11"
+    lines, read, written, _ = merge_units.merge(
+        [".subckt b vdd vbp dump out", unit("dump", "vdd"), mim, unit("vdd", "dump"), ".ends"])
+    assert (read, written) == (2, 1)
+    assert mim in lines and lines.count(mim) == 1
+    assert "nf=2 " in devices(lines)[0]
