@@ -26,10 +26,11 @@ XSWITCH4 rail gate4 leg4 vdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.15 ad=1.9488 as=
 XSWITCH5 rail gate5 leg5 vdd sky130_fd_pr__pfet_01v8 W=13.44 L=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
 
 * DUMP SWITCHES
-* An off leg runs into dump, which the follower holds at the rail, so its wiring never swings to vdd and
-* gives no charge to the rail when the leg turns on. Each is a copy of its leg switch, so a leg sits at
-* the same voltage either way and the two gates' overlap and channel charges cancel across a carry.
-XDUMP0 dump steer0 leg0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XSWITCH0
+* An off leg runs into dump, which the follower holds at the rail, so a leg's wiring stays at the rail's
+* voltage and gives the rail no charge when the leg turns on. Each is a copy of its leg switch, so a leg
+* sits at the same voltage either way, and across a carry the gate charges of the legs that turn on
+* cancel those of the legs that turn off.
+XDUMP0 dump steer0 leg0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of XSWITCH0, same drop and gate charge
 XDUMP1 dump steer1 leg1 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDUMP2 dump steer2 leg2 vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XDUMP3 dump steer3 leg3 vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
@@ -63,12 +64,12 @@ XNANDN5A gate5 t5 stack5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 XNANDN5B stack5 en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * STEERING DRIVE
-* steer_k = NAND(en, gate_k), so with en low both switches are off, and the dump switch moves one gate
-* delay after its leg switch. A leg turning on is made on the rail before it leaves dump, and a leg
-* turning off leaves the rail before it reaches dump, so dump and the rail are never shorted through
-* a turning-off leg. Any charge that a gate puts on a leg ends where the leg ends, so the order moves
-* none of it between the rail and dump; the matched widths make the sums cancel.
-XSTEERP0A steer0 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as the leg switch drive
+* steer_k = NAND(en, gate_k), so both switches are off with en low, and the dump switch moves one gate
+* delay after its leg switch. A leg that turns on reaches the rail before it leaves dump, and a leg that
+* turns off leaves the rail before it reaches dump, so no leg ever floats towards vdd and dump meets the
+* rail only through a leg that is on both for one gate delay. Both sit within a millivolt, so that
+* overlap moves well under a femtocoulomb.
+XSTEERP0A steer0 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as the leg switch drive, so both switches move at one speed
 XSTEERP0B steer0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSTEERN0A steer0 gate0 steerstack0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSTEERN0B steerstack0 en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -94,23 +95,31 @@ XSTEERN5A steer5 gate5 steerstack5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=
 XSTEERN5B steerstack5 en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DUMP FOLLOWER
-* A folded-cascode stage with its NMOS pair on the rail and dump drives an NMOS sink, which takes the
-* off legs' current from dump, with a Miller capacitor from dump to the sink's gate.
-XTAILUNIT tail_bias vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=5.5 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ two DAC units set the tail
-XTAILDIODE tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTAIL tail tail_bias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSENSE fold_rail rail tail vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFEEDBACK fold_dump dump tail vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFOLDRAIL fold_rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=5.5 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-XFOLDDUMP fold_dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=5.5 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-XCASRAIL out cascode fold_rail vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCASDUMP mirror cascode fold_dump vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCASBIAS cascode cascode vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCASSINK cascode tail_bias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIRRORDIODE mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIRROROUT out mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSINK dump out vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKEEP dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=5.5 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68 $ four units keep the sink on at code 63
-XMILLER dump out sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+* A folded-cascode stage with its NMOS pair on the rail and dump drives an NMOS sink, which takes the off
+* legs' current from dump. The pair sees the rail directly, with an odd transfer and a unity-gain
+* frequency near 2.5 MHz, far under the ring's edges, so dump settles on the rail's average. The sink's
+* gain swings with the off current, from its four keep units at code 63 to 67 units at code 0, so the
+* loop is Miller-compensated from dump to the sink's gate, and the keep current holds the right-half-plane
+* zero well above the unity-gain frequency. Every current comes from a DAC unit on vbp, so the follower is
+* off in power-down.
+* The off legs' current now runs to vss through the sink, so the DAC draws its 143 units and the
+* follower's 12 at every code, and the enabled current at the held code equals that at code 63, about
+* 3 uA above the old code-63 figure.
+XTAILUNIT tail_bias vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=5.5 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ two DAC units set the tail, about 0.6 uA
+XTAILDIODE tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long enough to mirror at the tail's 0.2 V
+XTAIL tail tail_bias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the diode, Vdsat near 0.1 V under a 0.8 V rail at ff
+XSENSE fold_rail rail tail vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for a low gm against the sink's, 1.7 mV threshold sigma
+XFEEDBACK fold_dump dump tail vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XSENSE
+XFOLDRAIL fold_rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=5.5 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ two units, twice the pair's share of the tail
+XFOLDDUMP fold_dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=5.5 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ copy of XFOLDRAIL
+XCASRAIL out cascode fold_rail vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for a low Vsg above the fold units
+XCASDUMP mirror cascode fold_dump vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XCASRAIL
+XCASBIAS cascode cascode vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.2 V more Vsg than a unit, so the fold units keep 0.36 V at ss, -20 C, 1.62 V
+XCASSINK cascode tail_bias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XTAIL
+XMIRRORDIODE mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for output resistance
+XMIRROROUT out mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMIRRORDIODE
+XSINK dump out vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 21 uA at code 0 with its gate at 0.82 V at ss, inside the stage's swing
+XKEEP dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=5.5 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68 $ four units keep the sink's gm at code 63 for 67 degrees of margin
+XMILLER dump out sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ 0.24 pF sets the unity-gain frequency with the pair's gm
 
 .ends guevo_dac
