@@ -104,7 +104,7 @@ set switch_widths {0.42 0.84 1.68 3.36 6.72 13.44}
 for {set k 0} {$k < 6} {incr k} {
     set switch($k) [device guevo_dac_switch$k pfet_01v8 [list w [lindex $switch_widths $k] l 0.15 nf 1 guard 0 topc 0 botc 1]]
 }
-set casbias [device guevo_dac_casbias pfet_01v8 {w 0.42 l 8 nf 1 guard 0 topc 1 botc 0}]
+set casbias [device guevo_dac_casbias pfet_01v8 {w 0.42 l 16 nf 1 guard 0 topc 1 botc 0}]
 set cascode [device guevo_dac_cascode pfet_01v8 {w 4 l 1 nf 1 guard 0 topc 1 botc 0}]
 set nshort [device guevo_dac_nshort nfet_01v8 {w 1 l 2 nf 1 guard 0 topc 0 botc 1}]
 set nlong [device guevo_dac_nlong nfet_01v8 {w 1 l 4 nf 1 guard 0 topc 0 botc 1}]
@@ -391,7 +391,7 @@ proc follower_device {cell box x side drain gate source} {
 # PMOS row: fold sources as a common-centroid quad, then tail, keep and the cascode line
 set unit_half [expr {([lindex $unit 2] - [lindex $unit 0]) / 2.0}]
 set x 1.0
-foreach net {fold_rail fold_dump fold_dump fold_rail tail_bias tail_bias dump dump dump dump} {
+foreach net {fold_rail fold_dump fold_dump fold_rail tail_bias dump dump dump dump} {
     set right [follower_device guevo_dac_unit $unit $x p $net vbp vdd]
     set x [expr {$x + $pitch_x}]
 }

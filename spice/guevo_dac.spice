@@ -105,21 +105,21 @@ XSTEERN5B steerstack5 en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218
 * The off legs' current now runs to vss through the sink, so the DAC draws its 143 units and the
 * follower's 12 at every code, and the enabled current at the held code equals that at code 63, about
 * 3 uA above the old code-63 figure.
-XTAILUNIT tail_bias vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=5.5 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ two DAC units set the tail, about 0.6 uA
+XTAILUNIT tail_bias vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one DAC unit sets the tail, about 0.3 uA, for a low pair gm
 XTAILDIODE tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long enough to mirror at the tail's 0.2 V
 XTAIL tail tail_bias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the diode, Vdsat near 0.1 V under a 0.8 V rail at ff
 XSENSE fold_rail rail tail vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for a low gm against the sink's, 1.7 mV threshold sigma
 XFEEDBACK fold_dump dump tail vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XSENSE
-XFOLDRAIL fold_rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=5.5 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ two units, twice the pair's share of the tail
+XFOLDRAIL fold_rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=5.5 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ two units, four times the pair's share of the tail
 XFOLDDUMP fold_dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=5.5 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ copy of XFOLDRAIL
 XCASRAIL out cascode fold_rail vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for a low Vsg above the fold units
 XCASDUMP mirror cascode fold_dump vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XCASRAIL
-XCASBIAS cascode cascode vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.2 V more Vsg than a unit, so the fold units keep 0.36 V at ss, -20 C, 1.62 V
+XCASBIAS cascode cascode vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.2 V more Vsg than a unit at the tail's current, so the fold units stay saturated at ss, -20 C, 1.62 V
 XCASSINK cascode tail_bias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XTAIL
 XMIRRORDIODE mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for output resistance
 XMIRROROUT out mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMIRRORDIODE
 XSINK dump out vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 21 uA at code 0 with its gate at 0.82 V at ss, inside the stage's swing
-XKEEP dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=5.5 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68 $ four units keep the sink's gm at code 63 for 67 degrees of margin
+XKEEP dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=5.5 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68 $ four units keep the sink's gm at code 63 well above the pair's
 XMILLER dump out sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ 0.24 pF sets the unity-gain frequency with the pair's gm
 
 .ends guevo_dac
