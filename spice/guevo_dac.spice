@@ -97,13 +97,13 @@ XSTEERN5B steerstack5 en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218
 * DUMP FOLLOWER
 * A folded-cascode stage with its NMOS pair on the rail and dump drives an NMOS sink, which takes the off
 * legs' current from dump. The pair sees the rail directly, with an odd transfer and a unity-gain
-* frequency near 2.5 MHz, far under the ring's edges, so dump settles on the rail's average. The sink's
+* frequency near 1.6 MHz, far under the ring's edges, so dump settles on the rail's average. The sink's
 * gain swings with the off current, from its four keep units at code 63 to 67 units at code 0, so the
 * loop is Miller-compensated from dump to the sink's gate, and the keep current holds the right-half-plane
 * zero well above the unity-gain frequency. Every current comes from a DAC unit on vbp, so the follower is
 * off in power-down.
 * The off legs' current now runs to vss through the sink, so the DAC draws its 143 units and the
-* follower's 12 at every code, and the enabled current at the held code equals that at code 63, about
+* follower's 10 at every code, and the enabled current at the held code equals that at code 63, about
 * 3 uA above the old code-63 figure.
 XTAILUNIT tail_bias vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one DAC unit sets the tail, about 0.3 uA, for a low pair gm
 XTAILDIODE tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long enough to mirror at the tail's 0.2 V
@@ -119,7 +119,7 @@ XCASSINK cascode tail_bias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.
 XMIRRORDIODE mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for output resistance
 XMIRROROUT out mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMIRRORDIODE
 XSINK dump out vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 21 uA at code 0 with its gate at 0.82 V at ss, inside the stage's swing
-XKEEP dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=5.5 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68 $ four units keep the sink's gm at code 63 well above the pair's
+XKEEP dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=5.5 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68 $ four units keep the sink's gm at code 63 well above the pair's, 71 degrees at ff
 XMILLER dump out sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ 0.24 pF sets the unity-gain frequency with the pair's gm
 
 .ends guevo_dac
