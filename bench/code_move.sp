@@ -85,7 +85,11 @@ repeat 6
 end
 
 * MOVES
-* The run ends one slot after m11.
+* The run ends one slot after m11. The moves run at trtol 1: at trtol 7 the
+* kit divider missed one clk32 rise in three of the ff run's twelve slots, a
+* solver artefact that a 0.05 ns run and trtol 1 both remove. The search
+* above counts clk32 alone and keeps the deck's trtol 7.
+option trtol=1
 set wr_singlescale
 set wr_vecnames
 save v(clk_out) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)

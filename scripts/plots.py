@@ -330,6 +330,32 @@ def plot_tracking(records, out, caption):
     finish(fig, out, caption)
 
 
+def plot_moves(spec, corners, out, caption):
+    fig, axes = plt.subplots(len(corners), 1, figsize=(6.4, 1.3 + 1.2 * len(corners)), sharex=True)
+    for axis, corner in zip(np.atleast_1d(axes), corners):
+        path = need(spec / "code_move" / corner["name"] / "code_move.dat")
+        try:
+            waves = measure.read_wrdata(str(path))
+            time = measure.vector(waves, "time")
+            bits = [measure.vector(waves, f"t{k}") for k in range(6)]
+            rises, _, _ = measure.edges(time, measure.vector(waves, "clk_out"), corner["vdd"])
+            moves = measure.code_moves(time, bits, corner["vdd"])
+        except measure.MeasureError as error:
+            raise DataError(f"{path}: {error}") from None
+        rises = np.asarray(rises)
+        axis.plot(rises[1:] * 1e6, np.diff(rises) * 1e9, ".-", color=color(corner["name"]), lw=0.6, ms=2)
+        for moment, a, b in moves:
+            judged = abs(b - a) == 1
+            axis.axvline(moment * 1e6, color="0.5", ls="--" if judged else ":", lw=0.7)
+            if judged:
+                axis.annotate(f"{a}>{b}", (moment * 1e6, 1), xycoords=("data", "axes fraction"),
+                              fontsize=6, ha="left", va="top", color="0.3")
+        axis.set_ylabel(f"{corner['name']} (ns)")
+    np.atleast_1d(axes)[0].set_title("clk_out periods while the code moves (dashed: judged moves)", fontsize=9)
+    np.atleast_1d(axes)[-1].set_xlabel("time (us)")
+    finish(fig, out, caption)
+
+
 # ALL PLOTS
 
 def make_all(run, corners, benches, currents, svh, doc, run_label, sources):
