@@ -113,7 +113,12 @@ def release_deck(vdd):
     # ngspice's transient start, which voids the run.
     extra = ["", "* STARVED STATE",
              f".ic v(xmirror.cascode)=0 v(vbp)={vdd:g}",
-             ".nodeset v(clk32)=0"]
+             ".nodeset v(clk32)=0",
+             "* With every DAC unit off, the dump follower's nodes carry no current, and",
+             "* at ss the operating point fell back to the transient start unless they",
+             "* and the dead rail have start values.",
+             ".nodeset v(xdac.dump)=0 v(xdac.out)=0 v(xdac.mirror)=0 v(xdac.tail_bias)=0 v(xdac.tail)=0",
+             f"+ v(xdac.fold_rail)={vdd:g} v(xdac.fold_dump)={vdd:g} v(xdac.cascode)={vdd:g} v(rail)=0"]
     return deck("Guevo bias, DAC and ring: release from the starved bias", "Ven en_unit 0 1",
                 "Vboost boost_unit 0 0", extra, "release", RELEASE_STOP)
 
