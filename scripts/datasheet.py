@@ -51,6 +51,9 @@ TITLES = {
     "headroom_dac_supply": "DAC current over 1.62 to 1.98 V",
     "period_jitter_estimate": "clk_out period jitter (estimate from .noise)",
     "bias_startup": "Bias start-up from the starved state, DAC current within 1%",
+    "tracking_error": "clk32 error after each tracking window, temperature ramp (model)",
+    "code_move_runts": "Runts while the code moves by one",
+    "code_move_period": "Period beyond the step plus 0.5% while the code moves",
 }
 
 # What a bench runs beside its cells.
@@ -394,7 +397,72 @@ def jitter_section(path, run_label):
     ])
 
 
-def datasheet_text(rows, config, run_label, verdict, duties, law, jitter, temperature):
+def dac_figures(folder):
+    """Charge per move at ff and the dump loop's margin at each corner, from the DAC configuration's run."""
+    spec = Path(folder) / "spec"
+    move = plots.figures(spec / "dac_move" / "ff" / "run.log")
+    charges = [(label, plots.figure(move, name, spec / "dac_move" / "ff" / "run.log"))
+               for label, name in (("32 to 31", "charge_32_31_fc"), ("31 to 32", "charge_31_32_fc"),
+                                   ("30 to 29", "charge_30_29_fc"), ("29 to 30", "charge_29_30_fc"),
+                                   ("no move, the method's floor", "charge_floor_fc"))]
+    margins = []
+    for corner in ("ss", "tt", "ff"):
+        log = spec / "dac_loop" / corner / "command.log"
+        margins.append((corner, plots.figure(plots.figures(log), "phase_margin_deg", log)))
+    return charges, margins
+
+
+def tracking_text(run_label, dac_label, charges, margins):
+    charge_lines = ["| Move at ff | Charge into the rail |", "|---|---|"]
+    charge_lines += [f"| {label} | {value:.2f} fC |" for label, value in charges]
+    margin_text = ", ".join(f"{value:.1f} degrees at {corner}" for corner, value in margins)
+    return "\n".join([
+        "## Background re-trim",
+        "",
+        "With track high, after a completed search, the logic keeps counting clk32 over windows of 32 ref_clk "
+        "periods at the held code, one every 36 ref_clk cycles (9 us). A count above 258 moves the held code "
+        "down by one, a count below 254 moves it up by one, and any other count leaves it. The held code is "
+        "stored at once, so the next wake starts from it. A window in which ref_clk stayed at one level for 16 "
+        "clk32 cycles, or in which clk32 stopped, moves nothing.",
+        "",
+        "| track | trim_hold | en | ref_clk | clk32 | Held code | cal_done |",
+        "|---|---|---|---|---|---|---|",
+        "| 0 | any | any | any | any | as without re-trim | as without re-trim |",
+        "| 1 | 0 | 1 | running | running, cal_done high | one step a window towards 254 to 258 counts, "
+        "stopping at 0 and 63 | stays high, falls when an end code blocks a move and the count is outside "
+        "250 to 262 |",
+        "| 1 | 0 | 1 | running | running, cal_done low | held until cal_start | low |",
+        "| 1 | 1 | 1 | any | any | frozen from the third ref_clk edge after trim_hold rises | unchanged |",
+        "| 1 | any | 0 | any | any | held, tracking ends by the second ref_clk edge after en falls | unchanged |",
+        "| 1 | 0 | 1 | stops inside a window | running | unchanged, the window is flagged | unchanged |",
+        "| 1 | 0 | 1 | running | stopped | unchanged | unchanged |",
+        "| 1 | 0 | 1 | running, cal_start rises | running | full search, then tracking resumes | "
+        "from the search |",
+        "",
+        f"The logic bench runs the RTL on the real-number model through a temperature ramp from -20 to 85 C in "
+        f"10 ms and back at each corner ({run_label}).",
+        "",
+        "![tracking](tracking.png)",
+        "",
+        "A code that moves while clk_out runs must not disturb the ring. Each off DAC leg is steered into a "
+        "dump node that a follower holds at the rail, so a leg's wiring stays at the rail's voltage and gives "
+        "the rail no charge when the leg turns on. The charge into the held rail at a move, from the DAC "
+        f"configuration's charge bench on the extracted DAC ({dac_label}):",
+        "",
+        "\n".join(charge_lines),
+        "",
+        "10 fC is 0.5% of a clk_out period. The follower's loop has a phase margin of " + margin_text
+        + ", the least over codes 0 to 63 and the rail 0.1 V either side of its average.",
+        "",
+        f"The code-move bench wakes the whole circuit at its held code and moves the code by one while clk_out "
+        f"runs, at the held code and across the 31 to 32 and 15 to 16 carries. Every clk_out period between "
+        f"the settled periods before and after a move lies within the step plus 0.5% ({run_label}).",
+        "",
+        "![moves](moves.png)",
+    ])
+
+
+def datasheet_text(rows, config, run_label, verdict, duties, law, jitter, temperature, tracking):
     corners = config["corner"]
     corner_lines = ["| Corner | Process | vdd (V) | Temperature (C) |", "|---|---|---|---|"]
     for corner in corners:
@@ -430,6 +498,7 @@ def datasheet_text(rows, config, run_label, verdict, duties, law, jitter, temper
         "| rst_n | in | power-on reset of the logic, active low, loads code 32 with cal_done low |",
         "| cal_start | in | a rising edge with en high and trim_hold low starts a search |",
         "| trim_hold | in | 1 keeps the held code and ignores cal_start |",
+        "| track | in | 1 lets the logic move the held code by one after each window while en is high |",
         "| ref_clk | in | 4 MHz crystal clock |",
         "| iref | in | 10 uA sourced into the macro, parked at vdd in power-down |",
         "| clk_out | out | 16 MHz full-swing clock into a sky130_fd_sc_hd clock buffer |",
@@ -514,7 +583,8 @@ def datasheet_text(rows, config, run_label, verdict, duties, law, jitter, temper
         "",
         "## Currents",
         "",
-        "The enabled current is taken at code 63, the largest DAC current, with the logic aside. In "
+        "The enabled current is taken at code 63 with the logic aside. The off DAC legs run into the dump "
+        "node, so the DAC draws the same current at every code. In "
         "power-down iref is parked at vdd and every analog path is off, so only leakage remains.",
         "",
         "![currents](currents.png)",
@@ -527,6 +597,8 @@ def datasheet_text(rows, config, run_label, verdict, duties, law, jitter, temper
         "![ring law](ring_law.png)",
         "",
         jitter,
+        "",
+        tracking,
         "",
     ]
     return "\n".join(sections)
@@ -583,7 +655,9 @@ def run(args):
     duties, law = plots.make_all(run_dir, config["corner"], benches, currents, ROOT / args.model,
                                  ROOT / args.doc, args.run, plot_sources)
     temperature = temperature_table(run_dir, config["corner"], ROOT / args.crossings, args.crossings_run)
-    sheet = datasheet_text(rows, config, args.run, verdict, duties, law, jitter, temperature)
+    charges, margins = dac_figures(ROOT / args.dac_run_dir)
+    tracking = tracking_text(args.run, args.dac_run or args.run, charges, margins)
+    sheet = datasheet_text(rows, config, args.run, verdict, duties, law, jitter, temperature, tracking)
     updated = replace_block(readme, readme_block(rows, config["corner"], args.run))
     (ROOT / args.doc / "datasheet.md").write_text(sheet)
     readme.write_text(updated)
@@ -602,6 +676,9 @@ def main():
                         help="folder that holds the tempco crossing runs of make crossings")
     parser.add_argument("--crossings-run", required=True,
                         help='the run that made the crossing figures, e.g. "make crossings on commit X"')
+    parser.add_argument("--dac-run-dir", default="build/signoff/guevo_dac",
+                        help="sign-off run folder of the DAC configuration")
+    parser.add_argument("--dac-run", help="the run that made the DAC figures, when not the same run")
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--readme", default="README.md")
 

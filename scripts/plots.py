@@ -379,4 +379,8 @@ def make_all(run, corners, benches, currents, svh, doc, run_label, sources):
     law = fit_laws(law_points(spec / "ring_law" / "tt" / "law.log"), 1.0)
     plot_law(law, doc / "ring_law.png",
              f"{tail} Ring-law bench (bench/ring_law.py), unstarved rings of kit devices at tt.")
+    plot_tracking(ramp_records(spec / "logic" / "tt" / "track_ramp.csv"), doc / "tracking.png",
+                  f"{tail} Logic bench (RTL in Icarus on the real-number model), temperature ramps at each "
+                  f"corner's model parameters.")
+    plot_moves(spec, corners, doc / "moves.png", f"{tail} Code-move bench, extracted core.")
     return duties, law

@@ -7,7 +7,9 @@ to a 50% clk_out. On first start, successive-approximation logic trims the six
 DAC bits against the chip's 4 MHz crystal clock. The code is then held, so every
 later wake is on frequency within 0.3 us. A temperature share takes a part of
 iref that grows with temperature, so the DAC current falls by about 0.19%/K and
-the held code stays on frequency from -20 to 85 C.
+the held code stays on frequency from -20 to 85 C. With track high the logic
+keeps counting the ring against the crystal clock while en is high, and moves
+the held code by one when a window's count leaves its dead band.
 
 ```
  iref ─┬─► mirror ─vbp─► DAC ─rail─► ring ─tap, tap_b─► level shifter ─clk32─┬─► start gate, divider ─► driver ─► clk_out
@@ -15,7 +17,7 @@ the held code stays on frequency from -20 to 85 C.
        │     en │ nbias   │ trim[5:0]                                         │
        └─ temperature   └──────────────── calibration logic ◄───────────────┘
           share ◄┘                         ▲                 │
-              ref_clk, cal_start, trim_hold, en, rst_n       └─► cal_done, trim[5:0]
+       ref_clk, cal_start, trim_hold, track, en, rst_n       └─► cal_done, trim[5:0]
 ```
 
 ## Results
@@ -95,7 +97,8 @@ the Magic scripts in layout/ write:
 | en | in | 1 runs the oscillator, 0 is power-down with clk_out low |
 | rst_n | in | power-on reset of the logic and the clock generator, active low |
 | cal_start | in | a rising edge with en high and trim_hold low starts a search |
-| trim_hold | in | 1 keeps the held code; cal_start edges are discarded and a running search is aborted |
+| trim_hold | in | 1 keeps the held code; cal_start edges are discarded and a running search is aborted; the third ref_clk edge after it rises is the first that cannot move the code |
+| track | in | 1 lets the logic move the held code by one after each window of 32 ref_clk periods, while en is high and after a completed search |
 | ref_clk | in | 4 MHz crystal clock |
 | iref | in | 10 uA sourced into the macro; parked at vdd in power-down |
 | clk_out | out | 16 MHz full-swing clock into a sky130_fd_sc_hd clock buffer |
@@ -108,7 +111,7 @@ the Magic scripts in layout/ write:
 |---|---|---|
 | guevo_mirror | vdd vss iref en boost vbp nbias | NMOS diode at iref, cascoded NMOS mirror 1:4, PMOS diode of DAC units giving vbp; nbias is the NMOS gate line, grounded in power-down |
 | guevo_tcomp | iref nbias vss | NMOS on nbias with a res_high_po in its source, taking about half of iref at 27 C and more as it warms |
-| guevo_dac | vdd vss vbp en t0 to t5 rail | 80 base units and binary legs of 1 to 32 long PMOS units behind switches |
+| guevo_dac | vdd vss vbp en t0 to t5 rail | 80 base units and binary legs of 1 to 32 long PMOS units, each leg switched to the rail or to a dump node that a follower holds at the rail |
 | guevo_ring | vdd vss rail en tap tap_b | seven current-fed inverters on the rail, a start device and a tap inverter |
 | guevo_ls | vdd vss en tap tap_b clk32 | cross-coupled PMOS level shifter and a 1.8 V inverter |
 | guevo_clkgen | vdd vss iref en rst_n t0 to t5 clk32 clk_out | the blocks above with the kit-cell start and stop gate, divider and driver |
