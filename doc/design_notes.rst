@@ -679,6 +679,15 @@ crossings`` on commit 7e56a29:
      - 1.69%
      - 3.29%
 
+With the steered DAC (background re-trim, below) the same figures are, in
+the clean-clone CI run on commit 478d4ee and ``make crossings`` (the four
+tempco runs) on that commit: drift 0.16, 0.59 and 1.14% and spread 0.16,
+1.15 and 2.26% at ss, tt and ff, held codes 30, 30 and 32, and at the
+crossings drift 0.80, 1.05, 0.71 and 1.71% and spread 1.36, 1.57, 1.07 and
+3.40% at sf, fs, ff with res high and ss with res low. The off legs' switches
+no longer leak into the rail at 85 C, which moves the hot corners most
+(ff spread 1.92 to 2.26%, ff with res high 1.81 to 1.07%).
+
 The spread is largest with res low at ss, where the share is largest and
 clk32 falls by 3.2% from -20 to 85 C. A code found there at -20 C and used
 at 85 C runs about 3.2% below the frequency that it was found at, which with the
@@ -718,9 +727,12 @@ on Magic's extraction with capacitance only.
      - 116 (stage fingers of 4.09 and 4.70 um)
      - ring.rail_v 0.931 V at 32 MHz, tt (at most 1.0 V)
    * - guevo_dac
-     - 8325 um2 (98.2 x 84.8 um)
-     - 226 (143 units, 53 dummies, 6 switches, 24 gate devices)
-     - dac.step_min_pct 0.831, 0.891 and 0.845% at tt, ss and ff (at least 0.01%)
+     - 9880 um2 (98.2 x 100.6 um), 8325 um2 (98.2 x 84.8 um) before steering
+     - 276 (143 units, 53 dummies, 12 switches, 48 gate devices, 20 in the
+       dump follower), 226 before steering
+     - dac.step_min_pct 0.856, 0.884 and 0.882% at tt, ss and ff (at least
+       0.01%), clean-clone CI run on commit 478d4ee; 0.831, 0.891 and 0.845%
+       before steering
    * - guevo_ls
      - 249 um2 (18.9 x 13.2 um)
      - 10
@@ -745,7 +757,11 @@ Matching, as drawn:
   have their centroid at the array centre, leg 1 takes two opposite central
   cells, and leg 0 and one dummy the other two. Every leg is spread over the
   centre, so the switches and their NAND2 gates sit in bit columns below the
-  array's right side, beside the leg straps.
+  array's right side, beside the leg straps. The dump switches and their
+  NAND2 gates form a second block of the same bit columns to its left, the
+  follower stands in one row under them, and its MIM capacitor fills the
+  free corner under the array. The array itself did not change with the
+  steering.
 - Level shifter: the input pair and the latch pair are each mirrored about
   the cell's centre line, with their drains towards the axis and equal
   metal to out and outb.
@@ -1083,7 +1099,12 @@ The crossings are constrained as follows:
 
 - The Gray count and activity flag back into ref_clk get a maximum delay of
   one clk32 period, ignoring clock latency, with no hold check.
-- The window into its two-flop synchroniser gets the same bound.
+- The window into its two-flop synchroniser gets the same bound, and so
+  does the whole-window flag of background re-trim, which samples the window
+  register directly.
+- The ref_clk port into the watchdog's synchroniser in the clk32 domain gets
+  the same bound. Without it STA times the clock pin as data against the
+  nearest clk32 edge.
 - count_clear, the asynchronous clear of the counter, gets the same bound.
   It is released while the counter holds zero, so a late release changes
   nothing.
@@ -1115,6 +1136,14 @@ nets are all zero. The result has 542 cells (93 flip-flops, 143 tap cells) in
 of CPU time on two threads. In the same run the logic bench reported no
 failure and no unknown output after reset, and its planted fault (a bit kept
 only below 256) failed three of its cases.
+
+With background re-trim the logic has 671 cells (107 flip-flops, 180 tap
+cells) in 6082 um2 on a 14945 um2 die, 24% above the 542 cells before and
+inside the 30% that the architecture allows. In the clean-clone CI run on
+commit 478d4ee the setup slack was 12.70 ns slow and 17.82 ns fast, the hold
+slack 0.663 ns slow and 0.201 ns fast (0.1996 ns in the flow's final report,
+the figure printed), with no routing, antenna or open-net violation. The
+flow took 162 s of wall time and 219 s of CPU time.
 
 Period jitter estimate
 ----------------------
@@ -1198,6 +1227,247 @@ device, copied through both mirror ratios. The rail's pole at 69 MHz takes
 divider and the output buffer, the reference current's own noise and noise on
 vdd. The own row holds the estimate to a tenth of the 3% period window of the
 wake rows.
+
+Background re-trim
+------------------
+
+With track high the logic keeps counting the ring against ref_clk after a
+completed search. Each window is the search's own 32 ref periods inside a
+36-cycle step, on the same tick, window and Gray readback. A count above 258
+moves the held code down by one, a count below 254 moves it up by one, and
+any other count leaves it. The move goes straight into the held code, so the
+next wake starts from it. The dead band is wider than the largest trim step
+(3.84 counts at the 1.5% limit), so a steady ring never toggles between two
+codes, and the settled error is within 1.2%.
+
+Two flags come back with the count. The ref_clk watchdog, in the clk32
+domain, counts clk32 cycles without a ref_clk change and flags the window
+after 16 of them. The whole-window flag is set at the first clk32 edge after
+the window closes, unless the watchdog fired. A window without it moves
+nothing, so a ref_clk that stops inside a window, a dead ring and a ring that
+stops partway leave the code and cal_done alone. The whole-window flag
+samples the window register without a synchroniser, so that it is set
+within one ring period. It is sticky and read half a ref_clk period later,
+and the constraints bound that path to one clk32 period.
+
+trim_hold and en reach every write through registers on ref_clk, as en did
+for the search, so a move is written whole or not at all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - First ref_clk edge that cannot write
+   * - trim_hold rising
+     - the third after it
+   * - en falling
+     - the second after it
+
+Tracking stops when cal_done falls, which happens only where an end code
+blocks a move and the count lies outside 250 to 262. cal_start starts a full
+search as before, and tracking resumes at the edge after it ends.
+
+A ref_clk gap shorter than 16 clk32 cycles (about 0.5 us) is not flagged.
+That includes a single missed ref_clk edge, which holds one level for about
+12 cycles. Such a gap adds up to about 16 counts and can move the code by
+one, and the next window moves it back. A ring that restarts partway through
+a window is counted short in the same way. The logic bench does not run
+that case.
+
+Tracking cases of the logic bench
+   The bench runs the model at tt, ss and ff after a search. The temperature
+   ramps from -20 to 85 C in 10 ms and back, and the supply ramps over 1.62
+   to 1.98 V and back. A steep ramp runs the tt model with 0.16%/K, the
+   ring's drift without the temperature share, so that the loop makes about
+   40 moves. Every window is checked against the rule above, and the clk32
+   error after each window must stay within 1.5%. The other cases are
+   trim_hold and en at every ref phase of a move, ref_clk stopped inside a
+   window and restarted, clk32 stopped, cal_start during tracking, a reset
+   during tracking, and the code at each end with the ring scaled past it.
+   In 74 interrupted moves across the 31 to 32 carry, no code was split.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (logic bench, clean-clone CI run on commit 478d4ee)
+     - Value
+   * - track_err_pct, temperature ramps (tt, ss, ff)
+     - 0.688, 0.331, 0.824%
+   * - supply_track_err_pct
+     - 0.853%
+   * - steep_track_err_pct
+     - 0.929%
+   * - windows checked, rule misses
+     - 10376, 0
+
+The committed table's temperature slope is small at every corner (-0.000202
+to 0.000017 per K), so the temperature ramps move the code no more than
+three times. The steep ramp exercises the loop. The bench took about 55 s
+of CPU time, against 5 s before.
+
+The planted fault tests/faults/track_band_reversed.patch reverses the test
+for a fast window, so a count below 258 moves the code down. In the same CI
+run the logic bench then reported 99 failures and a tracking error of 25.5%.
+
+Steering in the DAC
+   An off leg's source used to charge its drain wiring to vdd, and that charge
+   went into the rail when the leg switched on. Every leg now has a second
+   switch to an internal node, dump, which a follower holds at the rail.
+   The dump switch is a copy of the leg switch, so a leg sits at the same
+   voltage on or off, and across a carry the gate charges of the legs that
+   turn on cancel those of the legs that turn off. Its gate is
+   NAND(en, gate_k), one gate delay behind the leg switch, so a leg that turns
+   on reaches the rail before it leaves dump. With en low both switches are
+   off.
+
+   The follower is an NMOS pair, on the rail and on dump, in a folded-cascode
+   stage that drives an NMOS sink from dump to vss. A 0.24 pF MIM capacitor
+   from dump to the sink's gate compensates the loop. The pair sees the rail
+   directly and its unity-gain frequency is near 1.6 MHz, far under the
+   ring's edges, so dump settles on the rail's average. Every current of the
+   follower comes from DAC units on vbp, so it is off in power-down and the
+   DAC keeps its ports. The off legs' current now flows to vss through the
+   sink, so the DAC draws its 143 units and the follower's 10 at every code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (DAC configuration, extracted DAC)
+     - Before steering (c0290eb)
+     - Steered (CI run on 478d4ee)
+   * - charge into the held rail at 32 to 31, ff
+     - 509.7 fC
+     - 0.44 fC
+   * - 31 to 32, ff
+     - 250.7 fC
+     - 1.87 fC
+   * - 30 to 29 and 29 to 30, ff
+     - 96.3 and 59.2 fC
+     - 0.18 and 0.19 fC
+   * - no move (floor of the method)
+     - 0.09 fC
+     - 0.09 fC
+   * - least phase margin of the dump loop, ff, tt, ss
+     -
+     - 71.0, 72.3, 73.6 degrees
+   * - enabled current at code 63, tt (current bench)
+     - 83.79 uA
+     - 86.79 uA
+   * - power-down current, ff (powerdown bench)
+     - 0.059 uA
+     - 0.060 uA
+   * - DAC area
+     - 8325 um2
+     - 9880 um2
+
+The charge bench (bench/dac_move.sp) holds the rail at the running ring's
+average at code 32, found by a first transient in the same deck, moves the
+code, and integrates the rail current against the ideal step between the
+settled currents. The held run uses gear, because under the trapezoidal
+rule the held rail's current rang between time points and left a 5 fC
+floor. Before steering, the same bench gave 390.6 and 199.9 fC at tt and
+266.6 and 146.4 fC at ss for 32 to 31 and 31 to 32. The loop bench
+(bench/dac_loop.py) breaks the loop at the pair's gate on dump and takes the
+least margin over codes 0, 1, 31, 32, 62 and 63 with the rail at its
+running average and 0.1 V either side. Code 63, where the sink carries only
+its four keep units, is always the worst.
+
+The 14 x 14 common-centroid unit array is unchanged. The dump switches and
+their NAND2s are a second row of blocks beside the leg switches, the
+follower sits in one row under them and the MIM capacitor in the free corner
+under the array. The planted layout fault still moves one unit of the
+32-unit leg to leg 4, and LVS still finds it.
+
+The follower's offset under mismatch moves the charge. We ran the charge
+bench at ff on 10 fixed-seed mismatch samples of the extracted DAC, outside
+CI, through a copy of the DAC configuration with one sampled row (build/var,
+not committed) on commit c8c8c37. The 32 to 31 charge came out at 0.16 to
+5.97 fC in magnitude, with a signed mean of -1.4 fC and a sigma of 3.1 fC,
+and 31 to 32 at 0.06 to 4.32 fC. Every sample met 10 fC, but the mean plus
+3 sigma reaches about 11 fC, so a DAC at the tail of the distribution can
+put slightly more than 0.5% of a clk_out period into one move at ff. The
+offset comes mostly from the fold units (two DAC units each), and larger
+fold and pair devices are the way to cut it.
+
+With the switch leakage of the old off legs gone, code 0 at ff runs 0.9%
+slower (23.85 against 24.07 MHz, range bench), and the model table was
+refitted with make model on commit 07d0a63. The held code at ff moved from
+31 to 32.
+
+Every row of the models configuration stayed met with the steered DAC
+(clean-clone CI run on commit 478d4ee against that on c903832). The largest
+moves are:
+
+- wake period error 0.34, 0.49 and 0.29% at ss, tt and ff, against 0.10,
+  0.10 and 0.27%. The follower's DAC units add about 0.2 pF of gate to
+  vbp, which the mirror must charge at every wake, and we take that to be
+  the cause, although no run has isolated it;
+- largest trim step at ff 1.155% against 1.105%, and the mismatch samples'
+  largest 1.268% against 1.25%;
+- enabled current 86.79 uA against 83.79 uA at code 63 (tt), now the same
+  at every code;
+- calibrated error at ff -0.014% against -0.382%, with the refitted table
+  and the held code at 32.
+
+Code moves on transistors
+   The code-move bench (bench/code_move.sp) finds the held code h with its
+   own search, wakes at h and moves the code every 0.6 us through h, h+1, h,
+   h-1, h, 31, 32, 31, 32, 31, 15, 16. A slot is 9.6 clk_out periods, so each
+   move lands at another clk_out phase, and the 31 to 32 carry is crossed
+   twice each way for that reason. All changing bits switch on the same
+   0.2 ns edge. Only moves by one code are judged. The settled period before
+   a move is the mean of the last four periods before it, and the one after
+   is the mean of the first four that start 0.2 us after it, once the rail
+   and vbp are back (about 150 ns at tt). Every period in between must lie
+   within the band from the smaller settled period less 0.5% to the larger
+   plus 0.5%, and no clk_out pulse may be a runt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Worst single-period change (code-move bench)
+     - tt
+     - ss
+     - ff
+   * - 32 to 31, before steering (7a3ede9)
+     - -17.1%
+     - -10.6%
+     - -24.6%
+   * - 31 to 32, before steering
+     - -11.8%
+     - -7.9%
+     - -16.2%
+   * - 15 to 16, before steering
+     - -8.9%
+     - -6.1%
+     - -11.3%
+   * - runts, before steering
+     - 9
+     - 7
+     - 15
+   * - 32 to 31, steered (CI run on 478d4ee)
+     - +0.756%
+     - +0.864%
+     - +0.675%
+   * - 31 to 32, steered
+     - -0.773%
+     - -0.873%
+     - -0.687%
+   * - 15 to 16, steered
+     - -0.956%
+     - -1.029%
+     - -0.866%
+   * - runts and period_excess_pct, steered
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+
+With steering, every judged period lies within its move's band, and the
+largest single-period change exceeds the settled step by at most 0.045%
+(31 to 32 at ff). The held codes in that run were 30, 30 and 32 at tt, ss
+and ff, so at ff the held-code moves cross 32 to 33 and 32 to 31. The moves
+run at trtol 1 (failures and fixes, missed divider edge), and the bench took
+1148 s of CPU time for its three corners in that run, at most 407 s for one.
 
 Failures and fixes
 ------------------
@@ -1476,6 +1746,70 @@ Benches' search one code off
    code 29, a count of 256, so the decks held 28 and the logic 29. The decks
    now round f x 8 us to the count that the logic reads most often and keep
    the bit while that is at most 256.
+
+PMOS follower for the dump node
+   The first dump follower was a PMOS source follower sinking the off legs'
+   current. At ff on the schematic dump sat 140 to 200 mV above the rail at
+   codes 32 and 0, and with pfet_01v8 thresholds near 0.9 V it could not sink
+   31 to 63 units even with its gate at vss. The sink is now an NMOS driven by
+   a folded-cascode stage.
+
+Cascode gates of the follower on vbp
+   With the fold cascodes on vbp, the fold units sat 0.24 V under their
+   0.30 V saturation voltage at ss, -20 C, 1.62 V. A long PMOS diode (W 0.42
+   L 16) now sets the cascode line about 0.2 V lower.
+
+Miller capacitor of the follower
+   Returned to the cascode's source, the capacitor gave over 100 degrees at
+   the unity crossing, but the loop gain came back to 0.86 near 40 MHz with
+   the phase past -180 degrees, a gain margin of 1.4 dB. The capacitor now
+   runs from dump to the sink's gate. With a two-unit tail and two keep units
+   the margin at code 63 and ff was 47.6 degrees on the schematic, from a
+   right-half-plane zero near the unity-gain frequency. Four keep units and
+   W 1 L 4 pair devices gave 67 degrees on the schematic but 54.3 degrees on
+   the extracted DAC, and a one-unit tail with the cascode diode at L 16
+   gives 71.0 degrees extracted. A fifth keep unit would need W 2.1 L 5.5,
+   which has no model bin in the kit.
+
+Ringing of the held rail in the charge bench
+   Under the trapezoidal rule the held rail's current rang between time
+   points, which left a 5 fC floor on a run with no move. The held run uses
+   gear, and the floor is 0.09 fC.
+
+Stale layout in the layout rule
+   Magic reloaded a guevo_dac.mag left by an earlier build, so a rebuilt
+   layout kept old shapes under the new ones. The layout rule now deletes the
+   block's .mag files first.
+
+Watchdog input in the logic flow
+   The watchdog samples the ref_clk port as data. STA timed it against the
+   nearest clk32 edge, 5 ns away, as if the two clocks were related, and gave
+   4.72 ns of setup slack. The port now has a maximum delay of one clk32
+   period to the clk32 domain, as the other crossings do.
+
+Starved operating point with the dump follower
+   With every DAC unit off, the follower's nodes carry no current. In the
+   start-up bench's release at ss the forced operating point then failed
+   gmin and source stepping and fell back to ngspice's transient start,
+   which ignored the forced state, and the bench failed as it must (clean-
+   clone CI run on commit 858534f). Start values (.nodeset) for the
+   follower's nodes and the dead rail let it converge, and the release now
+   starts with the cascode line at 0 V and vbp at vdd at every corner. The
+   planted start-up fault is still caught (5.5 us at ss, signoff sim on a
+   patched copy of commit c8c8c37).
+
+Missed divider edge at trtol 7
+   In the code-move bench at ff, at a 0.2 ns step and trtol 7, the kit
+   divider missed one clk32 rise, which gave one clk_out period 50% long with
+   no cause in the circuit. It happened once in the twelve slots of the run
+   on the old DAC (commit 7a3ede9) and three times in the run on the steered
+   DAC (commit e81be98). In the first, D had been stable for 30 ns and the
+   solver stepped flat through the clock edge, and a rerun at 0.05 ns toggled
+   on every rise. On the steered DAC, reruns at 0.1 ns with trtol 7 and at
+   0.2 ns with trtol 1 toggled on every rise. The bench's moves now run at
+   trtol 1 after its search, at about 1.5 times the CPU time. The wake bench judges every
+   clk_out period from 0.3 us after each en rise, and no CI run has shown a
+   long one there.
 
 Time step
 ---------
@@ -1878,6 +2212,60 @@ to the 3% limit.
 
 CI time
 -------
+
+With background re-trim in place, a clean clone of commit 478d4ee (``bash
+.ci/run`` with CI=true and an empty HOME, 8 cores) ran in 42 min 38 s and
+ended SIGNOFF PASS for all four configurations with exit code 0, within the
+45 minutes that background re-trim may take. pytest passed 190 tests. The
+models configuration's rows took 2242 s and its five planted faults 232 s,
+and the DAC configuration's fault 6 s. As printed, fullcal took 1748 s of
+CPU time and every ngspice run 15,586 s: 14,284 s in the models
+configuration, 926 s in the DAC's, 92 s in the ring's and 284 s in the level
+shifter's. The code-move bench took 1148 s, and the DAC configuration's new
+benches 319 s (dac_loop 247 s, dac_move 72 s).
+
+The machine ran slower in this run than in the runs below. The ring and
+level-shifter configurations, which did not change, took 1.48 and 1.45
+times their CPU time in the run on commit c903832, and fullcal, whose
+circuit gained only the DAC's follower, 1.40 times that of the run on
+662e16c. The ring-law bench, also unchanged, took only 1.05 times. The range
+bench at ss of commit d274464, run alone, took 136.2 s before this run and
+104.0 s after it, against 93.5 s on the budget's machine, so the machine's
+speed moved by a third within the hour. Taking the slowdown against the run
+on 662e16c as 1.40 to 1.48 and that run's 1.07 to 1.14 against the budget's
+machine, this run at the budget's speed is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Budget at that speed
+     - This run, as printed
+     - At that speed
+   * - fullcal, one core
+     - at most 1400 s
+     - 1748 s
+     - 1,040 to 1,170 s
+   * - every ngspice run of CI
+     - at most 10,000 s
+     - 15,586 s
+     - 9,240 to 10,400 s
+   * - planted faults, wall time
+     - at most 300 s
+     - 238 s
+     - 140 to 160 s
+   * - bash .ci/run
+     - at most 30 minutes
+     - 42.6 minutes
+     - 25 to 28 minutes
+
+The ngspice total may therefore lie up to 4% above its budget. The
+code-move bench's moves at trtol 1 are its largest new part, and sharing
+the wake bench's search, or fewer carry crossings, are the ways to cut it.
+We have not done either here. The sign-off command started the code-move
+bench's three runs about 30 minutes into the run, after most other benches,
+so its run at ff ended 5 minutes after fullcal and set the length of the
+run.
 
 With every bench at its present step (time step, above), a clean clone of
 commit c903832 (``bash .ci/run`` with CI=true and an empty HOME, 8 cores)

@@ -290,12 +290,13 @@ Review of the plan beyond the specification
 
 The plan for the temperature share and for background re-trim was read with
 hand calculations from the kit's model files and the landed figures. The
-findings on the share are kept here. DR13 and DR14 belong to background
-re-trim, which is not built yet.
+findings on the share and on background re-trim are kept here.
 
 The make targets named in the last column ran outside CI on the design as
 built (design notes, temperature drift, range and crossings); tempco ran in
-the clean-clone CI run on commit 0a2471f.
+the clean-clone CI run on commit 0a2471f. The benches named for DR13 and
+DR14 ran in the clean-clone CI run on commit 478d4ee (design notes,
+background re-trim).
 
 .. list-table::
    :header-rows: 1
@@ -315,6 +316,34 @@ the clean-clone CI run on commit 0a2471f.
        mirror at 1:4. It needs no start-up and adds no current.
      - make tcomp-study (share device's Vds - Vdsat 0.576 V at ss and 0.578 V
        at ss with res low); tempco at every corner.
+   * - DR13
+     - high
+     - An off leg's source charges its wiring to vdd, and that charge goes
+       into the rail when the leg switches on, so a code move while clk_out
+       runs shortens a period. On the extracted DAC at ff, 32 to 31 put
+       510 fC into the held rail, and the code-move bench saw one period 24%
+       short at 32 to 31, 16% at 31 to 32 and 11% at 15 to 16.
+     - Each off leg is steered into a dump node, which a Miller-compensated
+       folded-cascode follower holds at the rail, so a leg's wiring never
+       leaves the rail's voltage. The dump switch is a copy of the leg switch
+       and moves one gate delay after it.
+     - dac_move at ff (code_move_charge, 32 to 31 and 31 to 32), dac_loop at
+       every corner (dump_loop_margin), code_move at every corner
+       (code_move_runts, code_move_period); dac_move on 10 mismatch samples
+       at ff outside CI (design notes, background re-trim).
+   * - DR14
+     - medium
+     - A ref_clk stop inside a tracking window counts too many cycles and
+       moves the code down, and trim_hold through its synchroniser could let
+       a move land later or split a carry.
+     - A clk32-domain watchdog flags a window with no ref_clk change for 16
+       clk32 cycles, and only a window counted whole can move the code.
+       trim_hold reaches every write through the same registered path as en,
+       and the third ref_clk edge after it rises is the first that cannot
+       write.
+     - The logic bench: ref_clk stopped inside a window and restarted,
+       trim_hold at every ref phase of a move, en falling in a window, clk32
+       stopped; the code is unchanged after each (logic_bench).
    * - DR15
      - low
      - Range rows over 20 mismatch samples at ss and ff would add about

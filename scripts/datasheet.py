@@ -452,7 +452,8 @@ def tracking_text(run_label, dac_label, charges, margins):
         "\n".join(charge_lines),
         "",
         "10 fC is 0.5% of a clk_out period. The follower's loop has a phase margin of " + margin_text
-        + ", the least over codes 0 to 63 and the rail 0.1 V either side of its average.",
+        + ", the least over codes 0, 1, 31, 32, 62 and 63 with the rail at its running average and 0.1 V "
+        "either side.",
         "",
         f"The code-move bench wakes the whole circuit at its held code and moves the code by one while clk_out "
         f"runs, at the held code and across the 31 to 32 and 15 to 16 carries. Every clk_out period between "
