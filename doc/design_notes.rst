@@ -1272,7 +1272,9 @@ That includes a single missed ref_clk edge, which holds one level for about
 12 cycles. Such a gap adds up to about 16 counts and can move the code by
 one, and the next window moves it back. A ring that restarts partway through
 a window is counted short in the same way. The logic bench does not run
-that case.
+that case. If ref_clk stops on the judging tick and en then falls, the move
+of that window, counted whole while en was high, lands at the first ref_clk
+edge after the restart, as a finished search does.
 
 Tracking cases of the logic bench
    The bench runs the model at tt, ss and ff after a search. The temperature
