@@ -2261,6 +2261,12 @@ machine, this run at the budget's speed is:
      - 42.6 minutes
      - 25 to 28 minutes
 
+A clean clone of commit 087301b, which differs from 478d4ee in documents
+and one comment only, ran in 39 min 35 s, ended SIGNOFF PASS for all four
+configurations and wrote the same values.csv. As printed, its fullcal took
+1549 s of CPU time, the code-move bench 1250 s and every ngspice run
+14,524 s.
+
 The ngspice total may therefore lie up to 4% above its budget. The
 code-move bench's moves at trtol 1 are its largest new part, and sharing
 the wake bench's search, or fewer carry crossings, are the ways to cut it.
