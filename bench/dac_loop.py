@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from guevo import ngspice  # noqa: E402
+from guevo import measure, ngspice  # noqa: E402
 from guevo.netlist import NetlistError, subckt_lines, transistors  # noqa: E402
 from guevo.ngspice import expand  # noqa: E402
 
@@ -204,14 +204,13 @@ def held_current(log, name):
 
 
 def field(log, name):
-    for line in log.splitlines():
-        fields = line.split()
-        if len(fields) == 3 and fields[0] == name and fields[1] == "=":
-            try:
-                return float(fields[2])
-            except ValueError:
-                break
-    raise Failure(f"no {name} in the log")
+    try:
+        values = measure.read_figures(log, "ngspice log")
+    except measure.MeasureError as error:
+        raise Failure(str(error)) from None
+    if name not in values:
+        raise Failure(f"no {name} in the log")
+    return values[name]
 
 
 def main():
