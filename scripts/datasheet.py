@@ -54,11 +54,15 @@ TITLES = {
     "tracking_error": "clk32 error after each tracking window, temperature ramp (model)",
     "code_move_runts": "Runts while the code moves by one",
     "code_move_period": "Period beyond the step plus 0.5% while the code moves",
+    "dac_netlist_gap": "DAC current of the simulated netlist against Magic's, codes 0, 32 and 63",
+    "dump_loop_stability": "Phase margin of the dump follower, every unity crossing",
+    "dump_loop_gain_margin": "Gain margin of the dump follower",
 }
 
 # What a bench runs beside its cells.
 EXTRA = {"fullcal": "logic in d_cosim", "cal": "first five steps on the model, the last in d_cosim",
          "ring_law": "rail fed by a bench current",
+         "dac_netlist": "beside Magic's netlist of the DAC, one device a unit, with its own mirror and share",
          "startup": "en and boost driven by the bench, kit cells stood for by their clock-pin load"}
 
 # Rows of the cal bench that do not come from its transistor run alone.
@@ -295,7 +299,8 @@ def results_table(rows, corners):
 
 def source_note():
     return ("Extracted core means the ring, the DAC and the level shifter simulated from their extracted "
-            "layouts (capacitance only, parallel units merged), with the mirror, the temperature share and "
+            "layouts (capacitance only, each group of parallel units written as one unit device with the kit's "
+            "multiplier, which the DAC netlist row holds to Magic's netlist), with the mirror, the temperature share and "
             "the kit cells as schematics with junction areas and estimated wire loads. The run's values.csv "
             "labels these rows schematic, since the configuration is of kind models. The cells that each "
             "bench really simulated are read from its run folder.")
