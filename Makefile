@@ -44,10 +44,12 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@ || { cat build/layout/$*.log; exit 1; }
 
 # MERGED NETLISTS
-# The whole-circuit benches simulate each drawn block's extraction with its
-# parallel units and fingers merged into nf devices and its shorted dummies
-# dropped; every wiring capacitor is kept. Magic's netlist has one device a
-# unit, which doubles the CPU time of the whole circuit.
+# The whole-circuit benches simulate each drawn block's extraction with each
+# group of parallel units or fingers written as one device of the unit's own
+# width with the kit's mult and ngspice's m, and its shorted dummies dropped;
+# every wiring capacitor is kept. Magic's netlist has one device a unit, which
+# doubles the CPU time of the whole circuit, and an nf device of the group's
+# whole width takes another corner shift of the threshold than the units.
 merged: $(BLOCKS:%=build/merged/%.spice)
 
 build/merged/%.spice: build/layout/%.gds scripts/merge_units.py

@@ -42,7 +42,7 @@ XDAC vdd 0 vbp en t0 t1 t2 t3 t4 t5 rail guevo_dac
 
 * SATURATION REPLICAS
 * signoff renumbers the devices inside the blocks, so Vdsat is read from copies placed here at the same terminal voltages.
-* They must follow the sizes of XMOUTCAS1, XMOUT1 and one 0.42 um finger of XLEG5, the 32-unit leg.
+* They must follow the sizes of XMOUTCAS1, XMOUT1 and one unit of the 32-unit leg (XLEG5_1 to XLEG5_32).
 ECASGATE cas_gate 0 xmirror.cascode 0 1
 ECASDRAIN cas_drain 0 vbp 0 1
 ECASSOURCE cas_source 0 xmirror.out_mid 0 1

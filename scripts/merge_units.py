@@ -1,4 +1,4 @@
-"""Merge the parallel fingers and units of an extracted block into nf devices, for the whole-circuit benches."""
+"""Merge the parallel fingers and units of an extracted block into one multiplied device a group, for the whole-circuit benches."""
 
 import argparse
 import collections
@@ -9,9 +9,11 @@ DEVICE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 AREAS = ("ad", "as", "pd", "ps")
 
-# The kit's pfet_01v8 bins end below 33.6 um at L 5.5 um, so the 80 base
-# units become devices of 32, 32 and 16 units, as in the schematic.
-MOST_FINGERS = 32
+# A group keeps its own finger's width and takes the kit's mult with ngspice's
+# m. The kit's corner shift of the threshold follows the instance's width, so
+# an nf device of the group's total width sits 2 to 4% away from the drawn
+# units at ss and ff, while m with mult carries the units' own current and
+# mult scales the mismatch draw to the group's area.
 
 
 class MergeError(Exception):
@@ -55,13 +57,8 @@ def merge(lines):
                device["values"]["w"], device["values"]["l"])
         groups.setdefault(key, []).append(device)
 
-    chunks = []
-    for key, members in groups.items():
-        for start in range(0, len(members), MOST_FINGERS):
-            chunks.append((key, members[start:start + MOST_FINGERS]))
-
     merged = []
-    for number, ((model, gate, bulk, ends, width, length), members) in enumerate(chunks):
+    for number, ((model, gate, bulk, ends, width, length), members) in enumerate(groups.items()):
         first, second = ends
         totals = dict.fromkeys(AREAS, 0.0)
         # Each finger's drain and source areas follow the net they sit on.
@@ -71,13 +68,14 @@ def merge(lines):
             totals["pd"] += device["values"].get("pd" if on_first else "ps", 0.0)
             totals["as"] += device["values"].get("as" if on_first else "ad", 0.0)
             totals["ps"] += device["values"].get("ps" if on_first else "pd", 0.0)
-        fingers = len(members)
-        merged.append(f"X{number} {first} {gate} {second} {bulk} {model} W={width * fingers:.6g} L={length:.6g} "
-                      f"nf={fingers} ad={totals['ad']:.6g} as={totals['as']:.6g} "
-                      f"pd={totals['pd']:.6g} ps={totals['ps']:.6g}")
+        count = len(members)
+        areas = " ".join(f"{key}={totals[key] / count:.6g}" for key in AREAS)
+        multiple = f" mult={count} m={count}" if count > 1 else ""
+        merged.append(f"X{number} {first} {gate} {second} {bulk} {model} W={width:.6g} L={length:.6g} "
+                      f"{areas}{multiple}")
     if first_device is None:
         return kept, 0, 0, 0
-    return kept[:first_device] + merged + kept[first_device:], devices, len(chunks), dummies
+    return kept[:first_device] + merged + kept[first_device:], devices, len(groups), dummies
 
 
 def main(argv=None):

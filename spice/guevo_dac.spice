@@ -1,20 +1,156 @@
 .subckt guevo_dac vdd vss vbp en t0 t1 t2 t3 t4 t5 rail
 
 * BASE UNITS
-* Each source is one device of k fingers of the W 0.42 L 5.5 unit (nf = k). A plain wide
-* device would not do: the narrow unit carries about twice the current per width.
-* The kit's bins end below 33.6 um at this length, so the 80 base units are three devices.
-XBASE1 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=13.44 L=5.5 nf=32 ad=3.898 as=3.898 pd=45.44 ps=45.44 $ 80 units in all: code 0 near 24 uA, Vov near 0.28 V
-XBASE2 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=13.44 L=5.5 nf=32 ad=3.898 as=3.898 pd=45.44 ps=45.44
-XBASE3 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=6.72 L=5.5 nf=16 ad=1.949 as=1.949 pd=22.72 ps=22.72
+* Every source on vbp is built of W 0.42 L 5.5 units, each unit its own instance, as drawn. The
+* kit's corner shift of the threshold follows each device's own width, so a device of k fingers
+* would carry 2 to 4% apart from k separate units at ss and ff. As separate units the DAC copies
+* the mirror's unit diode at every corner. A plain wide device would not do either: the narrow
+* unit carries about twice the current per width.
+XBASE1 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 80 units in all: code 0 near 24 uA, Vov near 0.28 V
+XBASE2 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE3 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE4 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE5 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE6 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE7 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE8 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE9 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE10 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE11 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE12 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE13 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE14 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE15 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE16 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE17 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE18 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE19 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE20 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE21 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE22 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE23 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE24 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE25 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE26 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE27 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE28 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE29 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE30 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE31 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE32 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE33 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE34 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE35 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE36 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE37 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE38 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE39 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE40 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE41 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE42 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE43 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE44 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE45 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE46 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE47 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE48 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE49 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE50 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE51 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE52 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE53 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE54 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE55 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE56 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE57 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE58 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE59 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE60 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE61 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE62 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE63 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE64 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE65 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE66 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE67 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE68 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE69 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE70 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE71 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE72 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE73 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE74 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE75 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE76 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE77 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE78 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE79 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBASE80 rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BINARY LEGS
-XLEG0 leg0 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit sigma near 2.5% at L 5.5
-XLEG1 leg1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=5.5 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-XLEG2 leg2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=5.5 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
-XLEG3 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=5.5 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
-XLEG4 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=6.72 L=5.5 nf=16 ad=1.949 as=1.949 pd=22.72 ps=22.72
-XLEG5 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=13.44 L=5.5 nf=32 ad=3.898 as=3.898 pd=45.44 ps=45.44 $ 32 units, the MSB
+XLEG0_1 leg0 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit sigma near 2.5% at L 5.5
+XLEG1_1 leg1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG1_2 leg1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG2_1 leg2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG2_2 leg2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG2_3 leg2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG2_4 leg2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG3_1 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG3_2 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG3_3 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG3_4 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG3_5 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG3_6 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG3_7 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG3_8 leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG4_1 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG4_2 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG4_3 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG4_4 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG4_5 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG4_6 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG4_7 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG4_8 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG4_9 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG4_10 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG4_11 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG4_12 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG4_13 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG4_14 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG4_15 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG4_16 leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_1 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units, the MSB
+XLEG5_2 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_3 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_4 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_5 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_6 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_7 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_8 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_9 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_10 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_11 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_12 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_13 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_14 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_15 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_16 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_17 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_18 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_19 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_20 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_21 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_22 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_23 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_24 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_25 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_26 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_27 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_28 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_29 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_30 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_31 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLEG5_32 leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * LEG SWITCHES
 * Width follows the leg current, so every leg sees the same drop (about 10 mV at ss, 50 mV allowed on leg 5).
@@ -105,13 +241,15 @@ XSTEERN5B steerstack5 en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218
 * The off legs' current now runs to vss through the sink, so the DAC draws its 143 units and the
 * follower's 10 at every code, and the enabled current at the held code equals that at code 63, about
 * 3 uA above the old code-63 figure.
-XTAILUNIT tail_bias vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one DAC unit sets the tail, about 0.3 uA, for a low pair gm
+XTAILUNIT tail_bias vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one DAC unit sets the tail, about 0.3 uA, for a low pair gm
 XTAILDIODE tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long enough to mirror at the tail's 0.2 V
 XTAIL tail tail_bias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the diode, Vdsat near 0.1 V under a 0.8 V rail at ff
 XSENSE fold_rail rail tail vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for a low gm against the sink's, 1.7 mV threshold sigma
 XFEEDBACK fold_dump dump tail vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XSENSE
-XFOLDRAIL fold_rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=5.5 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ two units, four times the pair's share of the tail
-XFOLDDUMP fold_dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=5.5 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ copy of XFOLDRAIL
+XFOLDRAIL1 fold_rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two units, four times the pair's share of the tail
+XFOLDRAIL2 fold_rail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFOLDDUMP1 fold_dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of XFOLDRAIL
+XFOLDDUMP2 fold_dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCASRAIL out cascode fold_rail vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for a low Vsg above the fold units
 XCASDUMP mirror cascode fold_dump vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XCASRAIL
 XCASBIAS cascode cascode vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.2 V more Vsg than a unit at the tail's current, so the fold units stay saturated at ss, -20 C, 1.62 V
@@ -119,7 +257,10 @@ XCASSINK cascode tail_bias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.
 XMIRRORDIODE mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for output resistance
 XMIRROROUT out mirror vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMIRRORDIODE
 XSINK dump out vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 21 uA at code 0 with its gate at 0.82 V at ss, inside the stage's swing
-XKEEP dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=5.5 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68 $ four units keep the sink's gm at code 63 well above the pair's, 71 degrees at ff
+XKEEP1 dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four units keep the sink's gm at code 63 well above the pair's, 71 degrees at ff
+XKEEP2 dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKEEP3 dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKEEP4 dump vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMILLER dump out sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ 0.24 pF sets the unity-gain frequency with the pair's gm
 
 .ends guevo_dac

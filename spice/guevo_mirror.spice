@@ -61,10 +61,76 @@ XMBOOSTON boost_tail boost boost_mid vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0
 XMBOOSTEN boost_mid en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the boost off in power-down
 
 * PMOS DIODE
-* 67 fingers of the DAC unit, in three devices as the kit's bins allow. At the same gate voltage a narrow unit carries about twice the current per width of a plain 28 um device, so the diode is built from the unit that it sets.
-XMDIODE1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=13.44 L=5.5 nf=32 ad=3.898 as=3.898 pd=45.44 ps=45.44 $ 67 DAC units in all at 20 uA, 0.3 uA each
-XMDIODE2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=13.44 L=5.5 nf=32 ad=3.898 as=3.898 pd=45.44 ps=45.44
-XMDIODE3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=5.5 nf=3 ad=0.3654 as=0.3654 pd=4.26 ps=4.26
+* 67 separate devices of the DAC unit, each its own instance, so that the kit's corner shift, which follows
+* each device's own width, is the DAC units' own and the DAC copies the diode at every corner. A multi-finger
+* device of the same total width sits 2 to 3% away from the units at ss and ff.
+XMDIODE1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 67 DAC units in all at 20 uA, 0.3 uA each
+XMDIODE2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE6 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE7 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE8 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE9 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE10 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE11 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE12 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE14 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE15 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE16 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE17 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE18 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE19 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE20 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE21 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE22 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE23 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE24 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE25 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE26 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE27 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE28 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE29 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE30 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE31 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE32 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE33 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE34 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE35 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE36 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE37 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE38 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE39 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE40 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE41 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE42 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE43 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE44 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE45 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE46 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE47 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE48 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE49 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE50 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE51 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE52 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE53 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE54 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE55 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE56 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE57 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE58 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE59 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE60 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE61 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE62 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE63 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE64 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE65 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE66 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIODE67 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRE LOAD
 CWIREVBP vbp vss 20f $ route to the DAC

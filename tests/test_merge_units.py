@@ -20,15 +20,16 @@ def devices(lines):
     return [line for line in lines if line.startswith("X")]
 
 
-def test_parallel_units_become_one_nf_device_with_summed_areas():
+def test_parallel_units_become_one_multiplied_unit_with_mean_areas():
     lines, read, written, dummies = merge_units.merge(
         [".subckt b vdd vbp rail", unit("vdd", "rail", 0.1, 0.2), unit("rail", "vdd", 0.3, 0.5), ".ends"])
     assert (read, written, dummies) == (2, 1, 0)
     merged = devices(lines)[0]
-    assert "W=0.84 " in merged and "nf=2 " in merged and "L=5.5 " in merged
+    assert "W=0.42 " in merged and "L=5.5 " in merged and "nf=" not in merged
+    assert merged.endswith(" mult=2 m=2")
     # rail sorts before vdd, so ad is the rail side: 0.2 from the first unit and 0.3 from the second
     assert merged.startswith("X0 rail vbp vdd vdd ")
-    assert "ad=0.5 " in merged and "as=0.6 " in merged
+    assert "ad=0.25 " in merged and "as=0.3 " in merged
 
 
 def test_shorted_dummy_is_dropped_and_capacitors_kept():
@@ -46,15 +47,22 @@ def test_different_gates_or_widths_stay_apart():
     assert written == 3
 
 
-def test_more_than_32_units_split_as_the_kit_bins_allow():
+def test_eighty_units_stay_one_device_of_the_unit_width():
     lines, _, written, _ = merge_units.merge([unit("vdd", "rail")] * 80)
-    assert written == 3
-    assert sorted(int(line.split("nf=")[1].split()[0]) for line in devices(lines)) == [16, 32, 32]
+    assert written == 1
+    assert "W=0.42 " in devices(lines)[0] and devices(lines)[0].endswith(" mult=80 m=80")
+
+
+def test_single_device_gets_no_multiplier():
+    lines, _, written, _ = merge_units.merge([unit("vdd", "rail")])
+    assert written == 1 and " m=" not in devices(lines)[0] and "mult" not in devices(lines)[0]
 
 
 def test_merged_or_garbled_device_fails(tmp_path):
     with pytest.raises(merge_units.MergeError):
         merge_units.merge([unit("vdd", "rail") + " nf=2"])
+    with pytest.raises(merge_units.MergeError):
+        merge_units.merge([unit("vdd", "rail") + " mult=2 m=2"])
     with pytest.raises(merge_units.MergeError):
         merge_units.merge(["X1 vdd vbp rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.5 junk"])
     empty = tmp_path / "empty.spice"
@@ -70,4 +78,4 @@ def test_capacitor_device_passes_unmerged_beside_merged_units():
         [".subckt b vdd vbp dump out", unit("dump", "vdd"), mim, unit("vdd", "dump"), ".ends"])
     assert (read, written) == (2, 1)
     assert mim in lines and lines.count(mim) == 1
-    assert "nf=2 " in devices(lines)[0]
+    assert devices(lines)[0].endswith(" mult=2 m=2")
