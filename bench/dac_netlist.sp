@@ -59,6 +59,9 @@ foreach code 0 32 63
   alterparam bit4 = $&b4
   alterparam bit5 = $&b5
   reset
+  * A failed op would leave the last code's plot in place, so every plot goes
+  * first and a missing figure fails the bench.
+  destroy all
   op
   let simulated = i(vrail) * 1e6
   let drawn = i(vraildrawn) * 1e6
