@@ -5,7 +5,8 @@ These notes keep each design failure met so far, with its cause and the fix
 taken, and the figures that the design review asked for. Every figure names
 the bench and corner that made it. Figures called extracted come from the
 whole circuit with the ring, the DAC and the level shifter extracted from
-their layouts (capacitance only, parallel units merged), while the mirror,
+their layouts (capacitance only, each group of parallel units as one device
+of the unit's width with the kit's multiplier), while the mirror,
 the temperature share and the kit cells stay schematics. Unless a section
 names another run, the figures are from the clean-clone CI run on commit
 0a2471f, with the temperature share in place and every bench at a 0.1 ns
@@ -85,9 +86,11 @@ Held codes
 ----------
 
 The wake, supply and tempco benches find their held code with their own
-six-step search on the logic's count rule (design review, R3.2). The logic
-itself settles on code 30 at typical in the fullcal bench, and the cal bench
-on 30, 30 and 31 at tt, ss and ff.
+six-step search on the logic's count rule (design review, R3.2). In the
+clean-clone CI run on commit 20d67ae the cal bench settles on 30, 30 and 32
+at tt, ss and ff, and the fullcal bench's clk_out at typical (15.980 MHz) is
+that of code 30. The crossing rows below come from ``make crossings`` runs
+before the mirror's diode became unit devices (design notes, crossings).
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +108,7 @@ on 30, 30 and 31 at tt, ss and ff.
      - 42
      - wake, supply, tempco
    * - ff, 85 C, 1.98 V
-     - 31
+     - 32
      - 13
      - wake, supply, tempco
    * - ss, -20 C, 1.98 V
@@ -134,10 +137,10 @@ on 30, 30 and 31 at tt, ss and ff.
      - tempco (crossing)
 
 The corners' held codes did not move when the benches went from 0.1 ns to
-0.2 ns steps (time step, below). In the clean-clone CI run at 0.2 ns the
-benches' own searches read code 30 at 255 and code 31 at 257 at ss, code
-30 at 256 and code 31 at 258 at tt, and code 31 at 255 and code 32 at 257
-at ff, and the fullcal and cal benches settled on the same codes.
+0.2 ns steps (time step, below). In the clean-clone CI run on commit 20d67ae
+the wake bench's own search read code 30 at 255 and code 31 at 257 at ss,
+code 30 at 254 and code 31 at 257 at tt, and code 32 at 256 and code 33 at
+258 at ff, and the supply and tempco benches held the same codes.
 
 The share makes the held code nearly the same at every corner, because it
 raises the DAC current at cold ss and lowers it at hot ff. At the supply
@@ -1471,6 +1474,20 @@ and ff, so at ff the held-code moves cross 32 to 33 and 32 to 31. The moves
 run at trtol 1 (failures and fixes, missed divider edge), and the bench took
 1148 s of CPU time for its three corners in that run, at most 407 s for one.
 
+The dump node wakes well above the rail, and the follower takes about a
+microsecond to bring it down. In a rerun of the trim bench's deck at tt with
+dump, vbp and the rail saved, on commit 20d67ae, dump sat at 1.48 V 0.2 us
+after en and reached the rail (0.912 V) only after about 1.0 us, while vbp
+moved by 1.1 mV. In the same rerun of mismatch sample 3 of the clean-clone
+CI run on 20d67ae, dump fell from 1.66 V over the same microsecond, vbp
+moved by 2.8 mV, and clk32 at code 0 rose by about 1% through the slot that
+the trim bench reads, so that sample's 0 to 1 step reads 0.053% against
+1.146% at tt nominal (the row's limit is 0.01%). Five of the 20 samples read
+a 0 to 1 step under 0.6%. The wake row is judged at the nominal corners
+only. We have not changed the follower or the bench here. A dump node parked
+near the rail's level in power-down, or a faster pull-down of dump after en,
+would take this out at its source.
+
 Failures and fixes
 ------------------
 
@@ -1481,13 +1498,12 @@ DAC units and the narrow-width effect
    -1.30%, -2.61% and -2.94% at 0 to 1, 7 to 8, 15 to 16 and 31 to 32. We
    first drew every unit as its own device, which fixed the weights but made
    the DAC and diode 210 devices and doubled the transient CPU time of the
-   whole circuit. Each leg is now one device of k fingers of the unit width
-   (nf = k). Run under the sign-off command, whose ngspice selects the model
-   bin from the finger width, a 32-finger device carries exactly 32 units'
-   current at typical, 3% more at ss and 2% less at ff. The kit's bins end
-   below 33.6 um at L 5.5 um, so the 80 base units and the 67-unit diode are
-   three devices each. The DAC's DC figures at typical did not move (code 0
-   23.705 uA, code 63 42.369 uA before and after).
+   whole circuit. Each leg then became one device of k fingers of the unit
+   width (nf = k). Under the sign-off command a 32-finger device carried
+   exactly 32 units' current at typical, 3% more at ss and 2% less at ff,
+   and the diode was written in the same form, so the schematic's DAC copied
+   it. The drawn units did not (multi-finger diode, below), and the
+   schematics now write every unit as its own device.
 
 Supply sensitivity of the plain NMOS mirror
    With the plan's L 1 um NMOS mirror, the mirror ratio alone moved 3.6% over
@@ -1688,16 +1704,51 @@ One device a unit in the whole circuit
    Magic writes every DAC unit and ring finger as its own device, and the 53
    shorted dummies stay in its netlist. On that netlist the first 10 us of the
    whole search took 667 s of CPU time, against 338 s on the schematic
-   (fullcal_start at typical). scripts/merge_units.py merges parallel units
-   and fingers into nf devices of at most 32 units, as the schematics write
-   them, drops devices with all four terminals on one net, and keeps every
-   capacitor. The models configuration simulates those netlists through its
-   ``extracted`` key, and the sign-off command checks that they match the
-   schematics. The same run then took 377 s, and its figures moved by less
-   than 0.01% (clk_out at code 32 16.408 MHz in both, its 128-period span
-   7.8011 and 7.8010 us, first clk_out rise 238.34 and 238.48 ns). Mismatch
-   of a merged leg scales with its area as in the schematic, so each leg
-   draws one sample rather than one per unit.
+   (fullcal_start at typical). scripts/merge_units.py writes each group of
+   parallel units or fingers as one device, drops devices with all four
+   terminals on one net, and keeps every capacitor. The models configuration
+   simulates those netlists through its ``extracted`` key, and the sign-off
+   command checks that they match the schematics. The merge first wrote nf
+   devices of at most 32 units; the same run then took 377 s, and its figures
+   moved by less than 0.01% at typical (clk_out at code 32 16.408 MHz in
+   both, its 128-period span 7.8011 and 7.8010 us, first clk_out rise 238.34
+   and 238.48 ns). At ss and ff that form was not equal to the drawn units
+   (next note). A group is now one device of its own unit width with the
+   kit's mult and ngspice's m. The m carries the group's current and charge,
+   and mult scales the kit's mismatch draw to the group's area, so each leg
+   still draws one sample rather than one per unit.
+
+Multi-finger diode against the drawn DAC units
+   The mirror's PMOS diode was three multi-finger devices (nf 32, 32 and 3 of
+   the W 0.42 um, L 5.5 um unit), while Magic extracts every DAC unit as its
+   own device. The kit's pfet_01v8 scales its corner shift of the threshold
+   by (0.028 x 7 / w + 0.972), with w the instance's whole width, so an nf
+   device and the same number of separate units carry different currents at
+   ss and ff at one gate voltage, and nearly the same at typical. The
+   whole-circuit benches merged the extracted DAC into nf devices as well,
+   which put it back into the diode's form, and the model table was fitted
+   on those runs, so every row passed, and the DAC configuration judges only
+   ratios. A DC bench of the DAC current at codes 0, 32 and 63, the merged
+   netlist beside Magic's, each with the mirror and the share as schematics
+   and the rail at 0.93 V (dac_netlist, ``signoff sim`` on commit 7a5a582),
+   read the merged DAC 2.51% high at ss and 2.69% low at ff. With Magic's
+   netlist in the whole-circuit benches, the committed table's f0 missed a
+   fresh fit by 2.25% at ss and ff (model_table), while the cal bench, which
+   fits its model in the same run, still agreed with its own last step
+   (0.049% at ss, 0.063% at ff). The diode is now 67 separate unit devices,
+   the DAC schematic writes each unit as its own instance, and the merged
+   netlists keep the unit width (previous note). dac_netlist_gap now reads 0
+   at every corner on commit 5c00c5d, the DAC currents came back within
+   0.06% of the old nf-on-nf figures, and the refitted table's f0 moved by
+   -0.048%, -0.007% and +0.049% at ss, tt and ff (make model on 5c00c5d).
+   A planted fault (tests/faults/merge_whole_width.patch) puts the nf merge
+   back, and dac_netlist_gap catches it (2.475% at ss and 2.725% at ff with
+   ``signoff sim``, and caught in the clean-clone CI run on 20d67ae).
+   With Magic's netlist and the old diode the cal bench took 991 to 1076 s
+   of CPU time a corner, and with the merged netlist and the unit diode 765
+   to 811 s, the two sets run at the same time. The 64 extra diode devices
+   cost about a fifth more CPU time in every whole-circuit bench (range at
+   typical 120.3 s against 101.0 s, run side by side).
 
 Failed-search rule
    The first rule ended a ring that was too slow at code 63 with cal_done
@@ -2214,6 +2265,64 @@ to the 3% limit.
 
 CI time
 -------
+
+With the mirror's diode as 67 unit devices and the merged netlists at the
+unit width, a clean clone of commit 20d67ae (``bash .ci/run`` with CI=true
+and an empty HOME, 8 cores) ran in 63 min 58 s with exit code 0. The ring,
+DAC and level-shifter configurations ended in SIGNOFF PASS. The models
+configuration met all 36 of its built rows and caught all 6 planted faults,
+and ended in SIGNOFF OPEN on the two stability rows of the dump follower,
+whose bench is listed in signoff/pending. pytest passed 196 tests. The
+models configuration's rows took 3348 s and its faults 386 s, and the DAC
+configuration's fault 7 s.
+
+As printed, fullcal took 2468 s of CPU time and every ngspice run 23,429 s:
+21,159 s in the models configuration (trim 7087 s in 23 runs, cal 2902 s,
+fullcal 2468 s, code_move 1801 s, wake 1638 s, sleep 1311 s, supply 1135 s,
+tempco 1086 s, model_table 369 s, startup 363 s, jitter 313 s, ring_law
+242 s, range 227 s, powerdown 113 s, current 84 s, dac_netlist 19 s and
+headroom 4 s), 1452 s in the DAC's, 260 s in the ring's and 558 s in the
+level shifter's. The range bench at ss of commit d274464, run alone on the
+machine after this run, took 137.5 s against 93.5 s on the budget's
+machine, so this run at the budget's speed is about 1.47 times shorter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Budget at that speed
+     - This run, as printed
+     - At that speed
+   * - fullcal, one core
+     - at most 1400 s
+     - 2468 s
+     - about 1,680 s
+   * - every ngspice run of CI
+     - at most 10,000 s
+     - 23,429 s
+     - about 15,900 s
+   * - planted faults, wall time
+     - at most 300 s
+     - 393 s
+     - about 270 s
+   * - bash .ci/run
+     - at most 30 minutes
+     - 64.0 minutes
+     - about 43.5 minutes
+
+Every part but the faults is over its budget. The single reference run
+under-counts how much slower the machine ran with eight runs at once, so
+the scaled figures are an upper estimate of the design's own share. Run
+side by side under the same load, the range bench at typical took 120.3 s
+with the unit diode against 101.0 s with the three nf devices, so the 64
+extra diode devices cost about a fifth in every whole-circuit bench. The
+block configurations' decks include the DAC schematic, which now writes 152
+unit devices where it wrote 13 devices. The cut named for this is to
+merge the mirror's identical parallel devices (the 67 diode units, the
+eight output units and their cascodes, the four boost devices) with the
+same kit multiplier in the whole-circuit benches, held to the schematic by
+a row as dac_netlist_gap holds the DAC, which would take back most of that
+fifth, roughly 3,500 s as printed. It is not made here.
 
 With background re-trim in place, a clean clone of commit 478d4ee (``bash
 .ci/run`` with CI=true and an empty HOME, 8 cores) ran in 42 min 38 s and

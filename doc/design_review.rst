@@ -462,3 +462,26 @@ design as built (design notes, time step and crossings).
        figures, and every searching bench prints its held code.
      - pytest of the search include (a clk32 too slow to count fails the
        deck); held_code in the wake, supply, tempco and jitter logs.
+
+Shipped views against the model
+--------------------------------
+
+The shipped netlists, with the DAC as Magic extracts it, were simulated
+against the real-number model at ss, tt and ff. The benches in the last
+column ran in the clean-clone CI run named in the design notes (CI time).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix taken
+     - Run that covers it
+   * - R7.1
+     - high
+     - The nf diode copied the nf-merged DAC, not the drawn units: Magic's
+       DAC ran 2.5% (ss) and 2.7% (ff) off.
+     - A 67-unit diode; merges keep the unit width, with mult.
+     - dac_netlist_gap and model_table at every corner.

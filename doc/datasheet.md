@@ -38,46 +38,49 @@ We simulate at three corners of process, supply and temperature:
 
 ## Results
 
-Every figure below is from the clean-clone CI run on commit 478d4ee. The run ended in SIGNOFF PASS (sign-off command 1.6c). Extracted core means the ring, the DAC and the level shifter simulated from their extracted layouts (capacitance only, parallel units merged), with the mirror, the temperature share and the kit cells as schematics with junction areas and estimated wire loads. The run's values.csv labels these rows schematic, since the configuration is of kind models. The cells that each bench really simulated are read from its run folder. Mismatch rows give the range over their fixed-seed samples. A row that is not measured has no bench in this run yet and is listed in signoff/pending.
+Every figure below is from the clean-clone CI run on commit 20d67ae. The run ended in SIGNOFF OPEN (sign-off command 1.6c). Extracted core means the ring, the DAC and the level shifter simulated from their extracted layouts (capacitance only, each group of parallel units written as one unit device with the kit's multiplier, which the DAC netlist row holds to Magic's netlist), with the mirror, the temperature share and the kit cells as schematics with junction areas and estimated wire loads. The run's values.csv labels these rows schematic, since the configuration is of kind models. The cells that each bench really simulated are read from its run folder. Mismatch rows give the range over their fixed-seed samples. A row that is not measured has no bench in this run yet and is listed in signoff/pending.
 
 | Row | Limit | ss | tt | ff | Worst | Status | Simulated |
 |---|---|---|---|---|---|---|---|
-| Calibrated clk_out error, model search and last step on transistors | within ±3% | -0.2995% | -0.1206% | -0.0141% | -0.2995% (ss) | met | extracted core, mirror and temperature share schematic, first five steps on the model, the last in d_cosim |
+| Calibrated clk_out error, model search and last step on transistors | within ±3% | -0.3181% | -0.1268% | 0.1106% | -0.3181% (ss) | met | extracted core, mirror and temperature share schematic, first five steps on the model, the last in d_cosim |
 | cal_start to cal_done (model) | at most 60 us | 54.62 us | 54.62 us | 54.62 us | 54.62 us (tt) | met | real-number model with the RTL in Icarus |
-| Model against transistors at the settled code | at most 0.7% | 0.0323% | 0.0394% | 0.0545% | 0.0545% (ff) | met | real-number model fitted in the same run against the last step on the extracted core |
-| clk_out swing in the last-step run | at least 90% | 99.98% | 99.97% | 99.96% | 99.96% (ff) | met | extracted core, mirror and temperature share schematic, first five steps on the model, the last in d_cosim |
-| Calibrated clk_out error, whole search on transistors | within ±3% |  | -0.1277% |  | -0.1277% (tt) | met | extracted core, mirror and temperature share schematic, logic in d_cosim |
+| Model against transistors at the settled code | at most 0.7% | 0.0617% | 0.039% | 0.0239% | 0.0617% (ss) | met | real-number model fitted in the same run against the last step on the extracted core |
+| clk_out swing in the last-step run | at least 90% | 99.98% | 99.97% | 99.97% | 99.97% (tt) | met | extracted core, mirror and temperature share schematic, first five steps on the model, the last in d_cosim |
+| Calibrated clk_out error, whole search on transistors | within ±3% |  | -0.1269% |  | -0.1269% (tt) | met | extracted core, mirror and temperature share schematic, logic in d_cosim |
 | cal_start to cal_done, whole search on transistors | at most 60 us |  | 54.7 us |  | 54.7 us (tt) | met | extracted core, mirror and temperature share schematic, logic in d_cosim |
 | Wake runts | at most 0 | 0 | 0 | 0 | 0 (tt) | met | extracted core, mirror and temperature share schematic |
-| Wake period error from 0.3 us | at most 3% | 0.3397% | 0.4936% | 0.287% | 0.4936% (tt) | met | extracted core, mirror and temperature share schematic |
-| Supply change at the held code | at most 5% | 1.723% | 0.9108% | 1.496% | 1.723% (ss) | met | extracted core, mirror and temperature share schematic |
-| Smallest trim step | at least 0.01% | 0.8658% | 0.7583% | 0.6431% | 0.6431% (ff) | met | extracted core, mirror and temperature share schematic |
-| Largest trim step | at most 1.5% | 1.138% | 1.126% | 1.155% | 1.155% (ff) | met | extracted core, mirror and temperature share schematic |
-| Smallest trim step, fixed-seed mismatch | at least 0.01% |  | 0.5733 to 0.8458% (20 samples) |  | 0.5733% (tt sample 19) | met | extracted core, mirror and temperature share schematic |
-| Largest trim step, fixed-seed mismatch | at most 1.5% |  | 1.114 to 1.268% (20 samples) |  | 1.268% (tt sample 10) | met | extracted core, mirror and temperature share schematic |
-| Bias start-up from the starved state, DAC current within 1% | at most 5 us | 0.4641 us | 0.3611 us | 0.3338 us | 0.4641 us (ss) | met | extracted core, mirror and temperature share schematic, en and boost driven by the bench, kit cells stood for by their clock-pin load |
-| Enabled current at code 63 | at most 120 uA |  | 86.79 uA |  | 86.79 uA (tt) | met | extracted core, mirror and temperature share schematic |
-| Power-down current | at most 1 uA |  |  | 0.0598 uA | 0.0598 uA (ff) | met | extracted core, mirror and temperature share schematic |
-| Held-code drift over -20 to 85 C (stretch) | at most 5% | 0.1575% | 0.5874% | 1.138% | 1.138% (ff) | met | extracted core, mirror and temperature share schematic |
+| Wake period error from 0.3 us | at most 3% | 0.4927% | 0.6594% | 0.2935% | 0.6594% (tt) | met | extracted core, mirror and temperature share schematic |
+| Supply change at the held code | at most 5% | 1.712% | 0.8876% | 1.49% | 1.712% (ss) | met | extracted core, mirror and temperature share schematic |
+| Smallest trim step | at least 0.01% | 0.7949% | 0.7581% | 0.7294% | 0.7294% (ff) | met | extracted core, mirror and temperature share schematic |
+| Largest trim step | at most 1.5% | 1.148% | 1.146% | 1.208% | 1.208% (ff) | met | extracted core, mirror and temperature share schematic |
+| Smallest trim step, fixed-seed mismatch | at least 0.01% |  | 0.05299 to 0.9311% (20 samples) |  | 0.05299% (tt sample 3) | met | extracted core, mirror and temperature share schematic |
+| Largest trim step, fixed-seed mismatch | at most 1.5% |  | 1.126 to 1.322% (20 samples) |  | 1.322% (tt sample 3) | met | extracted core, mirror and temperature share schematic |
+| Bias start-up from the starved state, DAC current within 1% | at most 5 us | 0.4665 us | 0.3628 us | 0.3307 us | 0.4665 us (ss) | met | extracted core, mirror and temperature share schematic, en and boost driven by the bench, kit cells stood for by their clock-pin load |
+| Phase margin of the dump follower, every unity crossing | at least 60 degrees |  |  |  |  | not measured |  |
+| Gain margin of the dump follower | at least 10 dB |  |  |  |  | not measured |  |
+| Enabled current at code 63 | at most 120 uA |  | 86.8 uA |  | 86.8 uA (tt) | met | extracted core, mirror and temperature share schematic |
+| Power-down current | at most 1 uA |  |  | 0.05996 uA | 0.05996 uA (ff) | met | extracted core, mirror and temperature share schematic |
+| Held-code drift over -20 to 85 C (stretch) | at most 5% | 0.3982% | 0.6586% | 1.199% | 1.199% (ff) | met | extracted core, mirror and temperature share schematic |
 | Logic bench around the model | at most 0 |  | 0 |  | 0 (tt) | met | RTL in Icarus |
 | Unknown outputs after reset | at most 0 |  | 0 |  | 0 (tt) | met | RTL in Icarus |
 | Setup slack of the routed logic | at least 0 ns |  | 12.7 ns |  | 12.7 ns (tt) | met | routed logic |
 | Hold slack of the routed logic | at least 0 ns |  | 0.1996 ns |  | 0.1996 ns (tt) | met | routed logic |
 | Routing violations of the logic | at most 0 |  | 0 |  | 0 (tt) | met | routed logic |
-| clk32 at code 0 | at most 31.6 MHz |  |  | 23.85 MHz | 23.85 MHz (ff) | met | extracted core, mirror and temperature share schematic |
-| clk32 at code 63 | at least 32.4 MHz | 40.52 MHz |  |  | 40.52 MHz (ss) | met | extracted core, mirror and temperature share schematic |
-| Committed model table's f0 against a fresh fit | at most 0.2% | 0.014% | 0.0021% | 0.0202% | 0.0202% (ff) | met | extracted core, mirror and temperature share schematic |
-| Committed model table's alpha against a fresh fit | at most 0.005 | 0.00026 | 0.00076 | 0.00026 | 0.00076 (tt) | met | extracted core, mirror and temperature share schematic |
+| clk32 at code 0 | at most 31.6 MHz |  |  | 23.87 MHz | 23.87 MHz (ff) | met | extracted core, mirror and temperature share schematic |
+| clk32 at code 63 | at least 32.4 MHz | 40.5 MHz |  |  | 40.5 MHz (ss) | met | extracted core, mirror and temperature share schematic |
+| Committed model table's f0 against a fresh fit | at most 0.2% | 0.0013% | 0.018% | 0.0378% | 0.0378% (ff) | met | extracted core, mirror and temperature share schematic |
+| Committed model table's alpha against a fresh fit | at most 0.005 | 0.00067 | 0.0005 | 0.00053 | 0.00067 (ss) | met | extracted core, mirror and temperature share schematic |
 | Sleep entry, short clk_out pulses | at most 0 | 0 | 0 | 0 | 0 (tt) | met | extracted core, mirror and temperature share schematic |
-| clk_out period jitter (estimate from .noise) | at most 187 ps |  | 42.58 ps |  | 42.58 ps (tt) | met | extracted core, mirror and temperature share schematic |
+| clk_out period jitter (estimate from .noise) | at most 187 ps |  | 42.61 ps |  | 42.61 ps (tt) | met | extracted core, mirror and temperature share schematic |
 | Logic cases against a behavioural ring | at most 0 |  | 0 |  | 0 (tt) | met | RTL in Icarus |
-| clk32 error after each tracking window, temperature ramp (model) | at most 1.5% |  | 0.824% |  | 0.824% (tt) | met | RTL in Icarus |
+| clk32 error after each tracking window, temperature ramp (model) | at most 1.5% |  | 0.819% |  | 0.819% (tt) | met | RTL in Icarus |
 | Ring rail at code 28 in the ring-law balance | at most 1 V |  | 0.9304 V |  | 0.9304 V (tt) | met | extracted ring and level shifter, rail fed by a bench current |
-| NMOS output cascode, Vds - Vdsat at code 63 | at least 0.1 V | 0.1185 V |  |  | 0.1185 V (ss) | met | extracted DAC, mirror and temperature share schematic |
-| 32-unit DAC leg, Vsd - Vdsat at code 63 | at least 0 V | 0.1386 V |  |  | 0.1386 V (ss) | met | extracted DAC, mirror and temperature share schematic |
-| DAC current over 1.62 to 1.98 V | at most 2.5% | 2.331% |  |  | 2.331% (ss) | met | extracted DAC, mirror and temperature share schematic |
+| NMOS output cascode, Vds - Vdsat at code 63 | at least 0.1 V | 0.1127 V |  |  | 0.1127 V (ss) | met | extracted DAC, mirror and temperature share schematic |
+| 32-unit DAC leg, Vsd - Vdsat at code 63 | at least 0 V | 0.1352 V |  |  | 0.1352 V (ss) | met | extracted DAC, mirror and temperature share schematic |
+| DAC current over 1.62 to 1.98 V | at most 2.5% | 2.32% |  |  | 2.32% (ss) | met | extracted DAC, mirror and temperature share schematic |
 | Runts while the code moves by one | at most 0 | 0 | 0 | 0 | 0 (tt) | met | extracted core, mirror and temperature share schematic |
 | Period beyond the step plus 0.5% while the code moves | at most 0% | 0% | 0% | 0% | 0% (tt) | met | extracted core, mirror and temperature share schematic |
+| DAC current of the simulated netlist against Magic's, codes 0, 32 and 63 | at most 0.1% | 0% | 0% | 0% | 0% (tt) | met | extracted DAC, mirror and temperature share schematic, beside Magic's netlist of the DAC, one device a unit, with its own mirror and share |
 
 ## Calibration time
 
@@ -109,21 +112,21 @@ A share of iref taken by guevo_tcomp grows with temperature, so the DAC current 
 
 | Condition | Held code | Drift against 27 C | Spread over the range | Run |
 |---|---|---|---|---|
-| ss, -20 C, 1.62 V | 30 | 0.1575% | 0.1575% | this run |
-| tt, 27 C, 1.8 V | 30 | 0.5874% | 1.152% | this run |
-| ff, 85 C, 1.98 V | 32 | 1.138% | 2.258% | this run |
-| ff_res_high (crossing) | 17 | 0.7118% | 1.065% | make crossings (the four tempco runs) on commit 478d4ee |
-| fs (crossing) | 22 | 1.05% | 1.57% | make crossings (the four tempco runs) on commit 478d4ee |
-| sf (crossing) | 38 | 0.799% | 1.365% | make crossings (the four tempco runs) on commit 478d4ee |
-| ss_res_low (crossing) | 45 | 1.712% | 3.396% | make crossings (the four tempco runs) on commit 478d4ee |
+| ss, -20 C, 1.62 V | 30 | 0.3982% | 0.3982% | this run |
+| tt, 27 C, 1.8 V | 30 | 0.6586% | 1.091% | this run |
+| ff, 85 C, 1.98 V | 32 | 1.199% | 2.268% | this run |
+| ff_res_high (crossing) | 17 | 0.8145% | 1.168% | make crossings (the four tempco runs) on commit 20d67ae |
+| fs (crossing) | 23 | 0.8323% | 1.413% | make crossings (the four tempco runs) on commit 20d67ae |
+| sf (crossing) | 39 | 0.9112% | 1.448% | make crossings (the four tempco runs) on commit 20d67ae |
+| ss_res_low (crossing) | 45 | 1.772% | 3.222% | make crossings (the four tempco runs) on commit 20d67ae |
 
-The largest spread is 3.396%, at the ss_res_low crossing. The specification judges the drift against 27 C only, so no row holds the spread, and a code found at one end of the range and used at the other is off by up to that figure on top of the search's own error.
+The largest spread is 3.222%, at the ss_res_low crossing. The specification judges the drift against 27 C only, so no row holds the spread, and a code found at one end of the range and used at the other is off by up to that figure on top of the search's own error.
 
 ![drift](drift.png)
 
 ## Duty cycle
 
-The divider gives clk_out a duty of 50.00% at ss, 49.92% at tt, 49.91% at ff at the held code.
+The divider gives clk_out a duty of 50.00% at ss, 50.04% at tt, 49.91% at ff at the held code.
 
 ![duty](duty.png)
 
@@ -148,32 +151,32 @@ ngspice's devices make no noise in a transient run, and ngspice has no periodic 
 
 The bias path's flicker noise is not in the period jitter. It is given as the rms frequency error averaged over one ref_clk period (250 ns) and over the count window of 32 ref_clk periods (8 us), integrated from 1 Hz to 1 GHz. Left out of the estimate are the ring's own flicker noise, the noise of the level shifter, the divider and the output buffer, the noise of the iref source (ideal in the bench), and noise on vdd.
 
-Figures from the jitter bench at tt in the clean-clone CI run on commit 478d4ee:
+Figures from the jitter bench at tt in the clean-clone CI run on commit 20d67ae:
 
 | Figure | Value | Unit |
 |---|---|---|
-| clk32 at the held code | 31.93 | MHz |
-| Ring rail | 0.9343 | V |
+| clk32 at the held code | 31.91 | MHz |
+| Ring rail | 0.9342 | V |
 | Ring node slew at mid-rail, rising | 0.3064 | V/ns |
-| Ring node slew at mid-rail, falling | 1.307 | V/ns |
-| Ring node capacitance at mid-rail, wiring left out | 82.39 | fF |
-| Stage noise current, pfet on | 2.28 | pA/√Hz |
-| Stage noise current, nfet on | 11.62 | pA/√Hz |
-| Crossing jitter, rising | 3.525 | ps |
-| Crossing jitter, falling | 2.04 | ps |
-| clk_out period jitter, ring share | 15.24 | ps rms |
+| Ring node slew at mid-rail, falling | 1.308 | V/ns |
+| Ring node capacitance at mid-rail, wiring left out | 82.38 | fF |
+| Stage noise current, pfet on | 2.278 | pA/√Hz |
+| Stage noise current, nfet on | 11.61 | pA/√Hz |
+| Crossing jitter, rising | 3.522 | ps |
+| Crossing jitter, falling | 2.036 | ps |
+| clk_out period jitter, ring share | 15.22 | ps rms |
 | DAC current into the rail | 32.31 | µA |
 | Bias path white noise into the rail at 1 kHz | 10.33 | pA/√Hz |
 | Temperature share alone, white at 1 kHz | 4.242 | pA/√Hz |
 | Bias path flicker noise into the rail at 1 kHz | 148.2 | pA/√Hz |
 | Rail capacitance | 802.4 | fF |
-| Ring conductance at the rail | 329.1 | µS |
-| Rail pole | 65.27 | MHz |
-| clk_out period jitter, bias path share | 39.76 | ps rms |
-| Temperature share alone | 16.16 | ps rms |
-| clk_out period jitter (estimate) | 42.58 | ps rms |
-| Bias flicker, frequency error over one ref_clk period | 0.0553 | % rms |
-| Bias flicker, frequency error over 32 ref_clk periods | 0.04041 | % rms |
+| Ring conductance at the rail | 330.4 | µS |
+| Rail pole | 65.53 | MHz |
+| clk_out period jitter, bias path share | 39.8 | ps rms |
+| Temperature share alone | 16.18 | ps rms |
+| clk_out period jitter (estimate) | 42.61 | ps rms |
+| Bias flicker, frequency error over one ref_clk period | 0.05532 | % rms |
+| Bias flicker, frequency error over 32 ref_clk periods | 0.04043 | % rms |
 
 ## Background re-trim
 
@@ -190,22 +193,22 @@ With track high, after a completed search, the logic keeps counting clk32 over w
 | 1 | 0 | 1 | running | stopped | unchanged | unchanged |
 | 1 | 0 | 1 | running, cal_start rises | running | full search, then tracking resumes | from the search |
 
-The logic bench runs the RTL on the real-number model through a temperature ramp from -20 to 85 C in 10 ms and back at each corner (clean-clone CI run on commit 478d4ee).
+The logic bench runs the RTL on the real-number model through a temperature ramp from -20 to 85 C in 10 ms and back at each corner (clean-clone CI run on commit 20d67ae).
 
 ![tracking](tracking.png)
 
-A code that moves while clk_out runs must not disturb the ring. Each off DAC leg is steered into a dump node that a follower holds at the rail, so a leg's wiring stays at the rail's voltage and gives the rail no charge when the leg turns on. The charge into the held rail at a move, from the DAC configuration's charge bench on the extracted DAC (clean-clone CI run on commit 478d4ee):
+A code that moves while clk_out runs must not disturb the ring. Each off DAC leg is steered into a dump node that a follower holds at the rail, so a leg's wiring stays at the rail's voltage and gives the rail no charge when the leg turns on. The charge into the held rail at a move, from the DAC configuration's charge bench on the extracted DAC (clean-clone CI run on commit 20d67ae):
 
 | Move at ff | Charge into the rail |
 |---|---|
-| 32 to 31 | 0.44 fC |
-| 31 to 32 | 1.87 fC |
+| 32 to 31 | 0.42 fC |
+| 31 to 32 | 1.80 fC |
 | 30 to 29 | 0.18 fC |
-| 29 to 30 | 0.19 fC |
+| 29 to 30 | 0.18 fC |
 | no move, the method's floor | 0.09 fC |
 
 10 fC is 0.5% of a clk_out period. The follower's loop has a phase margin of 73.6 degrees at ss, 72.3 degrees at tt, 71.0 degrees at ff, the least over codes 0, 1, 31, 32, 62 and 63 with the rail at its running average and 0.1 V either side.
 
-The code-move bench wakes the whole circuit at its held code and moves the code by one while clk_out runs, at the held code and across the 31 to 32 and 15 to 16 carries. Every clk_out period between the settled periods before and after a move lies within the step plus 0.5% (clean-clone CI run on commit 478d4ee).
+The code-move bench wakes the whole circuit at its held code and moves the code by one while clk_out runs, at the held code and across the 31 to 32 and 15 to 16 carries. Every clk_out period between the settled periods before and after a move lies within the step plus 0.5% (clean-clone CI run on commit 20d67ae).
 
 ![moves](moves.png)
