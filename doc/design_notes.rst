@@ -2324,6 +2324,13 @@ same kit multiplier in the whole-circuit benches, held to the schematic by
 a row as dac_netlist_gap holds the DAC, which would take back most of that
 fifth, roughly 3,500 s as printed. It is not made here.
 
+A clean clone of commit b66119b, which adds the DAC netlist deck's cleared
+plots and the documents to 20d67ae, ran the same way in 63 min 45 s with
+exit code 0, ended with the same verdicts, and gave the same figures in
+every row. As printed, its fullcal took 2601 s of CPU time and every ngspice
+run 23,603 s (21,451 s in the models configuration), and its faults 341 s
+and 6 s.
+
 With background re-trim in place, a clean clone of commit 478d4ee (``bash
 .ci/run`` with CI=true and an empty HOME, 8 cores) ran in 42 min 38 s and
 ended SIGNOFF PASS for all four configurations with exit code 0, within the
