@@ -7,24 +7,11 @@ XPsrcdrawn iref_src_drawn iref_gate vbench vbench sky130_fd_pr__pfet_01v8 W=4 L=
 Virefdrawn iref_src_drawn iref_drawn 0
 Cpindrawn iref_drawn 0 0.2p
 
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0
-
 * CONTROLS
+.include bench/trim_dc.inc
 Ven en_source 0 {vdd}
 Ren en_source en 300
 Rboost vss boost 300 $ wake boost held off, only the settled state is compared
-V0 t0_source 0 {vdd*bit0}
-V1 t1_source 0 {vdd*bit1}
-V2 t2_source 0 {vdd*bit2}
-V3 t3_source 0 {vdd*bit3}
-V4 t4_source 0 {vdd*bit4}
-V5 t5_source 0 {vdd*bit5}
-R0 t0_source t0 300
-R1 t1_source t1 300
-R2 t2_source t2 300
-R3 t3_source t3 300
-R4 t4_source t4 300
-R5 t5_source t5 300
 
 * UNDER SIMULATION
 * The DAC netlist that the whole-circuit benches simulate, rail held near the
@@ -52,13 +39,12 @@ foreach code 0 32 63
   let b3 = floor(c/8) - 2*floor(c/16)
   let b4 = floor(c/16) - 2*floor(c/32)
   let b5 = floor(c/32) - 2*floor(c/64)
-  alterparam bit0 = $&b0
-  alterparam bit1 = $&b1
-  alterparam bit2 = $&b2
-  alterparam bit3 = $&b3
-  alterparam bit4 = $&b4
-  alterparam bit5 = $&b5
-  reset
+  alter et0 gain = $&b0
+  alter et1 gain = $&b1
+  alter et2 gain = $&b2
+  alter et3 gain = $&b3
+  alter et4 gain = $&b4
+  alter et5 gain = $&b5
   * A failed op would leave the last code's plot in place, so every plot goes
   * first and a missing figure fails the bench.
   destroy all
