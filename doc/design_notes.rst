@@ -2331,6 +2331,13 @@ every row. As printed, its fullcal took 2601 s of CPU time and every ngspice
 run 23,603 s (21,451 s in the models configuration), and its faults 341 s
 and 6 s.
 
+The last clean clone, of commit 3c94011, whose DAC netlist deck drives its
+trim inputs through bench/trim_dc.inc, ran the same way in 54 min 1 s with
+exit code 0, ended with the same verdicts and gave the same figures in every
+row. As printed, its fullcal took 2104 s of CPU time and every ngspice run
+20,294 s (18,316 s in the models configuration), and its faults 280 s and 6
+s.
+
 With background re-trim in place, a clean clone of commit 478d4ee (``bash
 .ci/run`` with CI=true and an empty HOME, 8 cores) ran in 42 min 38 s and
 ended SIGNOFF PASS for all four configurations with exit code 0, within the
